@@ -8,9 +8,9 @@ CORNER ?= tt
 
 all: netlists
 
-# regenerate the output string from its generator
+# regenerate the resistor array from its generator
 netlists:
-	$(PYTHON) tools/gen_output.py
+	$(PYTHON) tools/gen_res.py
 
 # gm/ID tables from the kit models
 gmid:

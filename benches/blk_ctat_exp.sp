@@ -20,9 +20,12 @@ XMKICK pgc kick 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.5 as=0.5 pd=3 ps=
 .nodeset v(pgc)={vdd - 1.4}
 
 * Blocks under test
-Xctat vdd 0 pgc pcas ir5c ictat d6 d6 bgr_ctat
+Xctat vdd 0 pgc pcas ir5c ictat d6 d6 g6 bgr_ctat
 Vir5 ir5c ir5 dc 0
-Xexp vdd 0 pg pcas ir5 iexp g8 g8 bgr_exp
+Xexp vdd 0 pg pcas iexp g8 g8 d10 bgr_exp
+Xvgs 0 d6 g6 d10 ir5 bgr_vgs
+* the string side of the array is left idle
+Xres 0 0 0 0 0 0 g6 ir5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bgr_res
 
 * Node x held at its level
 Vxctat ictat 0 dc 0.75
@@ -52,10 +55,10 @@ foreach tc -40 27 125
   let ictat_ua_{$tname} = i(vxctat)*1e6
   let ir5_ua_{$tname} = i(vir5)*1e6
   let v5_v_{$tname} = v(ir5)
-  let vgs6_v_{$tname} = v(xctat.g6)
+  let vgs6_v_{$tname} = v(g6)
   let ie_ua_{$tname} = i(vxexp)*1e6
-  let vth10_minus_v5_v_{$tname} = @m.xexp.xmn10_1.msky130_fd_pr__nfet_g5v0d10v5[vth] - v(ir5)
-  let beta_{$tname} = v(ir5)/v(xctat.g6)
+  let vth10_minus_v5_v_{$tname} = @m.xvgs.xmn10_1.msky130_fd_pr__nfet_g5v0d10v5[vth] - v(ir5)
+  let beta_{$tname} = v(ir5)/v(g6)
   print ic_ua_{$tname} ictat_ua_{$tname} ir5_ua_{$tname} v5_v_{$tname} vgs6_v_{$tname} ie_ua_{$tname} vth10_minus_v5_v_{$tname} beta_{$tname}
   let ibranch = vector(4)
   let ibranch[0] = ic_ua_{$tname}
@@ -68,7 +71,7 @@ foreach tc -40 27 125
   * Check the saturation margins
   * A series pair counts as one long device, so its margin is the pair's VSD less the VDSAT of its lower half.
   let vds_margin = vector(12)
-  let vds_margin[0] = abs(@m.xctat.xmn6.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xctat.xmn6.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let vds_margin[0] = abs(@m.xvgs.xmn6.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xvgs.xmn6.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
   let vds_margin[1] = abs(@m.xctat.xmn5.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xctat.xmn5.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
   let vds_margin[2] = v(vdd) - v(xctat.d6) - abs(@m.xctat.xmp6b.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   let vds_margin[3] = v(vdd) - v(xctat.p5c) - abs(@m.xctat.xmp5b.msky130_fd_pr__pfet_g5v0d10v5[vdsat])

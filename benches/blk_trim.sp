@@ -18,7 +18,9 @@ Rtrim2 drive2 trim2 1k
 Vtrim3 drive3 0 dc 0
 Rtrim3 drive3 trim3 1k
 
-Xoutput 0 iptat x tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 bgr_output
+* R1, R4 and R5 of the array carry no current here
+Xres 0 0 0 iptat x e4 0 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 bgr_res
+Xpnp 0 0 0 0 e4 bgr_pnp
 Xtrim vdd 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref bgr_trim
 
 Cload vref 0 5p

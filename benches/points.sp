@@ -29,7 +29,7 @@ set num_threads=1
 * works in triode by design as part of one long device.
 op
 let margin = 10
-foreach device xptat.xmn1a xptat.xmn2a xptat.xmn3a xbias.xmb2 xbias.xmb3 xctat.xmn5 xctat.xmn6 xexp.xmn8 xexp.xmn9 xexp.xmn10_1
+foreach device xptat.xmn1a xptat.xmn2a xptat.xmn3a xbias.xmb2 xbias.xmb3 xctat.xmn5 xvgs.xmn6 xexp.xmn8 xexp.xmn9 xvgs.xmn10_1
   let m = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
   if m lt margin
     let margin = m
@@ -63,8 +63,8 @@ echo "weakest branch: $weakest"
 echo "branch_min_ua = $&branch_min_ua"
 
 * MN10 gm/ID at 125 C against the replica's weak-inversion peak 1/(n VT)
-let mn10_gmid = @m.xdut.xexp.xmn10_1.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xdut.xexp.xmn10_1.msky130_fd_pr__nfet_g5v0d10v5[id]
-let mn10_vds = @m.xdut.xexp.xmn10_1.msky130_fd_pr__nfet_g5v0d10v5[vds]
+let mn10_gmid = @m.xdut.xvgs.xmn10_1.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xdut.xvgs.xmn10_1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let mn10_vds = @m.xdut.xvgs.xmn10_1.msky130_fd_pr__nfet_g5v0d10v5[vds]
 echo "mn10_gmid = $&mn10_gmid"
 set gmid_value = "$&mn10_gmid"
 set vds_value = "$&mn10_vds"
@@ -81,7 +81,7 @@ foreach point m40:-40 t27:27 t125:125
   set name = `echo $point | cut -d: -f1`
   set temp = `echo $point | cut -d: -f2`
   op
-  let dveb_mv = 1000*(v(xdut.xptat.e1) - v(xdut.xptat.e2))
+  let dveb_mv = 1000*(v(xdut.e1) - v(xdut.e2))
   let vtln8_mv = 1000*1.380649e-23*($temp + 273.15)/1.602176634e-19*ln(8)
   let error_pct = 100*(dveb_mv/vtln8_mv - 1)
   echo "dveb_{$name}_mv = $&dveb_mv"

@@ -1,38 +1,5 @@
 * Threshold current generator
-.subckt bgr_ctat vdd vss pgc pcas ir5 ictat d6 d6g
-
-* MN6, one 20/1 unit shared with MN10, in weak inversion at IC so that VGS6 sits below VTH
-XMN6 d6 g6 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-
-* R4, 28 long units (315 kOhm), sets IC = VGS6 / R4 to 2.5 uA at 27 C and 1.5 uA or more at 125 C
-XR4_1 g6 r4_1 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_2 r4_1 r4_2 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_3 r4_2 r4_3 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_4 r4_3 r4_4 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_5 r4_4 r4_5 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_6 r4_5 r4_6 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_7 r4_6 r4_7 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_8 r4_7 r4_8 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_9 r4_8 r4_9 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_10 r4_9 r4_10 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_11 r4_10 r4_11 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_12 r4_11 r4_12 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_13 r4_12 r4_13 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_14 r4_13 r4_14 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_15 r4_14 r4_15 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_16 r4_15 r4_16 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_17 r4_16 r4_17 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_18 r4_17 r4_18 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_19 r4_18 r4_19 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_20 r4_19 r4_20 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_21 r4_20 r4_21 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_22 r4_21 r4_22 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_23 r4_22 r4_23 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_24 r4_23 r4_24 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_25 r4_24 r4_25 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_26 r4_25 r4_26 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_27 r4_26 r4_27 vss sky130_fd_pr__res_high_po w=2 l=68
-XR4_28 r4_27 vss vss sky130_fd_pr__res_high_po w=2 l=68
+.subckt bgr_ctat vdd vss pgc pcas ir5 ictat d6 d6g g6
 
 * MN5 follower, wide for a low VGS5 so that d6 stays near 2.1 V at ss, -40 C, 3.0 V
 * (its gate is a port of its own, d6g, so a testbench can break the loop there)
@@ -62,6 +29,5 @@ XMC8 ictat pcas p8c vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=50 as=50 pd=20
 XMCC6 vss d6 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
 
 * wire loads
-Cwd6 d6 vss 10f
 Cwpgc pgc vss 30f
 .ends bgr_ctat

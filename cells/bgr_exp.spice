@@ -1,41 +1,5 @@
 * Exponential current generator
-.subckt bgr_exp vdd vss pg pcas ir5 iexp g8 g8g
-
-* R5, 20 units of the R4 unit for beta = 20 / 28 = 0.714
-XR5_1 ir5 r5_1 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_2 r5_1 r5_2 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_3 r5_2 r5_3 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_4 r5_3 r5_4 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_5 r5_4 r5_5 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_6 r5_5 r5_6 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_7 r5_6 r5_7 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_8 r5_7 r5_8 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_9 r5_8 r5_9 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_10 r5_9 r5_10 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_11 r5_10 r5_11 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_12 r5_11 r5_12 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_13 r5_12 r5_13 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_14 r5_13 r5_14 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_15 r5_14 r5_15 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_16 r5_15 r5_16 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_17 r5_16 r5_17 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_18 r5_17 r5_18 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_19 r5_18 r5_19 vss sky130_fd_pr__res_high_po w=2 l=68
-XR5_20 r5_19 vss vss sky130_fd_pr__res_high_po w=2 l=68
-
-* MN10, twelve MN6 units, 0.24 V or more below VTH and 1.5 uA or more at 125 C
-XMN10_1 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-XMN10_2 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-XMN10_3 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-XMN10_4 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-XMN10_5 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-XMN10_6 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-XMN10_7 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-XMN10_8 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-XMN10_9 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-XMN10_10 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-XMN10_11 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-XMN10_12 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+.subckt bgr_exp vdd vss pg pcas iexp g8 g8g d10
 
 * drain sense feed, 0.6 IP from the core mirror gate, its cascode at L = 2 because it sees only 0.5 V
 XMP9t p9 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=20 ad=12 as=12 pd=49 ps=49
@@ -62,7 +26,6 @@ XMC12 iexp pcas p12c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81
 XMCC8 vss g8 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 
 * wire loads
-Cwd10 d10 vss 10f
 Cwg8 g8 vss 10f
 Cwpe pe vss 20f
 .ends bgr_exp

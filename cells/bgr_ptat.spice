@@ -1,45 +1,5 @@
 * PTAT core
-.subckt bgr_ptat vdd vss pg pcas iptat a ag
-
-* emitter pair: Q1 alone, Q2 as eight separate units for the 1:8 ratio
-XQ1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2b vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2c vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2d vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2e vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-
-* R1, 27 units of the gain resistor unit, sets IP = dVEB / R1 near 2 uA
-XR1_1 r1t r1_1 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_4 r1_3 r1_4 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_5 r1_4 r1_5 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_6 r1_5 r1_6 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_7 r1_6 r1_7 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_8 r1_7 r1_8 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_9 r1_8 r1_9 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_10 r1_9 r1_10 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_11 r1_10 r1_11 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_12 r1_11 r1_12 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_13 r1_12 r1_13 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_14 r1_13 r1_14 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_15 r1_14 r1_15 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_16 r1_15 r1_16 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_17 r1_16 r1_17 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_18 r1_17 r1_18 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_19 r1_18 r1_19 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_20 r1_19 r1_20 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_21 r1_20 r1_21 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_22 r1_21 r1_22 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_23 r1_22 r1_23 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_24 r1_23 r1_24 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_25 r1_24 r1_25 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_26 r1_25 r1_26 vss sky130_fd_pr__res_high_po w=2 l=5
-XR1_27 r1_26 e2 vss sky130_fd_pr__res_high_po w=2 l=5
+.subckt bgr_ptat vdd vss pg pcas iptat a ag e1 r1t e3
 
 * common-gate pair in weak inversion, 400 um2 each; a larger pair slows node ng,
 * which then needs a larger Miller capacitor and slows start-up
@@ -48,9 +8,8 @@ XMN2b ng ng r1t vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
 XMN1a a ng e1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
 XMN1b a ng e1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
 
-* level shift at the density of Q1 and MN1, so MN1 sees the VDS of MN2
+* level shift onto Q3 at the density of Q1 and MN1, so MN1 sees the VDS of MN2
 * (its gate is a port of its own, ag, so a testbench can break the loop there)
-XQ3 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XMN3a pg ag e3 vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=20 ad=30 as=30 pd=121 ps=121
 XMN3b pg ag e3 vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=20 ad=30 as=30 pd=121 ps=121
 
