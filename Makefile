@@ -4,13 +4,17 @@ PYTHON ?= python3
 BENCH ?= op
 CORNER ?= tt
 
-.PHONY: all netlists gmid test signoff check sim docs clean
+.PHONY: all netlists layout gmid test signoff check sim docs clean
 
-all: netlists
+all: netlists layout
 
 # regenerate the resistor array from its generator
 netlists:
 	$(PYTHON) tools/gen_res.py
+
+# every drawn cell into build/gds
+layout:
+	$(PYTHON) layout/abecurve.py
 
 # gm/ID tables from the kit models
 gmid:
@@ -21,7 +25,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off, every configuration in signoff/, after the list of what is still open
-signoff: netlists
+signoff: netlists layout
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	signoff run signoff/abecurve.toml

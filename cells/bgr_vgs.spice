@@ -17,8 +17,4 @@ XMN10_9 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 
 XMN10_10 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 XMN10_11 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 XMN10_12 d10 ir5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-
-* wire loads
-Cwd10 d10 vss 10f
-Cwd6 d6 vss 10f
 .ends bgr_vgs
