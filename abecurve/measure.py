@@ -254,6 +254,19 @@ def settle_time(t, vsource, vout, threshold=3.0, band=0.01):
     return float(max(leave - start, 0.0))
 
 
+
+def overshoot_ratio(vout, tail=0.05):
+    """Peak of vout over its final value, the final value being the mean of the last tail of the points."""
+    vout = _real_array(vout, "output", minimum=3)
+    if not 0 < tail < 1:
+        raise MeasureError("tail must lie between 0 and 1")
+    count = max(1, int(round(tail * vout.size)))
+    final = float(vout[-count:].mean())
+    if final <= 0:
+        raise MeasureError(f"output ends at {final:.3g} V, so a peak over it has no meaning")
+    return float(vout.max() / final)
+
+
 # loop stability
 
 def tian_columns(data, source="data"):

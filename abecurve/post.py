@@ -21,6 +21,7 @@ from abecurve.measure import (
     best_code,
     box_tc_ppm,
     loop_gain_tian,
+    overshoot_ratio,
     phase_margin,
     read_wrdata,
     scale,
@@ -82,6 +83,7 @@ def startup(folder):
     data = read_wrdata(path)
     seconds = settle_time(scale(data), vector(data, "v(vsrc)", path), vector(data, "v(vref)", path), threshold=STARTUP_THRESHOLD)
     _figure("settle_us", seconds * 1e6)
+    _figure("overshoot", overshoot_ratio(vector(data, "v(vref)", path)))
 
 
 def stab(folder):

@@ -16,6 +16,7 @@ from abecurve.measure import (
     best_code,
     box_tc_ppm,
     loop_gain_tian,
+    overshoot_ratio,
     phase_margin,
     read_wrdata,
     scale,
@@ -263,6 +264,35 @@ def test_settle_bad_input():
         settle_time(t[::-1], source, first_order(t, 0.0, 1e-6))
 
 
+
+# overshoot
+
+def test_overshoot_peak_over_final():
+    print("overshoot: a rise that peaks at 1.5 V and settles at 1.2 V")
+    t = np.arange(0, 200e-6, 0.1e-6)
+    vout = 1.2 + 0.3 * np.exp(-((t - 20e-6) / 5e-6) ** 2) * (t > 5e-6)
+    assert overshoot_ratio(vout) == pytest.approx(1.25, rel=1e-3)
+    assert overshoot_ratio(first_order(t, 5e-6, 4e-6)) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_overshoot_takes_the_highest_point_in_either_order():
+    early = np.array([0.0, 1.6, 1.3, 1.2, 1.2, 1.2])
+    late = np.array([0.0, 1.3, 1.6, 1.2, 1.2, 1.2])
+    assert overshoot_ratio(early, tail=0.3) == pytest.approx(1.6 / 1.2)
+    assert overshoot_ratio(late, tail=0.3) == pytest.approx(1.6 / 1.2)
+
+
+def test_overshoot_bad_input():
+    with pytest.raises(MeasureError, match="no meaning"):
+        overshoot_ratio([0.5, 0.2, 0.0, 0.0])
+    with pytest.raises(MeasureError, match="NaN"):
+        overshoot_ratio([0.0, float("nan"), 1.2, 1.2])
+    with pytest.raises(MeasureError, match="points"):
+        overshoot_ratio([1.2])
+    with pytest.raises(MeasureError, match="tail"):
+        overshoot_ratio([0.0, 1.3, 1.2, 1.2], tail=0)
+
+
 # phase margin
 
 def test_phase_margin_one_pole():
@@ -425,6 +455,7 @@ def test_post_startup(tmp_path):
     result, figures = run_post("startup", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["settle_us"] == pytest.approx(60 + 20 * math.log(100) - 100, abs=0.1)
+    assert figures["overshoot"] == pytest.approx(1.0, abs=1e-4)
 
     (tmp_path / "startup.dat").write_text(" time v(vsrc) v(vref)\n 0 0 0\n 1e-6 0.1 garbled\n")
     result, figures = run_post("startup", tmp_path)
