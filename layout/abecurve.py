@@ -310,7 +310,100 @@ def _draw_vgs(unit):
     return cell
 
 
-CELLS = {"bgr_vgs": draw_vgs}
+# ---------------------------------------------------------------------------------------------
+# PNP array (bgr_pnp)
+
+# Q1 in the centre ringed by the eight Q2 units, Q3 and Q4 on the middle row, dummies around
+PNP_PLAN = [
+    ["dummy", "dummy", "dummy", "dummy", "dummy"],
+    ["dummy", "e2", "e2", "e2", "dummy"],
+    ["e3", "e2", "e1", "e2", "e4"],
+    ["dummy", "e2", "e2", "e2", "dummy"],
+    ["dummy", "dummy", "dummy", "dummy", "dummy"],
+]
+
+
+def draw_pnp(lib):
+    unit = lib.device(PNP)
+    return lambda: _draw_pnp(unit)
+
+
+def _draw_pnp(unit):
+    cell = Cell("bgr_pnp")
+    pitch = unit.width + 0.5
+    rows, columns = len(PNP_PLAN), len(PNP_PLAN[0])
+    width, height = columns * pitch - 0.5, rows * pitch - 0.5
+
+    # units, top row first
+    units = {}
+    for row, names in enumerate(PNP_PLAN):
+        for column, net in enumerate(names):
+            units[row, column] = (net, cell.place(unit, column * pitch, (rows - 1 - row) * pitch))
+
+    # collector and base rings of every unit on one metal1 plate along its bottom edge,
+    # joined across the array and up both sides
+    rail_left, rail_right = -1.0, width + 1.0
+    for row in range(rows):
+        y0 = (rows - 1 - row) * pitch
+        cell.paint("metal1", rail_left - 0.25, y0 + 0.25, rail_right + 0.25, y0 + 1.26)
+        for column in range(columns):
+            x0 = column * pitch
+            cell.paint("mcon", x0 + 0.95, y0 + 0.29, x0 + 1.23, y0 + 0.625)
+            cell.paint("mcon", x0 + 5.47, y0 + 0.29, x0 + 5.75, y0 + 0.625)
+            cell.paint("mcon", x0 + 1.60, y0 + 1.04, x0 + 1.88, y0 + 1.21)
+            cell.paint("mcon", x0 + 4.82, y0 + 1.04, x0 + 5.10, y0 + 1.21)
+    cell.paint("metal1", rail_left - 0.25, 0.25, rail_left + 0.25, height)
+    cell.paint("metal1", rail_right - 0.25, 0.25, rail_right + 0.25, height)
+
+    # continuous collector ring around the array, returned to vss on its own rail
+    ring = Rect(rail_left - 1.5, -3.5, rail_right + 1.5, height + 1.5)
+    for side in (Rect(ring.x1, ring.y1, ring.x2, ring.y1 + 0.6), Rect(ring.x1, ring.y2 - 0.6, ring.x2, ring.y2),
+                 Rect(ring.x1, ring.y1, ring.x1 + 0.6, ring.y2), Rect(ring.x2 - 0.6, ring.y1, ring.x2, ring.y2)):
+        cell.paint("psubdiff", side.x1, side.y1, side.x2, side.y2)
+        inset = 0.2
+        cell.paint("locali", side.x1 + 0.08, side.y1 + 0.08, side.x2 - 0.08, side.y2 - 0.08)
+        cell.paint("psc", side.x1 + inset, side.y1 + inset, side.x2 - inset, side.y2 - inset)
+        cell.paint("mcon", side.x1 + inset, side.y1 + inset, side.x2 - inset, side.y2 - inset)
+        cell.paint("metal1", side.x1 + 0.1, side.y1 + 0.1, side.x2 - 0.1, side.y2 - 0.1)
+
+    # dummy emitters onto the plate
+    for (row, column), (net, inst) in units.items():
+        if net == "dummy":
+            emitter = inst.metal1[0]
+            cell.paint("metal1", emitter.x1, inst.box.y1 + 1.0, emitter.x2, emitter.y1 + 0.1)
+
+    # Q2 rows on metal2, joined down the second and fourth columns
+    centre = lambda row, column: (units[row, column][1].metal1[0].cx, units[row, column][1].metal1[0].cy)
+    for row in (1, 3):
+        xs = [centre(row, column)[0] for column in (1, 2, 3)]
+        y = centre(row, 1)[1]
+        cell.wire("metal2", rail_left - 2.0, y, xs[-1], y)
+        for x in xs:
+            cell.via("via1", x, y)
+    for column in (1, 3):
+        x, y = centre(2, column)
+        cell.via("via1", x, y)
+        cell.wire("metal2", x, centre(1, column)[1], x, centre(3, column)[1])
+
+    # Q1, Q3 and Q4 out of the bottom edge on metal3
+    exits = {}
+    for column, net in ((0, "e3"), (2, "e1"), (4, "e4")):
+        x, y = centre(2, column)
+        cell.via("via1", x, y)
+        cell.via("via2", x, y)
+        cell.wire("metal3", x, y, x, -2.0)
+        exits[net] = x
+
+    # labels
+    cell.label("vss", "metal1", rail_left, height / 2)
+    cell.label("vss", "metal1", ring.x1 + 0.3, height / 2, port=False)
+    cell.label("e2", "metal2", rail_left - 1.5, centre(1, 1)[1])
+    for net, x in exits.items():
+        cell.label(net, "metal3", x, -1.8)
+    return cell
+
+
+CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp}
 
 
 def main(argv=None):
