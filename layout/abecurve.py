@@ -310,7 +310,228 @@ def _draw_vgs(unit):
     return cell
 
 
-CELLS = {"bgr_vgs": draw_vgs}
+# ---------------------------------------------------------------------------------------------
+# Resistor array (bgr_res)
+
+sys.path.insert(0, str(ROOT / "tools"))
+import gen_res  # noqa: E402
+
+RES_ROWS = 14
+RES_COLUMNS = 50
+RES_STRIPES = 20
+# metal2 lines over a column, as offsets from its pad centre
+RES_SLOTS = (-0.71, -0.235, 0.235, 0.71)
+LINE = 0.2
+TRACK_PITCH = 0.8
+
+
+def res_chains():
+    """Each series chain as its start net and its sections (units, net at the end)."""
+    trim = [(gen_res.NU, f"tap{gen_res.TAPS - 1}")]
+    trim += [(gen_res.NSEG, f"tap{k - 1}") for k in range(gen_res.TAPS - 1, 0, -1)]
+    return {
+        "r3": ("iptat", trim + [(gen_res.NL, "x"), (gen_res.N2, "e4")]),
+        "r1": ("r1t", [(gen_res.N1, "e2")]),
+        "r4": ("g6", [(gen_res.N4, "vss")]),
+        "r5": ("ir5", [(gen_res.N5, "vss")]),
+    }
+
+
+def res_runs(chains):
+    """Cut every chain into one run per stripe and lay the runs along the path, merging neighbours."""
+    totals = {name: sum(units for units, _ in sections) for name, (_, sections) in chains.items()}
+    order = ["r4", "r3", "r5", "r1"]
+    done = dict.fromkeys(chains, 0)
+    runs = []
+    for stripe in range(RES_STRIPES):
+        for name in order if stripe % 2 == 0 else order[::-1]:
+            end = round(totals[name] * (stripe + 1) / RES_STRIPES)
+            if end == done[name]:
+                continue
+            if runs and runs[-1][0] == name:
+                runs[-1][2] = end
+            else:
+                runs.append([name, done[name], end])
+            done[name] = end
+    return runs
+
+
+def draw_res(lib):
+    length = float(gen_res.UNIT.split("l=")[1])
+    unit = lib.device(RES, w=1.41, l=length, nx=RES_COLUMNS + 2, m=RES_ROWS + 2, guard=1,
+                      full_metal=1, vias=1)
+    return lambda: _draw_res(unit)
+
+
+def _draw_res(unit):
+    cell = Cell("bgr_res")
+    array = cell.place(unit, 0, 0)
+    chains = res_chains()
+    runs = res_runs(chains)
+    units = sum(stop - start for _, start, stop in runs)
+    if units > RES_ROWS * RES_COLUMNS:
+        raise ValueError(f"bgr_res: {units} units do not fit {RES_ROWS} x {RES_COLUMNS}")
+
+    # pads by column and pad row, two pad rows per device row
+    xs = sorted({round(r.x1, 3) for r in array.metal1})
+    ys = sorted({round(r.y1, 3) for r in array.metal1})
+    pads = {(xs.index(round(r.x1, 3)), ys.index(round(r.y1, 3))): r for r in array.metal1}
+
+    def pad(column, row, top):
+        return pads[(column, 2 * row + int(top))]
+
+    # path up and down the columns inside the dummy ring
+    def place(index):
+        column, offset = divmod(index, RES_ROWS)
+        up = column % 2 == 0
+        row = offset if up else RES_ROWS - 1 - offset
+        return column + 1, row + 1, up
+
+    def entry(index):
+        column, row, up = place(index)
+        return pad(column, row, not up)
+
+    def exit_(index):
+        column, row, up = place(index)
+        return pad(column, row, up)
+
+    # net of every chain position
+    def nets(name):
+        start, sections = chains[name]
+        named, position = {0: start}, 0
+        for count, net in sections:
+            position += count
+            named[position] = net
+        return named
+
+    # metal1 joins along every run, nodes that leave the array
+    nodes = []
+    index = 0
+    for name, start, stop in runs:
+        named = nets(name)
+        nodes.append((named.get(start, f"{name}_{start}"), index, entry(index)))
+        for k in range(stop - start - 1):
+            here, there = exit_(index + k), entry(index + k + 1)
+            cell.paint("metal1", min(here.x1, there.x1), min(here.y1, there.y1),
+                       max(here.x2, there.x2), max(here.y2, there.y2))
+            position = start + k + 1
+            if position in named:
+                nodes.append((named[position], index + k, here))
+        nodes.append((named.get(stop, f"{name}_{stop}"), index + stop - start - 1, exit_(index + stop - start - 1)))
+        index += stop - start
+
+    # dummy ring and spare units shorted on metal1
+    last = RES_COLUMNS + 1
+    corner, far = pad(0, 0, False), pad(last, RES_ROWS + 1, True)
+    low, high = pad(0, 0, True), pad(last, RES_ROWS + 1, False)
+    cell.paint("metal1", corner.x1, corner.y1, far.x2, low.y2)
+    cell.paint("metal1", corner.x1, high.y1, far.x2, far.y2)
+    cell.paint("metal1", corner.x1, corner.y1, low.x2, far.y2)
+    cell.paint("metal1", high.x1, corner.y1, far.x2, far.y2)
+    for spare in range(index, RES_ROWS * RES_COLUMNS):
+        column, row, _ = place(spare)
+        bottom, top = pad(column, row, False), pad(column, row, True)
+        cell.paint("metal1", bottom.x1, bottom.y1, bottom.x2, top.y2)
+        cell.paint("metal1", bottom.x2, bottom.y1, pad(column + 1, row, False).x1, bottom.y2)
+
+    # guard ring to the dummy ring
+    for row in range(1, RES_ROWS + 1, 3):
+        y = pad(0, row, False).cy
+        for x, inner in ((array.box.x1, corner.x1), (array.box.x2, far.x2)):
+            cell.via("mcon", x, y)
+            outer = x - 0.2 if x < inner else x + 0.2
+            cell.paint("metal1", min(outer, inner), y - 0.2, max(outer, inner), y + 0.2)
+
+    # every node leaves on metal2 over its column, links and ports share a channel
+    top_edge, bottom_edge = array.box.y2, array.box.y1
+    by_net = {}
+    for node in nodes:
+        by_net.setdefault(node[0], []).append(node)
+    columns = {}
+    for node in nodes:
+        columns.setdefault(place(node[1])[0], []).append(node)
+
+    def span(node, down):
+        return (bottom_edge - 100, node[2].cy + 0.5) if down else (node[2].cy - 0.5, top_edge + 100)
+
+    def crowding(down):
+        excess = 0
+        for group in columns.values():
+            spans = [span(node, down[node[0]]) for node in group]
+            excess += max(0, max(sum(a <= y <= b for a, b in spans) for _, y in spans) - len(RES_SLOTS))
+            excess += max(0, max(sum(a <= y <= b for a, b in spans) for y, _ in spans) - len(RES_SLOTS))
+        return excess
+
+    # start each net towards its nearer channel, then flip nets while a column has too many lines
+    down = {}
+    for net, group in by_net.items():
+        rows = [place(index)[1] for _, index, _ in group]
+        down[net] = sum(rows) / len(rows) <= (RES_ROWS + 1) / 2
+    excess = crowding(down)
+    for _ in range(len(by_net)):
+        if excess == 0:
+            break
+        trials = []
+        for net in by_net:
+            down[net] = not down[net]
+            trials.append((crowding(down), net))
+            down[net] = not down[net]
+        best, net = min(trials)
+        if best >= excess:
+            break
+        down[net], excess = not down[net], best
+    if excess:
+        raise RuntimeError(f"bgr_res: {excess} lines too many over the columns")
+
+    # slots by interval colouring in each column
+    lines = {True: {}, False: {}}
+    for column, group in columns.items():
+        ends = [None] * len(RES_SLOTS)
+        for node in sorted(group, key=lambda node: span(node, down[node[0]])[0]):
+            low, high = span(node, down[node[0]])
+            slot = next(k for k, end in enumerate(ends) if end is None or end < low)
+            ends[slot] = high
+            lines[down[node[0]]].setdefault(node[0], []).append((node[2].cx + RES_SLOTS[slot], node[2]))
+
+    # vss from the dummy columns into both channels
+    for down in (True, False):
+        row = 0 if down else RES_ROWS + 1
+        lines[down].setdefault("vss", [])
+        lines[down]["vss"] += [(pad(0, row, not down).cx, pad(0, row, not down)),
+                               (pad(last, row, not down).cx, pad(last, row, not down))]
+
+    # tracks on metal3 below and above the array
+    ports = ["vss", "r1t", "e2", "iptat", "x", "e4", "g6", "ir5"] + [f"tap{k}" for k in range(gen_res.TAPS)]
+    labels = {}
+    for down, channel in lines.items():
+        ends = []
+        spans = sorted((min(x for x, _ in g) - 0.5, max(x for x, _ in g) + 0.5, net) for net, g in channel.items())
+        for x1, x2, net in spans:
+            track = next((k for k, end in enumerate(ends) if end + 1.0 < x1), len(ends))
+            if track == len(ends):
+                ends.append(x2)
+            ends[track] = x2
+            y = bottom_edge - 1.2 - track * TRACK_PITCH if down else top_edge + 1.2 + track * TRACK_PITCH
+            cell.wire("metal3", x1, y, x2, y)
+            for x, rect in channel[net]:
+                cell.via("via1", x, rect.cy)
+                cell.wire("metal2", x, rect.cy, x, y, LINE)
+                cell.via("via2", x, y)
+            # fill between neighbouring slots of one net to avoid a notch between their vias
+            xs_net = sorted(x for x, _ in channel[net])
+            for left, right in zip(xs_net, xs_net[1:]):
+                if right - left < 0.6:
+                    cell.paint("metal2", left, y - 0.2, right, y + 0.2)
+            if net in ports and net not in labels:
+                labels[net] = (x1 + 0.3, y)
+
+    # labels
+    for net in ports:
+        cell.label(net, "metal3", *labels[net])
+    return cell
+
+
+CELLS = {"bgr_vgs": draw_vgs, "bgr_res": draw_res}
 
 
 def main(argv=None):

@@ -13,7 +13,6 @@ NL = 99
 N4 = 311
 N5 = 222
 TAPS = 16
-WIRE_FF = 20
 
 OUTPUT = Path(__file__).resolve().parent.parent / "cells" / "bgr_res.spice"
 
@@ -57,11 +56,6 @@ def build():
     lines += ["", "* R5"]
     series(lines, "r5", "ir5", "vss", N5, f"beta = {N5} / {N4}")
 
-    lines += ["", "* Wire loads"]
-    for net in ["iptat", "x", "r1t", "g6", "ir5"]:
-        lines.append(f"Cw{net} {net} vss {WIRE_FF}f ; estimated wire, removed after layout")
-    for k in range(TAPS):
-        lines.append(f"Cwtap{k} tap{k} vss {WIRE_FF}f ; estimated tap route to the tree")
     lines += ["", ".ends bgr_res", ""]
     return "\n".join(lines)
 
