@@ -46,9 +46,12 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alter vtrim1 dc = level1
   alter vtrim2 dc = level2
   alter vtrim3 dc = level3
+  * An operating point first: a temperature sweep begun right after alter repeats
+  * gmin stepping at every point, which takes minutes on the extracted arrays.
+  op
   dc temp -40 125 5
   wrdata tc_{$code}.dat v(vref)
-  destroy dc1
+  destroy all
   setplot const
 end
 .endc
