@@ -3,27 +3,27 @@
 .subckt bgr_trim vdd vss trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref
 
 * Pull an open pin set to code 8
-* Each pull is off at code 8 with the pins driven to the rails, and a 1 kOhm driver drops under 3 mV across it.
+* Each pull is off at code 8 with the pins driven to the rails, and a 1 kOhm driver drops under 5 mV across it.
 * The kit's models stop at L = 20, so each pull is two L = 20 devices in series.
-XU3a trim3 vss pull3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.3 uA against a low pin at 3.3 V (gm/ID tables, pfet L 20 halved)
-XU3b pull3 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.3 uA against a low pin at 3.3 V (gm/ID tables, pfet L 20 halved)
-XD2a trim2 vdd pull2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 1.2 uA against a high pin at 3.3 V (gm/ID tables, nfet L 20 halved)
-XD2b pull2 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 1.2 uA against a high pin at 3.3 V (gm/ID tables, nfet L 20 halved)
-XD1a trim1 vdd pull1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 1.2 uA against a high pin at 3.3 V (gm/ID tables, nfet L 20 halved)
-XD1b pull1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 1.2 uA against a high pin at 3.3 V (gm/ID tables, nfet L 20 halved)
-XD0a trim0 vdd pull0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 1.2 uA against a high pin at 3.3 V (gm/ID tables, nfet L 20 halved)
-XD0b pull0 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 1.2 uA against a high pin at 3.3 V (gm/ID tables, nfet L 20 halved)
+XU3a trim3 vss pull3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.8 uA into a low pin at 3.3 V, 1.4 uA at most (gm/ID tables, pfet L 20)
+XU3b pull3 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.8 uA into a low pin at 3.3 V, 1.4 uA at most (gm/ID tables, pfet L 20)
+XD2a trim2 vdd pull2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.5 uA from a high pin at 3.3 V, 4.9 uA at most (gm/ID tables, nfet L 20)
+XD2b pull2 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.5 uA from a high pin at 3.3 V, 4.9 uA at most (gm/ID tables, nfet L 20)
+XD1a trim1 vdd pull1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.5 uA from a high pin at 3.3 V, 4.9 uA at most (gm/ID tables, nfet L 20)
+XD1b pull1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.5 uA from a high pin at 3.3 V, 4.9 uA at most (gm/ID tables, nfet L 20)
+XD0a trim0 vdd pull0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.5 uA from a high pin at 3.3 V, 4.9 uA at most (gm/ID tables, nfet L 20)
+XD0b pull0 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.5 uA from a high pin at 3.3 V, 4.9 uA at most (gm/ID tables, nfet L 20)
 
 * Input stages with a low threshold
 * The weak PMOS is gated by the pin, so a stage draws current only while a high sits more than a threshold below vdd.
-XIP0 select0_n trim0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.2 uA at a 1.8 V high from 3.6 V (gm/ID tables)
-XIN0 select0_n trim0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 ; 47 uA/um at 1.8 V, holds the output within mV of vss
-XIP1 select1_n trim1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.2 uA at a 1.8 V high from 3.6 V (gm/ID tables)
-XIN1 select1_n trim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 ; 47 uA/um at 1.8 V, holds the output within mV of vss
-XIP2 select2_n trim2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.2 uA at a 1.8 V high from 3.6 V (gm/ID tables)
-XIN2 select2_n trim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 ; 47 uA/um at 1.8 V, holds the output within mV of vss
-XIP3 select3_n trim3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.2 uA at a 1.8 V high from 3.6 V (gm/ID tables)
-XIN3 select3_n trim3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 ; 47 uA/um at 1.8 V, holds the output within mV of vss
+XIP0 select0_n trim0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.26 to 0.33 uA at a 1.8 V high from 3.6 V (gm/ID tables, pfet L 20)
+XIN0 select0_n trim0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 ; 47 uA/um at 1.8 V against the weak PMOS puts the threshold at 0.72 to 1.02 V
+XIP1 select1_n trim1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.26 to 0.33 uA at a 1.8 V high from 3.6 V (gm/ID tables, pfet L 20)
+XIN1 select1_n trim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 ; 47 uA/um at 1.8 V against the weak PMOS puts the threshold at 0.72 to 1.02 V
+XIP2 select2_n trim2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.26 to 0.33 uA at a 1.8 V high from 3.6 V (gm/ID tables, pfet L 20)
+XIN2 select2_n trim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 ; 47 uA/um at 1.8 V against the weak PMOS puts the threshold at 0.72 to 1.02 V
+XIP3 select3_n trim3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.26 to 0.33 uA at a 1.8 V high from 3.6 V (gm/ID tables, pfet L 20)
+XIN3 select3_n trim3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 ; 47 uA/um at 1.8 V against the weak PMOS puts the threshold at 0.72 to 1.02 V
 
 * Full-swing select of each pin
 XP0 select0 select0_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 ; static input, drives 8 switch gates only
