@@ -15,7 +15,4 @@ XMB3 pcas ncas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
 * at ss, -40 C, 3.0 V and 0.2 V on every cascode at ff, 125 C, 3.6 V
 XMB4 pcas pcas vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=1.25 as=1.25 pd=6 ps=6
 
-* wire loads
-Cwpcas pcas vss 50f
-Cwncas ncas vss 20f
 .ends bgr_bias

@@ -28,6 +28,4 @@ XMC8 ictat pcas p8c vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=50 as=50 pd=20
 * MCC6, 400 um2 of gate on d6, the dominant pole, for 85 degrees at both temperature ends
 XMCC6 vss d6 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
 
-* wire loads
-Cwpgc pgc vss 30f
 .ends bgr_ctat

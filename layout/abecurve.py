@@ -623,7 +623,267 @@ def _draw_res(unit):
     return cell
 
 
-CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res}
+# ---------------------------------------------------------------------------------------------
+# Shared pieces of the mirror cells (bgr_bias, bgr_ctat)
+
+ROW_GAP = 0.8
+
+
+def tap(cell, x, y):
+    """A via1 onto a 0.23 um metal1 stripe or pad, on its own metal1 pad."""
+    cell.paint("metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    cell.via("via1", x, y)
+
+
+def top_pads(inst):
+    """Gate pads along the top of a generated MOS, left to right."""
+    flat = [r for r in inst.metal1 if r.x2 - r.x1 > r.y2 - r.y1]
+    top = max(r.y1 for r in flat)
+    return sorted([r for r in flat if abs(r.y1 - top) < 1e-6], key=lambda r: r.x1)
+
+
+def guard_metal(inst):
+    """The metal1 bar over the guard ring's bottom side."""
+    return min(inst.metal1, key=lambda r: r.y1)
+
+
+def tie(cell, inst):
+    """Short every terminal of a dummy to its guard ring with one metal1 plate."""
+    bar, pad = guard_metal(inst), top_pads(inst)[0]
+    cell.paint("metal1", bar.x1, bar.y1, bar.x2, pad.y2)
+
+
+def place_row(cell, devices, x, y):
+    """Devices left to right with a fixed gap, bottoms aligned."""
+    placed = []
+    for device in devices:
+        placed.append(cell.place(device, x, y))
+        x += device.width + ROW_GAP
+    return placed
+
+
+def join_guards(cell, row, x_end=None):
+    """One metal1 bar along the bottom guard bars of a row, optionally run out to x_end."""
+    bar = guard_metal(row[0])
+    x1, x2 = bar.x1, guard_metal(row[-1]).x2
+    if x_end is not None:
+        x1, x2 = min(x1, x_end - 0.16), max(x2, x_end + 0.16)
+    cell.paint("metal1", x1, bar.y1, x2, bar.y2)
+    return bar.cy
+
+
+def spine(cell, x, ys):
+    """A metal3 line down the left channel with a via2 onto each metal2 track it joins."""
+    cell.wire("metal3", x, min(ys), x, max(ys))
+    for y in ys:
+        cell.via("via2", x, y)
+
+
+# ---------------------------------------------------------------------------------------------
+# Cascode bias lines (bgr_bias)
+
+def draw_bias(lib):
+    copy = lib.device(PFET, w=24, l=20, nf=1, full_metal=1, viagb=100, viagt=0)
+    diode = lib.device(PFET, w=2.5, l=20, nf=1, full_metal=1, viagb=100, viagt=0)
+    sink = lib.device(NFET, w=4, l=8, nf=1, full_metal=1, viagb=100, viagt=0)
+    return lambda: _draw_bias(copy, diode, sink)
+
+
+def _draw_bias(copy, diode, sink):
+    cell = Cell("bgr_bias")
+
+    # PMOS row above the NMOS pair, which has a dummy at each end
+    low = place_row(cell, [sink] * 4, 0, 0)
+    high = place_row(cell, [copy, copy, diode], 0, sink.height + 3.0)
+    mb1t, mb1b, mb4 = high
+    dummies, (mb2, mb3) = (low[0], low[3]), low[1:3]
+    y_low, y_high = low[0].box.y1, high[0].box.y1
+    x_left = min(low[0].box.x1, high[0].box.x1)
+
+    # left channel: vdd and vss on metal2, ncas and pcas on metal3
+    x_vdd, x_vss, x_ncas, x_pcas = x_left - 5.0, x_left - 4.0, x_left - 2.5, x_left - 1.5
+
+    # PMOS tracks, pg on the gate pads
+    tracks = {"vdd": y_high + 1.5, "pcas": y_high + 3.0, "b1": y_high + 4.5, "ncas": y_high + 6.0}
+    tracks["pg"] = top_pads(mb1t)[0].cy
+    for net, x1, x2 in (("vdd", x_vdd, mb4.box.x2), ("pcas", x_pcas, mb4.box.x2),
+                        ("b1", mb1t.box.x1, mb1b.box.x2), ("ncas", x_ncas, mb1b.box.x2),
+                        ("pg", x_left - 6.0, mb1b.box.x2)):
+        cell.wire("metal2", x1, tracks[net], x2, tracks[net])
+    for inst, (source, drain) in ((mb1t, ("vdd", "b1")), (mb1b, ("b1", "ncas")), (mb4, ("vdd", "pcas"))):
+        left, right = inst.stripes()
+        tap(cell, left.cx, tracks[source])
+        tap(cell, right.cx, tracks[drain])
+    for inst in (mb1t, mb1b):
+        pad = top_pads(inst)[0]
+        tap(cell, pad.cx, pad.cy)
+    pad = top_pads(mb4)[0]
+    tap(cell, pad.cx, pad.cy)
+    cell.wire("metal2", pad.cx, pad.cy, pad.cx, tracks["pcas"])
+
+    # PMOS guard rings to vdd
+    y_well = join_guards(cell, high, x_vdd)
+    tap(cell, x_vdd, y_well)
+
+    # NMOS tracks, ncas on the gate pads
+    rails = {"vss": y_low + 1.5, "ncas": y_low + 3.0, "pcas": y_low + 4.5, "gate": top_pads(mb2)[0].cy}
+    cell.wire("metal2", x_vss, rails["vss"], mb3.box.x2, rails["vss"])
+    cell.wire("metal2", x_ncas, rails["ncas"], mb2.box.x2, rails["ncas"])
+    cell.wire("metal2", x_pcas, rails["pcas"], mb3.box.x2, rails["pcas"])
+    cell.wire("metal2", x_ncas, rails["gate"], mb3.box.x2, rails["gate"])
+    for inst, drain in ((mb2, "ncas"), (mb3, "pcas")):
+        left, right = inst.stripes()
+        tap(cell, left.cx, rails["vss"])
+        tap(cell, right.cx, rails[drain])
+        pad = top_pads(inst)[0]
+        tap(cell, pad.cx, pad.cy)
+    for inst in dummies:
+        tie(cell, inst)
+    y_guard = join_guards(cell, low, x_vss)
+    tap(cell, x_vss, y_guard)
+    cell.wire("metal2", x_vss, y_guard, x_vss, rails["vss"])
+
+    # channel lines
+    cell.wire("metal2", x_vdd, y_well, x_vdd, tracks["vdd"])
+    spine(cell, x_ncas, [rails["ncas"], rails["gate"], tracks["ncas"]])
+    spine(cell, x_pcas, [rails["pcas"], tracks["pcas"]])
+
+    # labels on the left edge
+    cell.label("vdd", "metal2", x_vdd, tracks["vdd"])
+    cell.label("vss", "metal2", x_vss, rails["vss"])
+    cell.label("pg", "metal2", x_left - 5.8, tracks["pg"])
+    cell.label("pcas", "metal3", x_pcas, rails["pcas"] + 1.0)
+    cell.label("ncas", "metal3", x_ncas, rails["ncas"] + 1.0)
+    return cell
+
+
+# ---------------------------------------------------------------------------------------------
+# CTAT mirror, follower and gate capacitor (bgr_ctat)
+
+# every mirror device is two halves, placed mirror-symmetric about the row's centre
+CTAT_ORDER = ["dummy", "5", "6", "7", "8", "8", "7", "6", "5", "dummy"]
+CASCODE_ORDER = ["dummy", "5", "7", "8", "dummy"]
+
+
+def draw_ctat(lib):
+    half = lib.device(PFET, w=25, l=20, nf=1, full_metal=1, viagb=100, viagt=0)
+    cascode = lib.device(PFET, w=25, l=4, nf=4, full_metal=1, viagb=100, viagt=0)
+    follower = lib.device(NFET, w=20, l=1, nf=1, full_metal=1, viagb=100, viagt=0)
+    capacitor = lib.device(NFET, w=20, l=20, nf=1, full_metal=1, viagb=100, viagt=0)
+    return lambda: _draw_ctat(half, cascode, follower, capacitor)
+
+
+def _draw_ctat(half, cascode, follower, capacitor):
+    cell = Cell("bgr_ctat")
+
+    # cascodes with MN5 and MCC6 at the bottom, lower mirror row, upper mirror row
+    y_cascode = 0.0
+    y_lower = y_cascode + cascode.height + ROW_GAP
+    y_upper = y_lower + half.height + ROW_GAP
+    cascodes = place_row(cell, [cascode] * len(CASCODE_ORDER), 0, y_cascode)
+    mn5, mcc6 = place_row(cell, [follower, capacitor], cascodes[-1].box.x2 + 3.0, y_cascode)
+    lower = place_row(cell, [half] * len(CTAT_ORDER), 0, y_lower)
+    upper = place_row(cell, [half] * len(CTAT_ORDER), 0, y_upper)
+
+    # left channel, metal3 lines and the port column
+    spines = {net: -1.5 - k for k, net in enumerate(["p5", "p6", "p7", "p8", "p5c", "p7c", "p8c", "d6", "pgc", "vdd"])}
+    x_port = -12.0
+
+    # track heights above each row's bottom edge
+    upper_tracks = {"vdd": 2.0, "p5": 3.0, "p6": 4.0, "p7": 5.0, "p8": 6.0}
+    lower_tracks = {"p5": 3.0, "p6": 4.0, "p7": 5.0, "p8": 6.0, "p5c": 8.0, "d6": 9.0, "p7c": 10.0, "p8c": 11.0}
+    cascode_tracks = {"p5c": 3.0, "p7c": 4.0, "p8c": 5.0, "pgc": 7.0, "ir5": 8.0, "ictat": 9.0,
+                      "g6": 10.0, "vss": 11.0, "d6": 12.0, "d6g": 13.0}
+    joins = {}
+
+    def track(net, y, x_end, x_start=None):
+        start = x_start if x_start is not None else spines.get(net, x_port)
+        cell.wire("metal2", start, y, x_end, y)
+        joins.setdefault(net, []).append(y)
+
+    # mirror rows: upper halves from vdd, lower halves in series below them
+    for row, y0, tracks in ((upper, y_upper, upper_tracks), (lower, y_lower, lower_tracks)):
+        for net, offset in tracks.items():
+            track(net, y0 + offset, row[-1].box.x2)
+        gate_y = top_pads(row[0])[0].cy
+        track("pgc", gate_y, row[-1].box.x2)
+        for role, inst in zip(CTAT_ORDER, row):
+            if role == "dummy":
+                tie(cell, inst)
+                continue
+            left, right = inst.stripes()
+            if row is upper:
+                source, drain = "vdd", "p" + role
+            else:
+                source, drain = "p" + role, {"5": "p5c", "6": "d6", "7": "p7c", "8": "p8c"}[role]
+            tap(cell, left.cx, y0 + tracks[source])
+            tap(cell, right.cx, y0 + tracks[drain])
+            pad = top_pads(inst)[0]
+            tap(cell, pad.cx, pad.cy)
+        y_guard = join_guards(cell, row, spines["vdd"])
+        tap(cell, spines["vdd"], y_guard)
+        joins["vdd"].append(y_guard)
+
+    # cascodes: sources on the outer stripes, drains between, pcas on the gate pads
+    drains = {"5": "pgc", "7": "ir5", "8": "ictat"}
+    end = cascodes[-2].box.x2
+    for net in ("p5c", "p7c", "p8c"):
+        track(net, y_cascode + cascode_tracks[net], end)
+    track("ir5", y_cascode + cascode_tracks["ir5"], end)
+    track("ictat", y_cascode + cascode_tracks["ictat"], end)
+    track("pgc", y_cascode + cascode_tracks["pgc"], mn5.box.x2)
+    pcas_y = top_pads(cascodes[0])[0].cy
+    track("pcas", pcas_y, end)
+    for role, inst in zip(CASCODE_ORDER, cascodes):
+        if role == "dummy":
+            tie(cell, inst)
+            continue
+        for k, stripe in enumerate(inst.stripes()):
+            net = "p" + role + "c" if k % 2 == 0 else drains[role]
+            tap(cell, stripe.cx, y_cascode + cascode_tracks[net])
+        for pad in top_pads(inst):
+            tap(cell, pad.cx, pad.cy)
+    y_guard = join_guards(cell, cascodes, spines["vdd"])
+    tap(cell, spines["vdd"], y_guard)
+    joins["vdd"].append(y_guard)
+
+    # MN5 from pgc to g6, gate on d6g
+    track("g6", y_cascode + cascode_tracks["g6"], mn5.box.x2)
+    track("d6g", y_cascode + cascode_tracks["d6g"], mn5.box.x2)
+    left, right = mn5.stripes()
+    tap(cell, left.cx, y_cascode + cascode_tracks["pgc"])
+    tap(cell, right.cx, y_cascode + cascode_tracks["g6"])
+    pad = top_pads(mn5)[0]
+    tap(cell, pad.cx, pad.cy)
+    cell.wire("metal2", pad.cx, pad.cy, pad.cx, y_cascode + cascode_tracks["d6g"])
+
+    # MCC6 gate on d6, channel ends and both guard rings on vss
+    track("vss", y_cascode + cascode_tracks["vss"], mcc6.box.x2)
+    track("d6", y_cascode + cascode_tracks["d6"], mcc6.box.x2)
+    for stripe in mcc6.stripes():
+        tap(cell, stripe.cx, y_cascode + cascode_tracks["vss"])
+    pad = top_pads(mcc6)[0]
+    tap(cell, pad.cx, pad.cy)
+    cell.wire("metal2", pad.cx, pad.cy, pad.cx, y_cascode + cascode_tracks["d6"])
+    y_guard = join_guards(cell, [mn5, mcc6])
+    x_sink = mcc6.stripes()[-1].cx
+    tap(cell, x_sink, y_guard)
+    cell.wire("metal2", x_sink, y_guard, x_sink, y_cascode + cascode_tracks["vss"])
+
+    # channel lines
+    for net, x in spines.items():
+        spine(cell, x, joins[net])
+
+    # labels on the left edge
+    for net in ("pcas", "ir5", "ictat", "g6", "vss", "d6g"):
+        cell.label(net, "metal2", x_port + 0.3, joins[net][0])
+    cell.label("vdd", "metal3", spines["vdd"], joins["vdd"][0])
+    cell.label("pgc", "metal3", spines["pgc"], y_cascode + cascode_tracks["pgc"])
+    cell.label("d6", "metal3", spines["d6"], y_cascode + cascode_tracks["d6"])
+    return cell
+
+
+CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat}
 
 
 def main(argv=None):
