@@ -20,7 +20,7 @@ Xctat vdd 0 pgc pcas ir5 x drv rcv g6 bgr_ctat
 Xexp vdd 0 pg pcas x g8 g8 d10 bgr_exp
 Xpnp 0 e1 e2 e3 e4 bgr_pnp
 Xres 0 r1t e2 iptat x e4 g6 ir5 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 bgr_res
-Xvgs 0 d6 g6 d10 ir5 bgr_vgs
+Xvgs 0 drv g6 d10 ir5 bgr_vgs
 Xtrim vdd 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref bgr_trim
 Cload vref 0 5p
 
