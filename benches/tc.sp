@@ -16,6 +16,11 @@ Rtrim0 drive0 trim0 1k
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 abecurve
 Cload vref 0 5p
 
+* The switch-tree nodes off the selected path are held only by leakage, so without a
+* shunt every point of a temperature sweep falls back to gmin stepping and the extracted
+* run takes many minutes; 1 TOhm moves vref by well under a microvolt.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -46,8 +51,6 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alter vtrim1 dc = level1
   alter vtrim2 dc = level2
   alter vtrim3 dc = level3
-  * An operating point first: a temperature sweep begun right after alter repeats
-  * gmin stepping at every point, which takes minutes on the extracted arrays.
   op
   dc temp -40 125 5
   wrdata tc_{$code}.dat v(vref)
