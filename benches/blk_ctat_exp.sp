@@ -82,7 +82,7 @@ foreach tc -40 27 125
   let vds_margin[8] = v(vdd) - v(xexp.p9c) - abs(@m.xexp.xmp9b.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   let vds_margin[9] = abs(@m.xexp.xmc9.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xexp.xmc9.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   let vds_margin[10] = v(vdd) - v(xexp.p10c) - abs(@m.xexp.xmp10b.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let vds_margin[11] = abs(@m.xexp.xmc10.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xexp.xmc10.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let vds_margin[11] = abs(@m.xexp.xmc10a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xexp.xmc10a.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   let sat_margin_v_{$tname} = vecmin(vds_margin)
   print sat_margin_v_{$tname}
 

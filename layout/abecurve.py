@@ -623,7 +623,264 @@ def _draw_res(unit):
     return cell
 
 
-CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res}
+# ---------------------------------------------------------------------------------------------
+# Exponential current generator (bgr_exp)
+
+def draw_exp(lib):
+    metal = dict(nf=1, full_metal=1, viagb=100, viagt=0)
+    units = {
+        "mirror": lib.device(PFET, w=40, l=20, **metal),
+        "sense": lib.device(PFET, w=24, l=20, **metal),
+        "cascode": lib.device(PFET, w=20, l=4, **metal),
+        "mc9": lib.device(PFET, w=6, l=2, **metal),
+        "mcc8": lib.device(NFET, w=40, l=20, **metal),
+        "mn9": lib.device(NFET, w=4, l=2, **metal),
+        "mn8": lib.device(NFET, w=20, l=1, **metal),
+    }
+    return lambda: _draw_exp(units)
+
+
+def gate_pad(inst, side):
+    """Gate pad of a MOS of any width: a flat metal1 bar other than the guard bar."""
+    pads = [r for r in inst.metal1 if r.x2 - r.x1 >= r.y2 - r.y1 and r.y1 > inst.box.y1 + 0.3]
+    return max(pads, key=lambda r: r.cy) if side == "top" else min(pads, key=lambda r: r.cy)
+
+
+def _draw_exp(units):
+    cell = Cell("bgr_exp")
+    gap, row_gap = 0.8, 3.0
+
+    def contact(stripe, y):
+        cell.paint("metal1", stripe.cx - 0.16, y - 0.16, stripe.cx + 0.16, y + 0.16)
+        cell.via("via1", stripe.cx, y)
+
+    def strap(net, y, xs):
+        cell.wire("metal2", min(xs), y, max(xs), y)
+        return (net, y)
+
+    def gate_up(inst, y):
+        pad = gate_pad(inst, "top")
+        contact(pad, pad.cy)
+        cell.wire("metal2", pad.cx, pad.cy, pad.cx, y)
+        return pad.cx
+
+    def gate_down(inst, y):
+        pad = gate_pad(inst, "bottom")
+        contact(pad, pad.cy)
+        cell.wire("metal2", pad.cx, pad.cy, pad.cx, y)
+        return pad.cx
+
+    def link(x, y1, y2):
+        cell.via("via2", x, y1)
+        cell.via("via2", x, y2)
+        cell.wire("metal3", x, y1, x, y2)
+
+    def join_guards(insts, x_left, y_strap):
+        bars = [inst.guard_bars()[0] for inst in insts]
+        cell.paint("metal1", x_left - 0.16, bars[0].y1, bars[-1].x2, bars[0].y2)
+        cell.wire("metal1", x_left, bars[0].cy, x_left, y_strap)
+        contact(Rect(x_left, y_strap, x_left, y_strap), y_strap)
+
+    mirror, sense, cascode = units["mirror"], units["sense"], units["cascode"]
+    pitch = mirror.width + gap
+    column = [k * pitch for k in range(5)]
+    trunk = -2.5
+
+    # NMOS row along the bottom: MCC8, MN9, MN8
+    mcc8 = cell.place(units["mcc8"], 10.0, 0.0)
+    mn9 = cell.place(units["mn9"], mcc8.box.x2 + gap, 0.0)
+    mn8 = cell.place(units["mn8"], mn9.box.x2 + gap, 0.0)
+    top_n = mcc8.box.y2
+
+    # cascode row: MC10 and MC12 halves as ABBA between dummies, MC9 beside them
+    y_c = top_n + 5.0
+    centre = column[1] + pitch - gap / 2
+    step = cascode.width + gap
+    start = centre - (6 * step - gap) / 2
+    roles_c = ["dummy", "mc10", "mc12", "mc12", "mc10", "dummy"]
+    row_c = [(role, cell.place(cascode, start + k * step, y_c)) for k, role in enumerate(roles_c)]
+    top_c = row_c[0][1].box.y2
+    mc9 = cell.place(units["mc9"], column[4] + 9.0, top_c - units["mc9"].height)
+
+    # lower and upper mirror rows, crossed so each series pair sits on a diagonal
+    y_b = top_c + row_gap
+    roles_b = ["dummy", "mp12b", "mp10b", "dummy"]
+    row_b = [(role, cell.place(mirror, column[k], y_b)) for k, role in enumerate(roles_b)]
+    mp9b = cell.place(sense, column[4], y_b + mirror.height - sense.height)
+    top_b = y_b + mirror.height
+    y_t = top_b + row_gap
+    roles_t = ["dummy", "mp10t", "mp12t", "dummy"]
+    row_t = [(role, cell.place(mirror, column[k], y_t)) for k, role in enumerate(roles_t)]
+    mp9t = cell.place(sense, column[4], y_t + mirror.height - sense.height)
+    top_t = y_t + mirror.height
+    right = mp9t.box.x2 + 2.0
+
+    # one well over every PMOS, all bodies on vdd
+    cell.paint("nwell", column[0] - 0.6, y_c - 0.6, mp9t.box.x2 + 0.6, top_t + 0.6)
+
+    # link columns on metal3
+    x_pe, x_p10, x_p12, x_p9 = 40.0, column[1] + mirror.width + 1.0, column[2] + mirror.width + 1.0, mp9t.box.x2 + 0.5
+    x_p10c, x_p12c, x_p9c, x_pg = 60.0, 48.0, mp9b.box.x2 - 4.5, column[4] + 5.0
+    x_iexp, x_g8, x_g8c, x_d10 = 46.0, 22.0, mc9.box.x2 + 1.0, 36.0
+    bottom = -5.0
+
+    # upper row: sources on vdd, drains p10, p12, p9
+    by_role = dict(row_t)
+    levels = {"vdd": y_t + 38, "p10": y_t + 30, "p12": y_t + 26, "p9": y_t + 22}
+    for role, inst in row_t:
+        left, right_stripe = inst.stripes()
+        contact(left, levels["vdd"])
+        if role == "dummy":
+            contact(right_stripe, levels["vdd"])
+            pad = gate_pad(inst, "top")
+            contact(pad, pad.cy)
+            cell.wire("metal2", pad.cx, pad.cy, pad.cx, levels["vdd"])
+        else:
+            contact(right_stripe, levels["p10" if role == "mp10t" else "p12"])
+    left, right_stripe = mp9t.stripes()
+    contact(left, levels["vdd"])
+    contact(right_stripe, levels["p9"])
+    strap("vdd", levels["vdd"], [trunk, mp9t.stripes()[1].cx])
+    strap("p10", levels["p10"], [by_role["mp10t"].stripes()[1].cx, x_p10])
+    strap("p12", levels["p12"], [by_role["mp12t"].stripes()[1].cx, x_p12])
+    strap("p9", levels["p9"], [mp9t.stripes()[1].cx, x_p9])
+    gate_t = top_t + 1.0
+    pe_t = [gate_up(by_role[role], gate_t) for role in ("mp10t", "mp12t")]
+    cell.wire("metal2", min(pe_t), gate_t, max(pe_t), gate_t)
+    pg_t = gate_up(mp9t, gate_t)
+    cell.wire("metal2", x_pg, gate_t, right, gate_t)
+    join_guards([inst for _, inst in row_t], -1.5, levels["vdd"])
+    upper = levels
+
+    # lower row: p12 and p10 in, p12c and p10c out, MP9b from p9 to p9c
+    by_role = dict(row_b)
+    levels = {"vdd": y_b + 38, "p12": y_b + 34, "p10": y_b + 30, "p9": y_b + 26,
+              "p12c": y_b + 22, "p10c": y_b + 18, "p9c": y_b + 20}
+    for role, inst in row_b:
+        left, right_stripe = inst.stripes()
+        if role == "dummy":
+            contact(left, levels["vdd"])
+            contact(right_stripe, levels["vdd"])
+            pad = gate_pad(inst, "top")
+            contact(pad, pad.cy)
+            cell.wire("metal2", pad.cx, pad.cy, pad.cx, levels["vdd"])
+        else:
+            pair = role[2:4]
+            contact(left, levels[f"p{pair}"])
+            contact(right_stripe, levels[f"p{pair}c"])
+    left, right_stripe = mp9b.stripes()
+    contact(left, levels["p9"])
+    contact(right_stripe, levels["p9c"])
+    strap("vdd", levels["vdd"], [trunk, row_b[-1][1].stripes()[1].cx])
+    strap("p12", levels["p12"], [by_role["mp12b"].stripes()[0].cx, x_p12])
+    strap("p10", levels["p10"], [by_role["mp10b"].stripes()[0].cx, x_p10])
+    strap("p9", levels["p9"], [left.cx, x_p9])
+    strap("p12c", levels["p12c"], [by_role["mp12b"].stripes()[1].cx, x_p12c])
+    strap("p10c", levels["p10c"], [by_role["mp10b"].stripes()[1].cx, x_p10c])
+    strap("p9c", levels["p9c"], [right_stripe.cx, x_p9c])
+    gate_b = top_b + 1.0
+    pe_b = [gate_up(by_role[role], gate_b) for role in ("mp12b", "mp10b")]
+    cell.wire("metal2", min(pe_b), gate_b, max(pe_b), gate_b)
+    pg_b = gate_up(mp9b, gate_b)
+    cell.wire("metal2", x_pg, gate_b, pg_b, gate_b)
+    join_guards([inst for _, inst in row_b], -1.5, levels["vdd"])
+    for net, x in (("p10", x_p10), ("p12", x_p12), ("p9", x_p9)):
+        link(x, levels[net], upper[net])
+    link(x_pg, gate_b, gate_t)
+    lower = levels
+
+    # cascode row: sources p10c and p12c, drains pe and iexp, MC9 from p9c to g8
+    levels = {"vdd": y_c + 19, "p10c": y_c + 16, "p12c": y_c + 13, "pe": y_c + 10, "iexp": y_c + 7,
+              "p9c": mc9.box.y1 + 5.5, "g8": mc9.box.y1 + 3.0}
+    drains = {"mc10": "pe", "mc12": "iexp"}
+    gates_c = []
+    for role, inst in row_c:
+        left, right_stripe = inst.stripes()
+        if role == "dummy":
+            contact(left, levels["vdd"])
+            contact(right_stripe, levels["vdd"])
+            pad = gate_pad(inst, "top")
+            contact(pad, pad.cy)
+            cell.wire("metal2", pad.cx, pad.cy, pad.cx, levels["vdd"])
+        else:
+            contact(left, levels[f"p{role[2:]}c"])
+            contact(right_stripe, levels[drains[role]])
+    gate_c = top_c + 1.0
+    for role, inst in row_c:
+        if role != "dummy":
+            gates_c.append(gate_up(inst, gate_c))
+    left, right_stripe = mc9.stripes()
+    contact(left, levels["p9c"])
+    contact(right_stripe, levels["g8"])
+    gates_c.append(gate_up(mc9, gate_c))
+    cell.wire("metal2", min(gates_c), gate_c, right, gate_c)
+    stripes = {role: [inst.stripes() for r, inst in row_c if r == role] for role in ("mc10", "mc12")}
+    strap("vdd", levels["vdd"], [trunk, row_c[-1][1].stripes()[1].cx])
+    strap("p10c", levels["p10c"], [s[0].cx for s in stripes["mc10"]] + [x_p10c])
+    strap("p12c", levels["p12c"], [s[0].cx for s in stripes["mc12"]] + [x_p12c])
+    strap("pe", levels["pe"], [s[1].cx for s in stripes["mc10"]] + [x_pe])
+    strap("iexp", levels["iexp"], [s[1].cx for s in stripes["mc12"]] + [x_iexp])
+    strap("p9c", levels["p9c"], [left.cx, x_p9c])
+    strap("g8", levels["g8"], [right_stripe.cx, x_g8c])
+    join_guards([inst for _, inst in row_c], row_c[0][1].box.x1 - 1.5, levels["vdd"])
+    for net, x in (("p10c", x_p10c), ("p12c", x_p12c), ("p9c", x_p9c)):
+        link(x, levels[net], lower[net])
+    cell.wire("metal2", trunk, levels["vdd"], trunk, upper["vdd"])
+
+    # NMOS row: MCC8 and MN9 sources on vss, MN9 gate and MN8 source on d10, MN8 drain on pe
+    rows_n = {"vss": 3.8, "mn9_drain": 2.0, "d10": 7.0, "pe": 14.0, "g8": -1.5}
+    for stripe in mcc8.stripes():
+        contact(stripe, rows_n["vss"])
+    sink, drain9 = mn9.stripes()
+    contact(sink, rows_n["vss"])
+    contact(drain9, rows_n["mn9_drain"])
+    cell.wire("metal2", drain9.cx, rows_n["mn9_drain"], drain9.cx, rows_n["g8"])
+    source8, drain8 = mn8.stripes()
+    contact(source8, rows_n["d10"])
+    contact(drain8, rows_n["pe"])
+    gate9 = gate_up(mn9, rows_n["d10"])
+    strap("d10", rows_n["d10"], [gate9, source8.cx, x_d10])
+    strap("pe", rows_n["pe"], [drain8.cx, x_pe])
+    cap_gate = gate_down(mcc8, rows_n["g8"])
+    strap("g8", rows_n["g8"], [cap_gate, drain9.cx, x_g8])
+    gate8 = gate_down(mn8, bottom)
+    strap("vss", rows_n["vss"], [trunk - 1.5, sink.cx])
+    join_guards([mcc8, mn9, mn8], mcc8.box.x1 - 1.5, rows_n["vss"])
+
+    # pe from MN8 up through the cascode drains to both mirror gate lines
+    cell.via("via2", x_pe, rows_n["pe"])
+    cell.via("via2", x_pe, levels["pe"])
+    cell.via("via2", x_pe, gate_b)
+    cell.via("via2", x_pe, gate_t)
+    cell.wire("metal3", x_pe, rows_n["pe"], x_pe, gate_t)
+
+    # g8 from the capacitor and MN9 up to MC9 through the gap above the NMOS row
+    y_gap = top_n + 2.0
+    cell.via("via2", x_g8, rows_n["g8"])
+    cell.via("via2", x_g8, y_gap)
+    cell.wire("metal3", x_g8, bottom, x_g8, y_gap)
+    cell.wire("metal2", x_g8, y_gap, x_g8c, y_gap)
+    link(x_g8c, y_gap, levels["g8"])
+
+    # d10 and iexp down to the bottom edge
+    cell.via("via2", x_d10, rows_n["d10"])
+    cell.wire("metal3", x_d10, bottom, x_d10, rows_n["d10"])
+    cell.via("via2", x_iexp, levels["iexp"])
+    cell.wire("metal3", x_iexp, bottom, x_iexp, levels["iexp"])
+
+    # labels
+    cell.label("vdd", "metal2", trunk, (levels["vdd"] + upper["vdd"]) / 2)
+    cell.label("vss", "metal2", trunk - 1.2, rows_n["vss"])
+    cell.label("pg", "metal2", right - 0.3, gate_t)
+    cell.label("pcas", "metal2", right - 0.3, gate_c)
+    cell.label("iexp", "metal3", x_iexp, bottom + 0.2)
+    cell.label("g8", "metal3", x_g8, bottom + 0.2)
+    cell.label("g8g", "metal2", gate8, bottom + 0.2)
+    cell.label("d10", "metal3", x_d10, bottom + 0.2)
+    return cell
+
+
+CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_exp": draw_exp}
 
 
 def main(argv=None):
