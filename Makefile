@@ -35,7 +35,7 @@ signoff: netlists layout
 check: test signoff
 
 # one bench at one corner while working
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/abecurve.toml $(BENCH) --corner $(CORNER)
 
 # plots and datasheet from the last signoff run (needs matplotlib)
