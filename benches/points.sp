@@ -21,6 +21,13 @@ XMreplica dreplica greplica 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=1
 Vgreplica greplica 0 dc 0.5
 Vdreplica dreplica 0 dc 1.0
 
+* replica of one MN1 or MN2 unit at the pair's own source, drain and gate voltages;
+* its geometry must follow the unit in cells/bgr_ptat.spice
+XMpair dpair gpair spair 0 sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14 ad=7 as=7 pd=29 ps=29
+Vspair spair 0 dc 0.7
+Vgspair gpair spair dc 0.5
+Vdspair dpair spair dc 1.0
+
 .control
 set num_threads=1
 
@@ -46,6 +53,49 @@ end
 let sat_margin_mv = 1000*margin
 echo "tightest stack: $tightest"
 echo "sat_margin_mv = $&sat_margin_mv"
+
+* inversion coefficient of MN1 and MN2 at the corner's own temperature, from gm/ID against
+* the replica's weak-inversion peak 1/(n VT) and the EKV form gm n VT / ID = 2 / (1 + sqrt(1 + 4 IC))
+* The peak is the first maximum met walking down from strong inversion, as in tools/gmid.py,
+* because the kit's model shows a second, spurious gm/ID rise below about 1e-10 A/um. The sweep
+* is short because every point of it re-solves the whole reference.
+foreach pair xmn1a:e1 xmn2a:r1t
+  set device = `echo $pair | cut -d: -f1`
+  set source = `echo $pair | cut -d: -f2`
+  let pair_gmid = @m.xdut.xptat.{$device}.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xdut.xptat.{$device}.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let pair_vds = @m.xdut.xptat.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let pair_vs = v(xdut.xptat.{$source})
+  let sweep_start = v(xdut.xptat.ng) - pair_vs - 0.3
+  let sweep_stop = v(xdut.xptat.ng) - pair_vs + 0.1
+  echo "{$device}_gmid = $&pair_gmid"
+  set gmid_value = "$&pair_gmid"
+  set vs_value = "$&pair_vs"
+  set vds_value = "$&pair_vds"
+  set start_value = "$&sweep_start"
+  set stop_value = "$&sweep_stop"
+  alter vspair dc = $vs_value
+  alter vdspair dc = $vds_value
+  dc vgspair $start_value $stop_value 0.02
+  let gmid_pair = deriv(ln(abs(i(vdspair))))
+
+  * walk down from strong inversion to the first maximum
+  let index = length(gmid_pair) - 1
+  while index > 0
+    let below = gmid_pair[index - 1]
+    let here = gmid_pair[index]
+    if below le here
+      break
+    end
+    let index = index - 1
+  end
+  let pair_peak = gmid_pair[index]
+  let pair_ratio = $gmid_value/pair_peak
+  let pair_ic = ((2/pair_ratio - 1)^2 - 1)/4
+  echo "{$device}_peak = $&pair_peak"
+  echo "{$device}_wi_ratio = $&pair_ratio"
+  echo "{$device}_ic = $&pair_ic"
+  setplot op1
+end
 
 * lowest branch current at 125 C, whatever the corner's temperature
 set temp = 125

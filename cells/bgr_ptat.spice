@@ -41,12 +41,17 @@ XR1_25 r1_24 r1_25 vss sky130_fd_pr__res_high_po w=2 l=5
 XR1_26 r1_25 r1_26 vss sky130_fd_pr__res_high_po w=2 l=5
 XR1_27 r1_26 e2 vss sky130_fd_pr__res_high_po w=2 l=5
 
-* common-gate pair in weak inversion, 400 um2 each; a larger pair slows node ng,
-* which then needs a larger Miller capacitor and slows start-up
-XMN2a ng ng r1t vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
-XMN2b ng ng r1t vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
-XMN1a a ng e1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
-XMN1b a ng e1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
+* common-gate pair, four 14/14 units each (W/L 4, 784 um2), to be drawn common-centroid:
+* at 0.5 uA a unit the L = 8 and 20 um tables give gm/ID near 0.8 of the weak-inversion
+* peak; a wider or larger pair loads ng and costs PTAT phase margin
+XMN2a ng ng r1t vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14 ad=7 as=7 pd=29 ps=29
+XMN2b ng ng r1t vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14 ad=7 as=7 pd=29 ps=29
+XMN2c ng ng r1t vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14 ad=7 as=7 pd=29 ps=29
+XMN2d ng ng r1t vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14 ad=7 as=7 pd=29 ps=29
+XMN1a a ng e1 vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14 ad=7 as=7 pd=29 ps=29
+XMN1b a ng e1 vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14 ad=7 as=7 pd=29 ps=29
+XMN1c a ng e1 vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14 ad=7 as=7 pd=29 ps=29
+XMN1d a ng e1 vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14 ad=7 as=7 pd=29 ps=29
 
 * level shift at the density of Q1 and MN1, so MN1 sees the VDS of MN2
 * (its gate is a port of its own, ag, so a testbench can break the loop there)
@@ -72,20 +77,21 @@ XMC2 ng pcas p2c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=
 XMC3 pg pcas p3c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 XMC4 iptat pcas p4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
 
-* Miller split from a to pg, about 10 pF, so the loop crosses over near 100 kHz
-* well below the pole of pg; PMOS gate capacitors in anti-parallel hold their sum
-* whichever of a and pg is higher
-XCCa1 a pg a a sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
-XCCp1 pg a pg pg sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
-XCCa2 a pg a a sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
-XCCp2 pg a pg pg sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
-XCCa3 a pg a a sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
-XCCp3 pg a pg pg sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
-XCCa4 a pg a a sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
-XCCp4 pg a pg pg sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+* Miller split from a to pg, eight 30 x 30 um MIM units (14.6 pF at 2 fF/um2) placed over
+* the core; fewer units leave the ng pole too close to crossover, and more slow start-up.
+* The metal3 bottom plate (c1) goes on pg, the lower-impedance node, to keep its parasitic
+* off node a.
+XCM1 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM2 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM3 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM4 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM5 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM6 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM7 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM8 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* wire loads
+* wire loads; pg carries the MIM bottom plate, about 7200 um2 of metal3 at 15 aF/um2
 Cwa a vss 20f
-Cwpg pg vss 50f
+Cwpg pg vss 160f
 Cwng ng vss 20f
 .ends bgr_ptat
