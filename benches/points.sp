@@ -28,6 +28,10 @@ Vspair spair 0 dc 0.7
 Vgspair gpair spair dc 0.5
 Vdspair dpair spair dc 1.0
 
+* Each point of the replica sweeps re-solves the whole reference; a 1 TOhm node shunt
+* lets it converge without gmin stepping.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 
@@ -59,15 +63,16 @@ echo "sat_margin_mv = $&sat_margin_mv"
 * The peak is the first maximum met walking down from strong inversion, as in tools/gmid.py,
 * because the kit's model shows a second, spurious gm/ID rise below about 1e-10 A/um. The sweep
 * is short because every point of it re-solves the whole reference.
-foreach pair xmn1a:e1 xmn2a:r1t
+foreach pair xptat.xmn1a:e1:xmn1a xptat.xmn2a:r1t:xmn2a
   set device = `echo $pair | cut -d: -f1`
   set source = `echo $pair | cut -d: -f2`
-  let pair_gmid = @m.xdut.xptat.{$device}.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xdut.xptat.{$device}.msky130_fd_pr__nfet_g5v0d10v5[id]
-  let pair_vds = @m.xdut.xptat.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]
-  let pair_vs = v(xdut.xptat.{$source})
+  let pair_gmid = @m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let pair_vds = @m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let pair_vs = v(xdut.{$source})
   let sweep_start = v(xdut.xptat.ng) - pair_vs - 0.3
   let sweep_stop = v(xdut.xptat.ng) - pair_vs + 0.1
-  echo "{$device}_gmid = $&pair_gmid"
+  set short = `echo $pair | cut -d: -f3`
+  echo "{$short}_gmid = $&pair_gmid"
   set gmid_value = "$&pair_gmid"
   set vs_value = "$&pair_vs"
   set vds_value = "$&pair_vds"
@@ -91,9 +96,9 @@ foreach pair xmn1a:e1 xmn2a:r1t
   let pair_peak = gmid_pair[index]
   let pair_ratio = $gmid_value/pair_peak
   let pair_ic = ((2/pair_ratio - 1)^2 - 1)/4
-  echo "{$device}_peak = $&pair_peak"
-  echo "{$device}_wi_ratio = $&pair_ratio"
-  echo "{$device}_ic = $&pair_ic"
+  echo "{$short}_peak = $&pair_peak"
+  echo "{$short}_wi_ratio = $&pair_ratio"
+  echo "{$short}_ic = $&pair_ic"
   setplot op1
 end
 
