@@ -18,8 +18,9 @@ Cload vref 0 5p
 
 * The switch-tree nodes off the selected path are held only by leakage, so without a
 * shunt every point of a temperature sweep falls back to gmin stepping and the extracted
-* run takes many minutes; 1 TOhm moves vref by well under a microvolt.
-.option rshunt=1e12
+* run takes many minutes; 1 TOhm moves vref by well under a microvolt. KLU solves the
+* extracted arrays about twice as fast.
+.option rshunt=1e12 klu
 
 .control
 set num_threads=1
