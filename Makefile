@@ -4,7 +4,7 @@ PYTHON ?= python3
 BENCH ?= op
 CORNER ?= tt
 
-.PHONY: all netlists layout gmid test signoff check sim docs clean
+.PHONY: all netlists layout gmid test signoff check sim crossings docs clean
 
 all: netlists layout
 
@@ -37,6 +37,11 @@ check: test signoff
 # one bench at one corner while working
 sim: netlists layout
 	signoff sim signoff/abecurve.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings that the sign-off corners do not pair
+# (outside CI; its record goes in doc/crossings.rst)
+crossings: netlists layout
+	signoff sim sweeps/crossings.toml op startup pnp_block res_block vgs_block bias_block ctat_block exp_block --samples 0 2>&1 | tee build/crossings.log
 
 # plots and datasheet from the last signoff run (needs matplotlib)
 docs:

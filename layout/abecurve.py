@@ -2,6 +2,7 @@
 """Abecurve layout"""
 
 import argparse
+import importlib.util
 import os
 import subprocess
 import sys
@@ -1139,7 +1140,204 @@ def _draw_exp(units):
     return cell
 
 
-CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat, "bgr_exp": draw_exp}
+# ---------------------------------------------------------------------------------------------
+# Top cell (abecurve): the leaves in one row between two wiring channels
+
+TOP_ORDER = ["bgr_startup", "bgr_bias", "bgr_ptat", "bgr_pnp", "bgr_res", "bgr_trim", "bgr_vgs", "bgr_ctat", "bgr_exp"]
+TOP_GAP = 6.0
+TRACK = 1.0
+# a drop is a metal4 line from a port straight down or up into a channel
+DROP_CLEAR = 0.75
+SLIDE = 0.1
+STACK = {"metal1": ["via1", "via2", "via3"], "metal2": ["via2", "via3"], "metal3": ["via3"]}
+ABOVE = {"metal1": ["metal2", "metal3", "metal4"], "metal2": ["metal3", "metal4"], "metal3": ["metal4"]}
+
+
+def read_leaf(folder, name):
+    """Bounding box, port labels and own shapes of a drawn leaf, from its .mag."""
+    path = Path(folder) / f"{name}.mag"
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: draw {name} before the top cell")
+    lines = path.read_text().splitlines()
+    layers, layer, boxes, ports = {}, None, [], []
+    transform = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if line.startswith("<< "):
+            layer = line[3:-3]
+            continue
+        if words[:1] == ["use"]:
+            layer = None
+        elif words[:1] == ["transform"]:
+            transform = [int(word) for word in words[1:7]]
+        elif words[:1] == ["box"] and transform:
+            a, b, c, d, e, f = transform
+            x1, y1, x2, y2 = (int(word) for word in words[1:5])
+            corners = [(a * x + b * y + c, d * x + e * y + f) for x in (x1, x2) for y in (y1, y2)]
+            boxes.append(Rect(min(p[0] for p in corners) * GRID, min(p[1] for p in corners) * GRID,
+                              max(p[0] for p in corners) * GRID, max(p[1] for p in corners) * GRID))
+            transform = None
+        elif words[:1] == ["rect"] and layer and layer not in ("checkpaint", "labels", "properties"):
+            x1, y1, x2, y2 = (int(word) * GRID for word in words[1:5])
+            layers.setdefault(layer, []).append(Rect(x1, y1, x2, y2))
+        elif words[:1] == ["flabel"] and index + 1 < len(lines) and lines[index + 1].startswith("port"):
+            x1, y1, x2, y2 = (int(word) * GRID for word in words[2:6])
+            ports.append((words[-1], words[1], (x1 + x2) / 2, (y1 + y2) / 2))
+    shapes = [rect for rects in layers.values() for rect in rects] + boxes
+    # a contact is metal on both of its layers
+    for contact, metals in {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"),
+                            "via3": ("metal3", "metal4"), "mcon": ("metal1",)}.items():
+        for metal in metals:
+            layers.setdefault(metal, []).extend(layers.get(contact, []))
+    bbox = Rect(min(r.x1 for r in shapes), min(r.y1 for r in shapes), max(r.x2 for r in shapes), max(r.y2 for r in shapes))
+    return bbox, ports, {name: merge(rects) for name, rects in layers.items()}
+
+
+def top_connections():
+    """Map each leaf instance's ports to the top cell's nets."""
+    # the netlist reader of the project's probe script, loaded by path because this
+    # script's own name hides the abecurve package
+    spec = importlib.util.spec_from_file_location("abecurve_probe", ROOT / "abecurve" / "probe.py")
+    probe = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(probe)
+    parse_subckts = probe.parse_subckts
+    top = parse_subckts((ROOT / "cells" / "abecurve.spice").read_text())["abecurve"]
+    connections = {}
+    for instance, (nets, cell, _) in top["devices"].items():
+        ports = parse_subckts((ROOT / "cells" / f"{cell}.spice").read_text())[cell]["ports"]
+        if len(ports) != len(nets):
+            raise ValueError(f"abecurve: {instance} has {len(nets)} nets for {len(ports)} ports of {cell}")
+        connections[cell] = dict(zip(ports, nets))
+    return top["ports"], connections
+
+
+def near(rects, x, y, distance):
+    return any(r.x1 - distance < x < r.x2 + distance and r.y1 - distance < y < r.y2 + distance for r in rects)
+
+
+def draw_top(lib):
+    return lambda: _draw_top(lib.magic.folder)
+
+
+def _draw_top(folder):
+    cell = Cell("abecurve")
+    pins, connections = top_connections()
+
+    # leaves in a row, bottoms aligned
+    leaves, x = {}, 0.0
+    for name in TOP_ORDER:
+        bbox, ports, shapes = read_leaf(folder, name)
+        dx, dy = x - bbox.x1, -bbox.y1
+        cell.use(name, x, 0.0)
+        moved = {layer: [r.moved(dx, dy) for r in rects] for layer, rects in shapes.items()}
+        leaves[name] = (bbox.moved(dx, dy), [(net, layer, px + dx, py + dy) for net, layer, px, py in ports], moved)
+        x += bbox.x2 - bbox.x1 + TOP_GAP
+    bottom = min(box.y1 for box, _, _ in leaves.values()) - 3.0
+    top = max(box.y2 for box, _, _ in leaves.values()) + 3.0
+
+    # every place a port's via stack and metal4 drop could go
+    wanted = []
+    for name, (box, ports, shapes) in leaves.items():
+        for port, layer, px, py in ports:
+            net = connections[name][port]
+            shape = next((r for r in shapes.get(layer, []) if r.x1 <= px <= r.x2 and r.y1 <= py <= r.y2), None)
+            points = [(px, py)]
+            if shape is not None and shape.x2 - shape.x1 > shape.y2 - shape.y1:
+                for step in range(1, 400):
+                    for candidate in (px - step * SLIDE, px + step * SLIDE):
+                        if shape.x1 + 0.3 <= candidate <= shape.x2 - 0.3:
+                            points.append((candidate, py))
+            options = []
+            for vx, vy in points:
+                if any(near(shapes.get(upper, []), vx, vy, 0.6) for upper in ABOVE[layer][:-1]):
+                    continue
+                for direction in sorted(("down", "up"), key=lambda d: abs(vy - (bottom if d == "down" else top))):
+                    end_y = bottom if direction == "down" else top
+                    low, high = min(vy, end_y), max(vy, end_y)
+                    if any(r.x1 - DROP_CLEAR < vx < r.x2 + DROP_CLEAR and r.y1 < high and low < r.y2
+                           for r in shapes.get("metal4", [])):
+                        continue
+                    options.append((net, vx, low, high, direction, (layer, vy)))
+            if not options:
+                raise ValueError(f"abecurve: {name}.{port} has no place for a drop")
+            wanted.append((f"{name}.{port}", options))
+
+    def clash(first, second):
+        return (abs(first[1] - second[1]) < DROP_CLEAR and first[2] - DROP_CLEAR < second[3]
+                and second[2] < first[3] + DROP_CLEAR)
+
+    # choose greedily, fewest options first, moving one blocking drop where that frees a place
+    chosen = {}
+    for key, options in sorted(wanted, key=lambda item: len(item[1])):
+        free = next((option for option in options if not any(clash(option, other) for other in chosen.values())), None)
+        if free is None:
+            for option in options:
+                blockers = [other for other in chosen if clash(option, chosen[other])]
+                if len(blockers) != 1:
+                    continue
+                blocker = blockers[0]
+                others = [chosen[k] for k in chosen if k != blocker] + [option]
+                moved = next((alt for alt in dict(wanted)[blocker] if not any(clash(alt, other) for other in others)), None)
+                if moved is not None:
+                    chosen[blocker], free = moved, option
+                    break
+        if free is None:
+            raise ValueError(f"abecurve: no free drop for {key}")
+        chosen[key] = free
+    drops = list(chosen.values())
+
+    # channel tracks, one a net in each channel, and a bridge for nets in both
+    channels = {"down": {}, "up": {}}
+    for net, vx, _, _, direction, _ in drops:
+        channels[direction].setdefault(net, [])
+        channels[direction][net].append(vx)
+    track_y = {}
+    for direction, nets in channels.items():
+        for index, net in enumerate(sorted(nets, key=lambda n: min(nets[n]))):
+            track_y[direction, net] = bottom - index * TRACK if direction == "down" else top + index * TRACK
+    left = min(box.x1 for box, _, _ in leaves.values()) - 3.0
+    both = [net for net in channels["down"] if net in channels["up"]]
+    bridge_x = {net: left - index * TRACK for index, net in enumerate(sorted(both))}
+    for net, bx in bridge_x.items():
+        channels["down"][net].append(bx)
+        channels["up"][net].append(bx)
+        cell.wire("metal4", bx, track_y["down", net], bx, track_y["up", net])
+        cell.via("via3", bx, track_y["down", net])
+        cell.via("via3", bx, track_y["up", net])
+        cell.paint("metal4", bx - 0.25, track_y["down", net] - 0.25, bx + 0.25, track_y["down", net] + 0.25)
+        cell.paint("metal4", bx - 0.25, track_y["up", net] - 0.25, bx + 0.25, track_y["up", net] + 0.25)
+
+    # top pins with no drop in a channel still get a track start
+    for direction, nets in channels.items():
+        for net, xs in nets.items():
+            start = min(xs + [left - len(both) * TRACK - 1.0]) if net in pins else min(xs)
+            stop = max(max(xs), start + 1.0)
+            cell.wire("metal3", start, track_y[direction, net], stop, track_y[direction, net])
+
+    # stacked and landing vias get 0.5 um pads to meet the metals' minimum area
+    def pad(layers, x, y):
+        for metal in layers:
+            cell.paint(metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    for net, vx, low, high, direction, (layer, vy) in drops:
+        for via in STACK[layer]:
+            cell.via(via, vx, vy)
+        pad(ABOVE[layer], vx, vy)
+        cell.wire("metal4", vx, low, vx, high)
+        cell.via("via3", vx, track_y[direction, net])
+        pad(["metal4"], vx, track_y[direction, net])
+
+    # pins on the left ends of their tracks
+    pin_x = left - len(both) * TRACK - 1.0
+    for net in pins:
+        direction = "down" if net in channels["down"] else "up"
+        if net not in channels[direction]:
+            raise ValueError(f"abecurve: pin {net} reaches no leaf")
+        cell.label(net, "metal3", pin_x, track_y[direction, net])
+    return cell
+
+
+CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat, "bgr_exp": draw_exp, "abecurve": draw_top}
 
 
 def main(argv=None):
