@@ -73,7 +73,5 @@ XS2_3 level2_3 select2 level3_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.
 XS3_0 level3_0 select3_n vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 ; small junction leakage, 0.4 V overdrive at ss_cold
 XS3_1 level3_1 select3 vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 ; small junction leakage, 0.4 V overdrive at ss_cold
 
-* Wire load
-Cwvref vref vss 30f ; estimated route to the vref pin
 
 .ends bgr_trim

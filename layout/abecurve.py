@@ -1139,7 +1139,227 @@ def _draw_exp(units):
     return cell
 
 
-CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat, "bgr_exp": draw_exp}
+# Trim selector (bgr_trim)
+
+TRIM_PITCH = 7.2
+# rails and lines as offsets from a band's centre line
+TRIM_RAIL = 1.125
+TRIM_LINES = {"vdd": 2.6, "trim": -2.6, "vss": -3.6, "vref": -4.6}
+
+
+def draw_trim(lib):
+    metal = dict(nf=1, full_metal=1, viagb=100, viagt=0)
+    units = {
+        "switch": lib.device(NFET, w=1, l=0.5, **metal),
+        "nlong": lib.device(NFET, w=0.42, l=20, **metal),
+        "plong": lib.device(PFET, w=0.42, l=20, **metal),
+        "n1": lib.device(NFET, w=1, l=1, **metal),
+        "p1": lib.device(PFET, w=1, l=1, **metal),
+    }
+    return lambda: _draw_trim(units)
+
+
+def _draw_trim(units):
+    cell = Cell("bgr_trim")
+    switch = units["switch"]
+    pitch = switch.width + 0.8
+    centres = [-k * TRIM_PITCH for k in range(4)]
+
+    def centred(device, x, yc):
+        return cell.place(device, x, yc - device.height / 2)
+
+    def drop(x, y1, y2):
+        """A metal2 line from a via1 at y1 to a via2 at y2."""
+        cell.wire("metal2", x, y1, x, y2)
+        cell.via("via2", x, y2)
+
+    # switch rows: level 1 in tap order, each later switch under the middle of its pair
+    rows = [[centred(switch, k * pitch, centres[0]) for k in range(16)]]
+    for level in (1, 2):
+        above = rows[-1]
+        rows.append([centred(switch, (above[2 * k].box.x1 + above[2 * k + 1].box.x1) / 2, centres[level])
+                     for k in range(len(above) // 2)])
+    # the root pair sits at the left edge to keep vref short
+    rows.append([centred(switch, k * pitch, centres[3]) for k in range(2)])
+    x_end = rows[0][-1].box.x2 + 1.0
+    x_spine = -1.0
+    x_edge = -2.0
+
+    for level, row in enumerate(rows):
+        yc = centres[level]
+
+        # gate rails, select_n on top and select below
+        top = (yc + TRIM_RAIL - 0.085, yc + TRIM_RAIL + 0.085)
+        bottom = (yc - TRIM_RAIL - 0.085, yc - TRIM_RAIL + 0.085)
+        x_first = row[0].box.cx - 0.3
+        cell.paint("metal1", x_first, top[0], x_end, top[1])
+        cell.paint("metal1", x_first, bottom[0], x_end, bottom[1])
+        for k, inst in enumerate(row):
+            if k % 2 == 0:
+                pad = inst.gate_pads("top")[0]
+                cell.paint("metal1", pad.x1, pad.y1, pad.x2, top[1])
+            else:
+                pad = inst.gate_pads("bottom")[0]
+                cell.paint("metal1", pad.x1, bottom[0], pad.x2, pad.y2)
+        for y in (yc + TRIM_RAIL, yc - TRIM_RAIL):
+            tap(cell, x_end, y)
+            cell.wire("metal2", x_end, y, x_end + 0.7, y)
+            cell.via("via2", x_end + 0.7, y)
+
+        # body rings along one bar, out to the vss spine
+        bar = guard_metal(row[0])
+        cell.paint("metal1", x_spine - 0.16, bar.y1, guard_metal(row[-1]).x2, bar.y2)
+        tap(cell, x_spine, bar.cy)
+
+        # inputs up, outputs down
+        for inst in row:
+            source, drain = inst.stripes()
+            tap(cell, source.cx, source.cy)
+            tap(cell, drain.cx, drain.cy)
+
+    # taps to the top edge
+    y_top = centres[0] + 3.6
+    for k, inst in enumerate(rows[0]):
+        source = inst.stripes()[0]
+        cell.wire("metal2", source.cx, source.cy, source.cx, y_top)
+        cell.label(f"tap{k}", "metal2", source.cx, y_top - 0.3)
+
+    # level nodes in the channel under each row
+    for level in (0, 1):
+        y = centres[level] - 2.6
+        for k, target in enumerate(rows[level + 1]):
+            outputs = [rows[level][2 * k + j].stripes()[1].cx for j in (0, 1)]
+            entry = target.stripes()[0]
+            xs = outputs + [entry.cx]
+            cell.wire("metal2", min(xs), y, max(xs), y)
+            for x in outputs:
+                cell.wire("metal2", x, centres[level], x, y)
+            cell.wire("metal2", entry.cx, entry.cy, entry.cx, y)
+    # level 3 on two tracks: the left pair above, the right pair below
+    for k, y in ((0, centres[2] - 2.6), (1, centres[2] - 3.6)):
+        outputs = [rows[2][2 * k + j].stripes()[1].cx for j in (0, 1)]
+        entry = rows[3][k].stripes()[0]
+        xs = outputs + [entry.cx]
+        cell.wire("metal2", min(xs), y, max(xs), y)
+        for x in outputs:
+            cell.wire("metal2", x, centres[2], x, y)
+        cell.wire("metal2", entry.cx, entry.cy, entry.cx, y)
+
+    # vref from both root outputs to the left edge on metal3
+    y_vref = centres[3] + TRIM_LINES["vref"]
+    outputs = [inst.stripes()[1].cx for inst in rows[3]]
+    for x in outputs:
+        drop(x, centres[3], y_vref)
+    cell.wire("metal3", x_edge, y_vref, max(outputs), y_vref)
+
+    # tree vss spine down to the lowest vss line
+    y_vss = centres[3] + TRIM_LINES["vss"]
+    drop(x_spine, guard_metal(rows[0][0]).cy, y_vss)
+
+    # pin stages beside the tree, one band per pin
+    np_gap = 1.8
+    x_right = None
+    for pin, yc in enumerate(centres):
+        lines = {net: yc + offset for net, offset in TRIM_LINES.items() if net != "vref"}
+        pulls = units["plong"] if pin == 3 else units["nlong"]
+        x = x_end + 1.5
+        xn = centred(units["n1"], x, yc)
+        xin = centred(units["n1"], xn.box.x2 + 0.8, yc)
+        xp = centred(units["p1"], xin.box.x2 + np_gap, yc)
+        xip = centred(units["plong"], xp.box.x2 + 0.8, yc)
+        pull_b = centred(pulls, xip.box.x2 + np_gap, yc)
+        pull_a = centred(pulls, pull_b.box.x2 + 0.8, yc)
+        x_right = pull_a.box.x2 + 1.0
+        if pin == 3:
+            # one well under MIP3 and the PMOS pull, which share vdd
+            cell.paint("nwell", xip.box.x1 - 0.475, yc - 1.695, pull_a.box.x2 + 0.475, yc + 1.695)
+        y_sn, y_s = yc + TRIM_RAIL, yc - TRIM_RAIL
+
+        # select_n and select lines on metal3 from the tree rails
+        cell.wire("metal3", x_end + 0.7, y_sn, xip.stripes()[0].cx, y_sn)
+        cell.wire("metal3", x_end + 0.7, y_s, xp.stripes()[0].cx, y_s)
+
+        def tie(inst, stripe, net):
+            """A supply stripe and the ring under it on one metal2 line to the supply line."""
+            bar = guard_metal(inst)
+            tap(cell, stripe.cx, stripe.cy)
+            tap(cell, stripe.cx, bar.cy)
+            ys = (bar.cy, stripe.cy, lines[net])
+            low, high = min(ys), max(ys)
+            cell.wire("metal2", stripe.cx, low, stripe.cx, high)
+            cell.via("via2", stripe.cx, lines[net])
+
+        def rise(stripe, y):
+            tap(cell, stripe.cx, stripe.cy)
+            drop(stripe.cx, stripe.cy, y)
+
+        # MN: gate select_n, drain select, source vss
+        pad = xn.gate_pads("top")[0]
+        tap(cell, pad.cx, pad.cy)
+        drop(pad.cx, pad.cy, y_sn)
+        left, right = xn.stripes()
+        rise(left, y_s)
+        tie(xn, right, "vss")
+
+        # MIN: gate on the pin, drain select_n, source vss
+        pad = xin.gate_pads("bottom")[0]
+        tap(cell, pad.cx, pad.cy)
+        drop(pad.cx, pad.cy, lines["trim"])
+        left, right = xin.stripes()
+        rise(left, y_sn)
+        tie(xin, right, "vss")
+
+        # MP: gate select_n, drain select, source vdd
+        pad = xp.gate_pads("top")[0]
+        tap(cell, pad.cx, pad.cy)
+        drop(pad.cx, pad.cy, y_sn)
+        left, right = xp.stripes()
+        rise(left, y_s)
+        tie(xp, right, "vdd")
+
+        # MIP: gate on the pin, drain select_n, source vdd
+        pad = gate_pad(xip, "bottom")
+        tap(cell, xip.box.cx, pad.cy)
+        drop(xip.box.cx, pad.cy, lines["trim"])
+        left, right = xip.stripes()
+        rise(left, y_sn)
+        tie(xip, right, "vdd")
+
+        # series pull: pin, link, supply of the pull's own type
+        supply, gate_net = ("vdd", "vss") if pin == 3 else ("vss", "vdd")
+        b_left, b_right = pull_b.stripes()
+        a_left, a_right = pull_a.stripes()
+        tie(pull_b, b_left, supply)
+        cell.paint("metal1", b_right.x1, b_right.cy - 0.115, a_left.x2, b_right.cy + 0.115)
+        rise(a_right, lines["trim"])
+        bars = guard_metal(pull_b), guard_metal(pull_a)
+        cell.paint("metal1", bars[0].x1, bars[0].y1, bars[1].x2, bars[0].y2)
+        for inst in (pull_b, pull_a):
+            pad = gate_pad(inst, "bottom" if gate_net == "vss" else "top")
+            tap(cell, inst.box.cx, pad.cy)
+            drop(inst.box.cx, pad.cy, lines[gate_net])
+
+        # band lines to the supply spines on the right
+        trim_end = a_right.cx
+        cell.wire("metal3", x_edge, lines["trim"], trim_end, lines["trim"])
+        cell.wire("metal3", x_end + 1.0 if pin < 3 else x_edge, lines["vss"], x_right + 1.0, lines["vss"])
+        cell.via("via2", x_right + 1.0, lines["vss"])
+        cell.wire("metal3", x_end + 1.0 if pin > 0 else x_edge, lines["vdd"], x_right, lines["vdd"])
+        cell.via("via2", x_right, lines["vdd"])
+        cell.label(f"trim{pin}", "metal3", x_edge + 0.3, lines["trim"])
+
+    # supply spines
+    cell.wire("metal2", x_right, centres[0] + TRIM_LINES["vdd"], x_right, centres[3] + TRIM_LINES["vdd"])
+    cell.wire("metal2", x_right + 1.0, centres[0] + TRIM_LINES["vss"], x_right + 1.0, y_vss)
+
+    # labels on the left edge
+    cell.label("vdd", "metal3", x_edge + 0.3, centres[0] + TRIM_LINES["vdd"])
+    cell.label("vss", "metal3", x_edge + 0.3, y_vss)
+    cell.label("vref", "metal3", x_edge + 0.3, y_vref)
+    return cell
+
+
+CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat, "bgr_exp": draw_exp, "bgr_trim": draw_trim}
 
 
 def main(argv=None):

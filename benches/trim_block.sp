@@ -1,0 +1,1 @@
+Abecurve trim selector block test
