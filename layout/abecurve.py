@@ -1467,6 +1467,11 @@ def _draw_top(folder):
                     for candidate in (px - step * SLIDE, px + step * SLIDE):
                         if shape.x1 + 0.3 <= candidate <= shape.x2 - 0.3:
                             points.append((candidate, py))
+            elif shape is not None:
+                for step in range(1, 400):
+                    for candidate in (py - step * SLIDE, py + step * SLIDE):
+                        if shape.y1 + 0.25 <= candidate <= shape.y2 - 0.25:
+                            points.append((px, candidate))
             options = []
             for vx, vy in points:
                 if any(near(shapes.get(upper, []), vx, vy, 0.6) for upper in ABOVE[layer][:-1]):
@@ -1558,7 +1563,7 @@ def _draw_top(folder):
 
 
 CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat,
-         "bgr_exp": draw_exp, "bgr_trim": draw_trim, "abecurve": draw_top}
+         "bgr_exp": draw_exp, "bgr_trim": draw_trim}
 
 
 def main(argv=None):
