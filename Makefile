@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 BENCH ?= op
+# every configuration in signoff/ (the locked limits file is included, not run)
+CONFIGS = signoff/abecurve.toml signoff/crossings.toml $(filter-out signoff/abecurve.toml signoff/crossings.toml signoff/%.limits.toml,$(sort $(wildcard signoff/*.toml)))
 CORNER ?= tt
 
 .PHONY: all netlists layout gmid test signoff check sim crossings docs clean
@@ -28,8 +30,7 @@ test:
 signoff: netlists layout
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	signoff run signoff/abecurve.toml
-	signoff run signoff/crossings.toml
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # what CI runs
 check: test signoff
