@@ -40,13 +40,26 @@ def _figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def tc_curve(folder, code):
+    """Vref against temperature at one code, from the sweeps up and down from 25 C."""
+    # code 8 is the selected path itself, every other code its tap
+    name = "v(vref)" if code == MID_CODE else f"v(xdut.tap{code})"
+    temps, values = [], []
+    for suffix in ("", "_cold"):
+        path = os.path.join(folder, f"tc_{code:02d}{suffix}.dat")
+        data = read_wrdata(path)
+        temps.append(np.real(scale(data)))
+        values.append(np.real(vector(data, name, path)))
+    temp, vref = np.concatenate(temps), np.concatenate(values)
+    temp, index = np.unique(temp, return_index=True)
+    return temp, vref[index]
+
+
 def tc(folder):
     tc_by_code = {}
     curves = {}
     for code in range(CODES):
-        path = os.path.join(folder, f"tc_{code:02d}.dat")
-        data = read_wrdata(path)
-        temp, vref = scale(data), vector(data, "v(vref)", path)
+        temp, vref = tc_curve(folder, code)
         tc_by_code[code] = box_tc_ppm(temp, vref)
         curves[code] = vref
 

@@ -116,5 +116,83 @@ otherwise.
        because a stronger pull-down makes start-up miss 100 us (design
        notes, three attempts).
      - ``signoff/crossings.toml`` at ff, -40 C, 3.6 V, high resistors: rows
-       ``injector_off``, ``injector_gate`` and ``vref_crossing`` met, row
-       ``pulldown_margin`` missed and listed in ``signoff/pending``.
+       ``injector_off``, ``injector_gate`` and ``vref_crossing``, and row
+       ``pulldown_margin``, listed in ``signoff/pending`` while it is missed.
+   * - S2
+     - Review of the first circuit: at ss_cold, -40 C, 1 us ramp, Vref
+       stalls near 0.9 V and settles at 91.5 us (87 to 98 us over 20
+       samples). The injectors release at about 10% of IP and node a then
+       climbs through the Miller capacitor at 5 to 9 mV/us.
+     - serious
+     - See the design notes on start-up.
+     - Rows ``startup`` and ``startup_samples`` (20 samples at ss_cold,
+       -40 C, 1 us ramp), row ``dip_recovery`` where built.
+   * - S3
+     - Review of the first circuit: Vref overshoots to 1.92 times its final
+       value at ff_hot, 125 C, 1 us ramp, and 1.15 times with a 100 us ramp,
+       where pg lags the supply through its Miller capacitor.
+     - serious
+     - See the design notes on start-up.
+     - Row ``startup_overshoot`` (every corner, both ramps, both temperature
+       ends), listed in ``signoff/pending`` while it is missed.
+   * - S4
+     - Review of the first circuit: the kit's pnp_05v5 model has its
+       mismatch statements commented out, so ``vref_sigma`` leaves out Q1
+       and Q2.
+     - moderate
+     - Stated in README.md next to every sigma figure. The error-budget model
+       is to add the kit's stated IS spread.
+     - Rows ``vref_sigma``, ``vref_sigma_cold`` and ``vref_sigma_hot`` (MOS
+       and resistor mismatch only); ``signoff/pending`` key ``model``.
+   * - S5
+     - Review of the first circuit: R1, R2 and R3 used a w = 2, l = 5 unit
+       and R4 and R5 a w = 2, l = 68 unit, whose heads are 16% and 1.5% of
+       the unit, so R2/R4 and R2/R5 neither track nor match.
+     - serious
+     - Every resistor is a string of one ``res_high_po_1p41`` unit (l = 3.2)
+       in one interleaved array leaf, ``bgr_res``.
+     - ``signoff/bgr_res.toml``: DRC, LVS and rows ``beta`` and ``gain8`` on
+       the extracted array.
+   * - S6
+     - Review of the first circuit: the PMOS Miller capacitor put 8000 um2
+       of well diode on node a, coupled the substrate into it, and changed
+       with the supply.
+     - serious
+     - Eight kit MIM units (14.6 pF) with the bottom plate on pg.
+     - Row ``pm_ptat`` (every corner, both temperature ends), rows
+       ``pm_ptat_ss_high_v`` and ``pm_ptat_ff_low_v`` of
+       ``signoff/crossings.toml``.
+   * - S7
+     - Review of the first circuit: MN1 and MN2 at an inversion coefficient
+       of 5 to 8, and a 20-sample sigma of 6.44 mV whose 95% upper bound is
+       8.8 mV.
+     - serious
+     - Four 14/14 units per side in weak inversion. 100 samples at tt give a
+       sigma of 3.99 mV, upper bound 4.52 mV (design notes).
+     - Rows ``mn1_weak_inversion`` and ``mn2_weak_inversion`` (bench
+       ``points``), ``vref_sigma``.
+   * - S8
+     - Review of the first circuit: an open trim pin half-turns both sides
+       of a tree level, and a high below about 2.4 V leaves vref floating.
+     - serious
+     - Long pulls to code 8 and a low-threshold input stage with a
+       full-swing buffer on every pin.
+     - Rows ``trim_open`` and ``trim_low_high`` (every corner).
+   * - S9
+     - Review of the first circuit: 13 to 17 uA of PNP collector current
+       enters the substrate that is the body of MN1, MN2, MN6 and MN10, and a
+       millivolt of local rise between MN1 and MN2 moves Vref by about 9 mV.
+     - serious
+     - The PNPs sit in ``bgr_pnp`` inside a continuous collector ring with
+       its own return to vss, and MN1/MN2 (``bgr_ptat``) and MN6/MN10
+       (``bgr_vgs``) are separate leaves with their own body rings. A
+       capacitance-only extraction cannot show substrate resistance.
+     - Layout only (``signoff/bgr_pnp.toml``, ``signoff/bgr_vgs.toml``); no
+       simulation covers it.
+   * - S10
+     - Review of the first circuit: vref's output impedance, about 150 kOhm
+       behind four switches, was reported nowhere.
+     - moderate
+     - Reported, not changed: the output is unbuffered by design.
+     - Printed rows ``zout_code0``, ``zout_code8`` and ``zout_code15`` (bench
+       ``zout``, every corner).

@@ -415,7 +415,10 @@ def test_post_tc(tmp_path):
     curves = {}
     for code in range(16):
         curves[code] = 1.2 + (code - 5) * 20e-6 * centred - 1e-7 * centred**2
-        write_wrdata(tmp_path / f"tc_{code:02d}.dat", ["temp-sweep", "v(vref)"], [TEMPS, curves[code]])
+        name = "v(vref)" if code == 8 else f"v(xdut.tap{code})"
+        hot, cold = TEMPS >= 25, TEMPS <= 25
+        write_wrdata(tmp_path / f"tc_{code:02d}.dat", ["temp-sweep", name], [TEMPS[hot], curves[code][hot]])
+        write_wrdata(tmp_path / f"tc_{code:02d}_cold.dat", ["temp-sweep", name], [TEMPS[cold][::-1], curves[code][cold][::-1]])
     result, figures = run_post("tc", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["best_code"] == 5
@@ -424,10 +427,10 @@ def test_post_tc(tmp_path):
     mid = curves[8]
     assert figures["tc_mid_ppm"] == pytest.approx((mid.max() - mid.min()) / (mid.mean() * 165) * 1e6, rel=1e-5)
 
-    os.remove(tmp_path / "tc_07.dat")
+    os.remove(tmp_path / "tc_07_cold.dat")
     result, figures = run_post("tc", tmp_path)
     assert result.returncode != 0
-    assert "tc_07.dat" in result.stderr
+    assert "tc_07_cold.dat" in result.stderr
     assert not figures
 
 
