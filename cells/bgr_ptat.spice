@@ -25,16 +25,19 @@ XMP2t p2 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=
 XMP2b p2c pg p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMP3t p3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMP3b p3c pg p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
-* MP4 gives M1 = 2
-XMP4t p4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 ad=40 as=40 pd=161 ps=161
-XMP4b p4c pg p4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 ad=40 as=40 pd=161 ps=161
+* MP4 gives M1 = 2, drawn as two mirror units either side of MP2
+XMP4ta p4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+XMP4tb p4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+XMP4ba p4c pg p4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+XMP4bb p4c pg p4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 
 * low-voltage cascodes, W/L 10 for a small VDSAT; L = 4 because the ss model gives an
 * L = 2 device several percent of impact-ionisation current at 1.5 to 2 V
 XMC1 a pcas p1c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 XMC2 ng pcas p2c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 XMC3 pg pcas p3c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
-XMC4 iptat pcas p4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161
+XMC4a iptat pcas p4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+XMC4b iptat pcas p4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 
 * Miller split from a to pg, eight 30 x 30 um MIM units (14.6 pF at 2 fF/um2) placed over
 * the core; fewer units leave the ng pole too close to crossover, and more slow start-up.
@@ -48,9 +51,4 @@ XCM5 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCM6 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCM7 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCM8 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* wire loads; pg carries the MIM bottom plate, about 7200 um2 of metal3 at 15 aF/um2
-Cwa a vss 20f
-Cwpg pg vss 160f
-Cwng ng vss 20f
 .ends bgr_ptat

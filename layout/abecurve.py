@@ -1139,7 +1139,204 @@ def _draw_exp(units):
     return cell
 
 
-CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat, "bgr_exp": draw_exp}
+# PTAT core (bgr_ptat)
+
+# mirror columns: MP2 in the centre with the halves of MP4 beside it, MP1 and MP3 outside
+MIRROR_ORDER = ["dummy", "1", "4", "2", "4", "3", "dummy"]
+CASCODE_ROW = ["dummy", "1", "4", "2", "4", "3", "dummy"]
+# common-centroid pair row, A for MN1 and B for MN2
+PAIR_ORDER = ["dummy", "a", "b", "b", "a", "a", "b", "b", "a", "dummy"]
+
+
+def draw_ptat(lib):
+    metal = dict(nf=1, full_metal=1, viagb=100, viagt=0)
+    units = {
+        "pair": lib.device(NFET, w=14, l=14, **metal),
+        "shift": lib.device(NFET, w=60, l=20, **metal),
+        "mirror": lib.device(PFET, w=40, l=20, **metal),
+        "cascode": lib.device(PFET, w=40, l=4, **metal),
+        "mim": lib.device(MIM, w=30, l=30, nx=4, ny=2, bconnect=1, tconnect=1),
+    }
+    return lambda: _draw_ptat(units)
+
+
+def _draw_ptat(units):
+    cell = Cell("bgr_ptat")
+    pair, shift, mirror, cascode = units["pair"], units["shift"], units["mirror"], units["cascode"]
+
+    def stack(x, y):
+        tap(cell, x, y)
+        cell.via("via2", x, y)
+
+    # pair row at the bottom, cascode row and MN3 above it, mirror rows on top
+    y_pair = 4.0
+    y_band = y_pair + pair.height + 5.0
+    y_lower = y_band + shift.height + 4.0
+    y_upper = y_lower + mirror.height + ROW_GAP
+    pairs = place_row(cell, [pair] * len(PAIR_ORDER), 0, y_pair)
+    cascodes = place_row(cell, [cascode] * len(CASCODE_ROW), 0, y_band)
+    shifts = place_row(cell, [shift, shift], cascodes[-1].box.x2 + 4.0, y_band)
+    lower = place_row(cell, [mirror] * len(MIRROR_ORDER), 0, y_lower)
+    upper = place_row(cell, [mirror] * len(MIRROR_ORDER), 0, y_upper)
+    cell.paint("nwell", -0.6, y_lower - 0.6, upper[-1].box.x2 + 0.6, y_upper + mirror.height + 0.6)
+
+    # left channel: inner nets at 1 um, lines that reach the bottom edge at 2 um
+    inner = ["p1", "p2", "p3", "p4", "p1c", "p2c", "p3c", "p4c", "ng"]
+    lines = {net: -1.5 - k for k, net in enumerate(inner)}
+    for k, net in enumerate(["pg", "pcas", "iptat", "vdd", "vss"]):
+        lines[net] = -11.5 - 2.0 * k
+    joins = {net: [] for net in lines}
+    x_a = upper[-1].box.x2 - 16.0
+
+    def track(net, y, x_end, x_start=None):
+        start = lines[net] if x_start is None else x_start
+        cell.wire("metal2", start, y, x_end, y)
+        if x_start is None:
+            joins[net].append(y)
+
+    # mirror rows: upper halves from vdd, lower halves in series below them
+    upper_tracks = {"vdd": 3.0, "p1": 5.0, "p2": 7.0, "p3": 9.0, "p4": 11.0}
+    lower_tracks = {"p1": 3.0, "p2": 5.0, "p3": 7.0, "p4": 9.0, "p1c": 12.0, "p2c": 14.0, "p3c": 16.0, "p4c": 18.0}
+    for row, y0, tracks in ((upper, y_upper, upper_tracks), (lower, y_lower, lower_tracks)):
+        for net, offset in tracks.items():
+            track(net, y0 + offset, row[-1].box.x2)
+        gate_y = top_pads(row[0])[0].cy
+        track("pg", gate_y, row[-1].box.x2)
+        for role, inst in zip(MIRROR_ORDER, row):
+            if role == "dummy":
+                tie(cell, inst)
+                continue
+            left, right = inst.stripes()
+            source, drain = ("vdd", "p" + role) if row is upper else ("p" + role, "p" + role + "c")
+            tap(cell, left.cx, y0 + tracks[source])
+            tap(cell, right.cx, y0 + tracks[drain])
+            pad = top_pads(inst)[0]
+            tap(cell, pad.cx, pad.cy)
+        y_guard = join_guards(cell, row, lines["vdd"])
+        stack(lines["vdd"], y_guard)
+        joins["vdd"].append(y_guard)
+    gate_lower = top_pads(lower[0])[0].cy
+
+    # cascode row: sources from the lower mirror row, drains a, ng, pg and iptat
+    cascode_tracks = {"p1c": 3.0, "p2c": 5.0, "p3c": 7.0, "p4c": 9.0, "a": 12.0, "ng": 14.0, "pg": 16.0, "iptat": 18.0}
+    drains = {"1": "a", "2": "ng", "3": "pg", "4": "iptat"}
+    for net, offset in cascode_tracks.items():
+        if net == "a":
+            track(net, y_band + offset, x_a, cascodes[0].box.x1)
+        else:
+            track(net, y_band + offset, cascodes[-1].box.x2)
+    pcas_y = top_pads(cascodes[0])[0].cy
+    track("pcas", pcas_y, cascodes[-1].box.x2)
+    for role, inst in zip(CASCODE_ROW, cascodes):
+        if role == "dummy":
+            tie(cell, inst)
+            continue
+        left, right = inst.stripes()
+        tap(cell, left.cx, y_band + cascode_tracks["p" + role + "c"])
+        tap(cell, right.cx, y_band + cascode_tracks[drains[role]])
+        pad = top_pads(inst)[0]
+        tap(cell, pad.cx, pad.cy)
+    y_guard = join_guards(cell, cascodes, lines["vdd"])
+    stack(lines["vdd"], y_guard)
+    joins["vdd"].append(y_guard)
+
+    # MN3: drains on pg above the cascode row, sources on e3, gates on ag along the bottom pads
+    y_e3, y_pg = y_band + 30.0, y_band + cascode.height + 6.0
+    track("pg", y_pg, shifts[-1].box.x2)
+    cell.wire("metal2", shifts[0].box.x1, y_e3, shifts[-1].box.x2, y_e3)
+    for inst in shifts:
+        left, right = inst.stripes()
+        tap(cell, left.cx, y_e3)
+        tap(cell, right.cx, y_pg)
+    ag_pads = [gate_pad(inst, "bottom") for inst in shifts]
+    for pad in ag_pads:
+        tap(cell, pad.cx, pad.cy)
+    y_ag = ag_pads[0].cy
+    cell.wire("metal2", ag_pads[0].cx, y_ag, ag_pads[-1].cx, y_ag)
+    y_guard = join_guards(cell, shifts)
+    x_sink = shifts[0].box.x1 + 1.0
+    tap(cell, x_sink, y_guard)
+    y_vss = y_band - 2.0
+    cell.wire("metal2", x_sink, y_guard, x_sink, y_vss)
+    track("vss", y_vss, x_sink)
+    x_e3, x_ag = shifts[0].box.cx, shifts[1].box.cx
+    cell.via("via2", x_e3, y_e3)
+    cell.wire("metal3", x_e3, 0.0, x_e3, y_e3)
+    cell.via("via2", x_ag, y_ag)
+    cell.wire("metal3", x_ag, 0.0, x_ag, y_ag)
+
+    # pair row: sources on e1 and r1t, MN1 drains on a, MN2 drains and every gate on ng
+    pair_tracks = {"e1": 3.0, "r1t": 5.0, "a": 8.0, "ng_drain": 11.0}
+    roles = list(zip(PAIR_ORDER, pairs))
+    firsts = {role: [inst for r, inst in roles if r == role] for role in ("a", "b")}
+    cell.wire("metal2", firsts["a"][0].stripes()[0].cx, y_pair + 3.0, firsts["a"][-1].stripes()[0].cx, y_pair + 3.0)
+    cell.wire("metal2", firsts["b"][0].stripes()[0].cx, y_pair + 5.0, firsts["b"][-1].stripes()[0].cx, y_pair + 5.0)
+    cell.wire("metal2", firsts["a"][0].stripes()[1].cx, y_pair + 8.0, max(x_a, firsts["a"][-1].stripes()[1].cx), y_pair + 8.0)
+    ng_y = top_pads(pairs[0])[0].cy
+    track("ng", ng_y, pairs[-2].box.x2)
+    for role, inst in roles:
+        if role == "dummy":
+            tie(cell, inst)
+            continue
+        left, right = inst.stripes()
+        tap(cell, left.cx, y_pair + (pair_tracks["e1"] if role == "a" else pair_tracks["r1t"]))
+        if role == "a":
+            tap(cell, right.cx, y_pair + pair_tracks["a"])
+        else:
+            tap(cell, right.cx, y_pair + pair_tracks["ng_drain"])
+            cell.wire("metal2", right.cx, y_pair + pair_tracks["ng_drain"], right.cx, ng_y)
+        pad = top_pads(inst)[0]
+        tap(cell, pad.cx, pad.cy)
+    y_guard = join_guards(cell, pairs, lines["vss"])
+    stack(lines["vss"], y_guard)
+    joins["vss"].append(y_guard)
+    x_e1, x_r1t = firsts["a"][0].box.cx, firsts["b"][0].box.cx
+    for x, y in ((x_e1, y_pair + 3.0), (x_r1t, y_pair + 5.0)):
+        cell.via("via2", x, y)
+        cell.wire("metal3", x, 0.0, x, y)
+
+    # Miller capacitor over the mirror rows: bottom plates joined into one metal3 sheet on pg,
+    # top plates joined on metal4 above the array and brought down to node a on metal3
+    mim = units["mim"]
+    centre_y = (y_lower + y_upper + mirror.height) / 2
+    probe = Instance(mim, 0, 0)
+    plates = merge(probe.metal3)
+    span = Rect(min(r.x1 for r in plates), min(r.y1 for r in plates), max(r.x2 for r in plates), max(r.y2 for r in plates))
+    capacitor = cell.place(mim, 2.0 - span.x1, centre_y - span.cy)
+    plates = merge(capacitor.metal3)
+    sheet = Rect(min(r.x1 for r in plates), min(r.y1 for r in plates), max(r.x2 for r in plates), max(r.y2 for r in plates))
+    cell.paint("metal3", sheet.x1, sheet.y1, sheet.x2, sheet.y2)
+    cell.paint("metal3", sheet.x1 - 2.0, gate_lower - 0.4, sheet.x1 + 0.1, gate_lower + 0.4)
+    cell.via("via2", sheet.x1 - 1.5, gate_lower)
+    tops = [r for r in merge(capacitor.metal4) if r.x2 - r.x1 > 20.0]
+    y_bar = sheet.y2 + 2.0
+    for plate in tops:
+        if plate.y2 > sheet.cy:
+            cell.paint("metal4", plate.cx - 1.0, plate.y2 - 2.0, plate.cx + 1.0, y_bar + 0.5)
+    cell.wire("metal4", min(r.cx for r in tops) - 1.0, y_bar, x_a, y_bar, 1.0)
+    cell.via("via3", x_a, y_bar)
+    cell.wire("metal3", x_a, 0.0, x_a, y_bar)
+    cell.via("via2", x_a, y_band + cascode_tracks["a"])
+    cell.via("via2", x_a, y_pair + pair_tracks["a"])
+
+    # channel lines, the port lines run on to the bottom edge
+    for net, x in lines.items():
+        if joins[net]:
+            spine(cell, x, joins[net])
+    for net in ("pg", "pcas", "iptat", "vdd", "vss"):
+        cell.wire("metal3", lines[net], 0.0, lines[net], min(joins[net]))
+
+    # ports along the bottom edge, inner nets named for the probes
+    ports = {"vdd": lines["vdd"], "vss": lines["vss"], "pg": lines["pg"], "pcas": lines["pcas"],
+             "iptat": lines["iptat"], "a": x_a, "ag": x_ag, "e1": x_e1, "r1t": x_r1t, "e3": x_e3}
+    for net, x in ports.items():
+        cell.label(net, "metal3", x, 0.0)
+    for net in inner:
+        cell.label(net, "metal2", lines[net] + 0.5, joins[net][0], port=False)
+    return cell
+
+
+CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat, "bgr_exp": draw_exp, "bgr_ptat": draw_ptat}
 
 
 def main(argv=None):
