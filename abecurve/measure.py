@@ -255,6 +255,23 @@ def settle_time(t, vsource, vout, threshold=3.0, band=0.01):
 
 
 
+def recover_time(t, vsource, vout, threshold=3.0, band=0.01):
+    """Seconds from the supply source coming back through threshold after its first dip below it until vout stays within band."""
+    t = _real_array(t, "time", minimum=3)
+    vsource = _real_array(vsource, "supply source")
+    _same_length(time=t, source=vsource)
+
+    # find the first fall below the threshold after the source has reached it
+    above = np.nonzero(vsource >= threshold - 1e-6)[0]
+    if above.size == 0:
+        raise MeasureError(f"supply source never reaches {threshold:g} V (peak {vsource.max():.6g} V)")
+    below = np.nonzero(vsource[above[0]:] < threshold - 1e-6)[0]
+    if below.size == 0:
+        raise MeasureError(f"supply source never dips below {threshold:g} V once it has reached it")
+    k = above[0] + below[0]
+    return settle_time(t[k:], vsource[k:], _real_array(vout, "output")[k:], threshold=threshold, band=band)
+
+
 def overshoot_ratio(vout, tail=0.05):
     """Peak of vout over its final value, the final value being the mean of the last tail of the points."""
     vout = _real_array(vout, "output", minimum=3)

@@ -7,6 +7,7 @@ Files read from $SIGNOFF_DIR, each written by wrdata with wr_vecnames and wr_sin
 | tc | tc_00.dat to tc_15.dat | temp-sweep, v(vref) |
 | trim | trim.dat | code, vref in V (one row per code, first column is the scale) |
 | startup | startup.dat | time, v(vsrc), v(vref) |
+| dip | dip.dat | time, v(vsrc), v(vref) |
 | stab | stab_v.dat, stab_i.dat | frequency, v(drv), v(rcv), i(vprobe) |
 | noise | noise.dat | frequency, onoise_spectrum and every onoise.DEVICE vector of the noise1 plot |
 """
@@ -24,6 +25,7 @@ from abecurve.measure import (
     overshoot_ratio,
     phase_margin,
     read_wrdata,
+    recover_time,
     scale,
     settle_time,
     tian_columns,
@@ -84,6 +86,13 @@ def startup(folder):
     seconds = settle_time(scale(data), vector(data, "v(vsrc)", path), vector(data, "v(vref)", path), threshold=STARTUP_THRESHOLD)
     _figure("settle_us", seconds * 1e6)
     _figure("overshoot", overshoot_ratio(vector(data, "v(vref)", path)))
+
+
+def dip(folder):
+    path = os.path.join(folder, "dip.dat")
+    data = read_wrdata(path)
+    seconds = recover_time(scale(data), vector(data, "v(vsrc)", path), vector(data, "v(vref)", path), threshold=STARTUP_THRESHOLD)
+    _figure("recover_us", seconds * 1e6)
 
 
 def stab(folder):
@@ -148,7 +157,7 @@ def noise(folder, at_hz=1e3, shown=6):
         print(f"  {block}: {np.sqrt(power) * 1e9:.1f} nV/rtHz ({100 * power / total ** 2:.1f}% of the power)")
 
 
-KINDS = {"tc": tc, "trim": trim, "startup": startup, "stab": stab, "noise": noise}
+KINDS = {"tc": tc, "trim": trim, "startup": startup, "dip": dip, "stab": stab, "noise": noise}
 
 
 def main(argv=None):

@@ -17,6 +17,7 @@ from abecurve.measure import (
     box_tc_ppm,
     loop_gain_tian,
     overshoot_ratio,
+    recover_time,
     phase_margin,
     read_wrdata,
     scale,
@@ -265,6 +266,45 @@ def test_settle_bad_input():
 
 
 
+# dip recovery
+
+def dip_source(t, top=3.3, start=200e-6, low=1.5):
+    ramp = np.minimum(t / 10e-6, 1.0) * top
+    fall = np.clip((t - start) / 1e-6, 0.0, 1.0)
+    rise = np.clip((t - start - 11e-6) / 1e-6, 0.0, 1.0)
+    return ramp - (top - low) * (fall - rise)
+
+
+def test_recover_from_the_return_edge():
+    print("recover: dip to 1.5 V for 10 us, Vref back with a 5 us time constant")
+    t = np.arange(0, 400e-6, 0.05e-6)
+    source = dip_source(t)
+    back = 200e-6 + 11e-6 + (3.0 - 1.5) / 1.8 * 1e-6
+    for sign in (-1, 1):
+        vout = np.where(t < 200e-6, 1.2, first_order(t, 213e-6, 5e-6, sign=sign))
+        expected = 213e-6 + 5e-6 * math.log(100) - back
+        assert recover_time(t, source, vout) == pytest.approx(expected, abs=0.05e-6)
+
+
+def test_recover_ignores_the_first_ramp():
+    t = np.arange(0, 400e-6, 0.05e-6)
+    vout = np.where(t < 100e-6, 0.0, 1.2)
+    assert recover_time(t, dip_source(t), vout) == 0.0
+
+
+def test_recover_bad_input():
+    t = np.arange(0, 400e-6, 0.05e-6)
+    vout = first_order(t, 0.0, 1e-6)
+    with pytest.raises(MeasureError, match="never dips"):
+        recover_time(t, dip_source(t, low=3.1), vout)
+    with pytest.raises(MeasureError, match="never reaches"):
+        recover_time(t, dip_source(t, top=2.9, low=1.5), vout)
+    with pytest.raises(MeasureError, match="lengths differ"):
+        recover_time(t, dip_source(t)[1:], vout)
+    with pytest.raises(MeasureError, match="not settled"):
+        recover_time(t, dip_source(t), 1.2 * t / t[-1] + 0.1)
+
+
 # overshoot
 
 def test_overshoot_peak_over_final():
@@ -459,6 +499,22 @@ def test_post_startup(tmp_path):
 
     (tmp_path / "startup.dat").write_text(" time v(vsrc) v(vref)\n 0 0 0\n 1e-6 0.1 garbled\n")
     result, figures = run_post("startup", tmp_path)
+    assert result.returncode != 0
+    assert "non-numeric" in result.stderr
+
+
+def test_post_dip(tmp_path):
+    t = np.arange(0, 400e-6, 0.05e-6)
+    source = dip_source(t)
+    vout = np.where(t < 200e-6, 1.2, first_order(t, 220e-6, 10e-6))
+    write_wrdata(tmp_path / "dip.dat", ["time", "v(vsrc)", "v(vref)"], [t, source, vout])
+    result, figures = run_post("dip", tmp_path)
+    assert result.returncode == 0, result.stderr
+    back = 211e-6 + (3.0 - 1.5) / 1.8 * 1e-6
+    assert figures["recover_us"] == pytest.approx((220e-6 + 10e-6 * math.log(100) - back) * 1e6, abs=0.1)
+
+    (tmp_path / "dip.dat").write_text(" time v(vsrc) v(vref)\n 0 0 0\n 1e-6 0.1 garbled\n")
+    result, figures = run_post("dip", tmp_path)
     assert result.returncode != 0
     assert "non-numeric" in result.stderr
 

@@ -1,0 +1,30 @@
+Abecurve recovery from a supply dip
+
+* supply up in 10 us, down to 1.5 V at 200 us for 10 us with 1 us edges
+Vsupply supply 0 pwl(0 0 10u {vdd} 200u {vdd} 201u 1.5 211u 1.5 212u {vdd})
+Rsupply supply vdd 10
+Vtrim3 drive3 0 pwl(0 0 10u {vdd} 200u {vdd} 201u 1.5 211u 1.5 212u {vdd})
+Rtrim3 drive3 trim3 1k
+Vtrim2 drive2 0 dc 0
+Rtrim2 drive2 trim2 1k
+Vtrim1 drive1 0 dc 0
+Rtrim1 drive1 trim1 1k
+Vtrim0 drive0 0 dc 0
+Rtrim0 drive0 trim0 1k
+
+.include cells/abecurve.spice
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 abecurve
+Cload vref 0 5p
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(vref) v(supply)
+
+* run long past the return so the final value is settled
+tran 0.1u 600u 0 0.2u
+let vsrc = v(supply)
+wrdata dip.dat vsrc v(vref)
+.endc
+.end
