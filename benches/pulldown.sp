@@ -24,7 +24,7 @@ set num_threads=1
 
 * read the bleeder in the running reference
 op
-let bleeder = abs(@m.xdut.xstartup.xmbl2.msky130_fd_pr__pfet_g5v0d10v5[id])
+let bleeder = abs(@m.xdut.xstartup.xmblp.msky130_fd_pr__pfet_g5v0d10v5[id])
 set extra = "$&bleeder"
 let bleeder_ua = 1e6*bleeder
 echo "bleeder_ua = $&bleeder_ua"

@@ -13,7 +13,7 @@ Vtrim0 drive0 0 dc 0
 Rtrim0 drive0 trim0 1k
 
 * the reference as in abecurve, with the drain loop broken between the drain of MN9 and the gate of MN8
-Xstartup vdd 0 pg pgc bgr_startup
+Xstartup vdd 0 pg pgc pcas a bgr_startup
 Xptat vdd 0 pg pcas iptat a a e1 r1t e3 bgr_ptat
 Xbias vdd 0 pg pcas ncas bgr_bias
 Xctat vdd 0 pgc pcas ir5 x d6 d6 g6 bgr_ctat

@@ -2,7 +2,7 @@
 .subckt abecurve vdd vss vref trim0 trim1 trim2 trim3
 
 * loops and their start-up
-Xstartup vdd vss pg pgc bgr_startup
+Xstartup vdd vss pg pgc pcas a bgr_startup
 Xptat vdd vss pg pcas iptat a a e1 r1t e3 bgr_ptat
 Xbias vdd vss pg pcas ncas bgr_bias
 
