@@ -18,21 +18,24 @@ Cload vref 0 5p
 
 .control
 set num_threads=1
-save v(vref) i(vsupply) v(xdut.xstartup.s) @m.xdut.xstartup.xmip.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vref) i(vsupply) v(xdut.xstartup.s) v(xdut.xstartup.sc) @m.xdut.xstartup.xmip.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmib.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmia.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 * power up from zero and take the figures at the end
 tran 0.2u 300u
 meas tran vref_end find v(vref) at=299u
 meas tran iq_a avg i(vsupply) from=280u to=299u
 meas tran sgate_v find v(xdut.xstartup.s) at=299u
+meas tran scgate_v find v(xdut.xstartup.sc) at=299u
 meas tran injp_a find @m.xdut.xstartup.xmip.msky130_fd_pr__nfet_g5v0d10v5[id] at=299u
 meas tran injc_a find @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_g5v0d10v5[id] at=299u
+meas tran injb_a find @m.xdut.xstartup.xmib.msky130_fd_pr__nfet_g5v0d10v5[id] at=299u
+meas tran inja_a find @m.xdut.xstartup.xmia.msky130_fd_pr__pfet_g5v0d10v5[id] at=299u
 
 let vref_v = vref_end
 let vref_mv = vref_end*1000
 let iq_ua = -iq_a*1e6
-let inj_na = 1e9*max(abs(injp_a), abs(injc_a))
-let sgate_mv = 1000*sgate_v
+let inj_na = 1e9*max(max(abs(injp_a), abs(injc_a)), max(abs(injb_a), abs(inja_a)))
+let sgate_mv = 1000*max(sgate_v, scgate_v)
 echo "vref_v = $&vref_v"
 echo "vref_mv = $&vref_mv"
 echo "iq_ua = $&iq_ua"

@@ -36,7 +36,7 @@ foreach device xptat.xmn1a xptat.xmn2a xptat.xmn3a xbias.xmb2 xbias.xmb3 xctat.x
     set tightest = $device
   end
 end
-foreach device xptat.xmp1b xptat.xmp2b xptat.xmp3b xptat.xmp4b xptat.xmc1 xptat.xmc2 xptat.xmc3 xptat.xmc4 xbias.xmb1b xbias.xmb4 xctat.xmp5b xctat.xmc5 xctat.xmp6b xctat.xmp7b xctat.xmc7 xctat.xmp8b xctat.xmc8 xexp.xmp9b xexp.xmc9 xexp.xmp10b xexp.xmc10 xexp.xmp12b xexp.xmc12 xstartup.xmsp2 xstartup.xmsc2
+foreach device xptat.xmp1b xptat.xmp2b xptat.xmp3b xptat.xmp4b xptat.xmc1 xptat.xmc2 xptat.xmc3 xptat.xmc4 xbias.xmb1b xbias.xmb4 xctat.xmp5b xctat.xmc5 xctat.xmp6b xctat.xmp7b xctat.xmc7 xctat.xmp8b xctat.xmc8 xexp.xmp9b xexp.xmc9 xexp.xmp10b xexp.xmc10 xexp.xmp12b xexp.xmc12 xstartup.xmsp2 xstartup.xmsp3 xstartup.xmsc2 xstartup.xmsc3
   let m = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   if m lt margin
     let margin = m
@@ -51,7 +51,7 @@ echo "sat_margin_mv = $&sat_margin_mv"
 set temp = 125
 op
 let lowest = 1
-foreach device xptat.xmp1b xptat.xmp2b xptat.xmp3b xptat.xmp4b xbias.xmb1b xbias.xmb4 xctat.xmp5b xctat.xmp6b xctat.xmp7b xctat.xmp8b xexp.xmp9b xexp.xmp10b xexp.xmp12b xstartup.xmbl2 xstartup.xmsp2 xstartup.xmsc2
+foreach device xptat.xmp1b xptat.xmp2b xptat.xmp3b xptat.xmp4b xbias.xmb1b xbias.xmb4 xctat.xmp5b xctat.xmp6b xctat.xmp7b xctat.xmp8b xexp.xmp9b xexp.xmp10b xexp.xmp12b xstartup.xmr xstartup.xmblp xstartup.xmblc xstartup.xmsp2 xstartup.xmsc2
   let current = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[id])
   if current lt lowest
     let lowest = current

@@ -16,23 +16,27 @@ Rtrim0 drive0 trim0 1k
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 abecurve
 Cload vref 0 5p
 
-* extra pull-up on the injector gate, set to three bleeders below
+* extra pull-up on each injector gate, set to three of its bleeders below
 Iextra vdd xdut.xstartup.s dc 0
+Iextrac vdd xdut.xstartup.sc dc 0
 
 .control
 set num_threads=1
 
-* read the bleeder in the running reference
+* read the bleeders in the running reference
 op
 let bleeder = abs(@m.xdut.xstartup.xmblp.msky130_fd_pr__pfet_g5v0d10v5[id])
+let bleederc = abs(@m.xdut.xstartup.xmblc.msky130_fd_pr__pfet_g5v0d10v5[id])
 set extra = "$&bleeder"
+set extrac = "$&bleederc"
 let bleeder_ua = 1e6*bleeder
 echo "bleeder_ua = $&bleeder_ua"
 
-* the series pull-downs must hold the gate low against four bleeders in all
+* each pull-down must hold its gate low against four bleeders in all
 alter iextra dc = 3*$extra
+alter iextrac dc = 3*$extrac
 op
-let sgate4_mv = 1000*v(xdut.xstartup.s)
+let sgate4_mv = 1000*max(v(xdut.xstartup.s), v(xdut.xstartup.sc))
 let vref4_v = v(vref)
 echo "sgate4_mv = $&sgate4_mv"
 echo "vref4_v = $&vref4_v"
