@@ -2,9 +2,11 @@
 
 PYTHON ?= python3
 BENCH ?= op
+# every configuration in signoff/ (the locked limits file is included, not run)
+CONFIGS = signoff/abecurve.toml signoff/crossings.toml $(filter-out signoff/abecurve.toml signoff/crossings.toml signoff/%.limits.toml,$(sort $(wildcard signoff/*.toml)))
 CORNER ?= tt
 
-.PHONY: all netlists layout gmid test signoff check sim docs clean
+.PHONY: all netlists layout gmid test signoff check sim crossings docs clean
 
 all: netlists layout
 
@@ -28,15 +30,19 @@ test:
 signoff: netlists layout
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	signoff run signoff/abecurve.toml
-	signoff run signoff/crossings.toml
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # what CI runs
 check: test signoff
 
 # one bench at one corner while working
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/abecurve.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings that the sign-off corners do not pair
+# (outside CI; its record goes in doc/crossings.rst)
+crossings: netlists layout
+	signoff sim sweeps/crossings.toml op startup pnp_block res_block vgs_block bias_block ctat_block exp_block --samples 0 2>&1 | tee build/crossings.log
 
 # plots and datasheet from the last signoff run (needs matplotlib)
 docs:

@@ -2,6 +2,7 @@
 """Abecurve layout"""
 
 import argparse
+import importlib.util
 import os
 import subprocess
 import sys
@@ -883,7 +884,686 @@ def _draw_ctat(half, cascode, follower, capacitor):
     return cell
 
 
-CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat}
+# Exponential current generator (bgr_exp)
+
+def draw_exp(lib):
+    metal = dict(nf=1, full_metal=1, viagb=100, viagt=0)
+    units = {
+        "mirror": lib.device(PFET, w=40, l=20, **metal),
+        "sense": lib.device(PFET, w=24, l=20, **metal),
+        "cascode": lib.device(PFET, w=20, l=4, **metal),
+        "mc9": lib.device(PFET, w=6, l=2, **metal),
+        "mcc8": lib.device(NFET, w=40, l=20, **metal),
+        "mn9": lib.device(NFET, w=4, l=2, **metal),
+        "mn8": lib.device(NFET, w=20, l=1, **metal),
+    }
+    return lambda: _draw_exp(units)
+
+
+def gate_pad(inst, side):
+    """Gate pad of a MOS of any width: a flat metal1 bar other than the guard bar."""
+    pads = [r for r in inst.metal1 if r.x2 - r.x1 >= r.y2 - r.y1 and r.y1 > inst.box.y1 + 0.3]
+    return max(pads, key=lambda r: r.cy) if side == "top" else min(pads, key=lambda r: r.cy)
+
+
+def _draw_exp(units):
+    cell = Cell("bgr_exp")
+    gap, row_gap = 0.8, 3.0
+
+    def contact(stripe, y):
+        cell.paint("metal1", stripe.cx - 0.16, y - 0.16, stripe.cx + 0.16, y + 0.16)
+        cell.via("via1", stripe.cx, y)
+
+    def strap(net, y, xs):
+        cell.wire("metal2", min(xs), y, max(xs), y)
+        return (net, y)
+
+    def gate_up(inst, y):
+        pad = gate_pad(inst, "top")
+        contact(pad, pad.cy)
+        cell.wire("metal2", pad.cx, pad.cy, pad.cx, y)
+        return pad.cx
+
+    def gate_down(inst, y):
+        pad = gate_pad(inst, "bottom")
+        contact(pad, pad.cy)
+        cell.wire("metal2", pad.cx, pad.cy, pad.cx, y)
+        return pad.cx
+
+    def link(x, y1, y2):
+        cell.via("via2", x, y1)
+        cell.via("via2", x, y2)
+        cell.wire("metal3", x, y1, x, y2)
+
+    def join_guards(insts, x_left, y_strap):
+        bars = [inst.guard_bars()[0] for inst in insts]
+        cell.paint("metal1", x_left - 0.16, bars[0].y1, bars[-1].x2, bars[0].y2)
+        cell.wire("metal1", x_left, bars[0].cy, x_left, y_strap)
+        contact(Rect(x_left, y_strap, x_left, y_strap), y_strap)
+
+    mirror, sense, cascode = units["mirror"], units["sense"], units["cascode"]
+    pitch = mirror.width + gap
+    column = [k * pitch for k in range(5)]
+    trunk = -2.5
+
+    # NMOS row along the bottom: MCC8, MN9, MN8
+    mcc8 = cell.place(units["mcc8"], 10.0, 0.0)
+    mn9 = cell.place(units["mn9"], mcc8.box.x2 + gap, 0.0)
+    mn8 = cell.place(units["mn8"], mn9.box.x2 + gap, 0.0)
+    top_n = mcc8.box.y2
+
+    # cascode row: MC10 and MC12 halves as ABBA between dummies, MC9 beside them
+    y_c = top_n + 5.0
+    centre = column[1] + pitch - gap / 2
+    step = cascode.width + gap
+    start = centre - (6 * step - gap) / 2
+    roles_c = ["dummy", "mc10", "mc12", "mc12", "mc10", "dummy"]
+    row_c = [(role, cell.place(cascode, start + k * step, y_c)) for k, role in enumerate(roles_c)]
+    top_c = row_c[0][1].box.y2
+    mc9 = cell.place(units["mc9"], column[4] + 9.0, top_c - units["mc9"].height)
+
+    # lower and upper mirror rows, crossed so each series pair sits on a diagonal
+    y_b = top_c + row_gap
+    roles_b = ["dummy", "mp12b", "mp10b", "dummy"]
+    row_b = [(role, cell.place(mirror, column[k], y_b)) for k, role in enumerate(roles_b)]
+    mp9b = cell.place(sense, column[4], y_b + mirror.height - sense.height)
+    top_b = y_b + mirror.height
+    y_t = top_b + row_gap
+    roles_t = ["dummy", "mp10t", "mp12t", "dummy"]
+    row_t = [(role, cell.place(mirror, column[k], y_t)) for k, role in enumerate(roles_t)]
+    mp9t = cell.place(sense, column[4], y_t + mirror.height - sense.height)
+    top_t = y_t + mirror.height
+    right = mp9t.box.x2 + 2.0
+
+    # one well over every PMOS, all bodies on vdd
+    cell.paint("nwell", column[0] - 0.6, y_c - 0.6, mp9t.box.x2 + 0.6, top_t + 0.6)
+
+    # link columns on metal3
+    x_pe, x_p10, x_p12, x_p9 = 40.0, column[1] + mirror.width + 1.0, column[2] + mirror.width + 1.0, mp9t.box.x2 + 0.5
+    x_p10c, x_p12c, x_p9c, x_pg = 60.0, 48.0, mp9b.box.x2 - 4.5, column[4] + 5.0
+    x_iexp, x_g8, x_g8c, x_d10 = 46.0, 22.0, mc9.box.x2 + 1.0, 36.0
+    bottom = -5.0
+
+    # upper row: sources on vdd, drains p10, p12, p9
+    by_role = dict(row_t)
+    levels = {"vdd": y_t + 38, "p10": y_t + 30, "p12": y_t + 26, "p9": y_t + 22}
+    for role, inst in row_t:
+        left, right_stripe = inst.stripes()
+        contact(left, levels["vdd"])
+        if role == "dummy":
+            contact(right_stripe, levels["vdd"])
+            pad = gate_pad(inst, "top")
+            contact(pad, pad.cy)
+            cell.wire("metal2", pad.cx, pad.cy, pad.cx, levels["vdd"])
+        else:
+            contact(right_stripe, levels["p10" if role == "mp10t" else "p12"])
+    left, right_stripe = mp9t.stripes()
+    contact(left, levels["vdd"])
+    contact(right_stripe, levels["p9"])
+    strap("vdd", levels["vdd"], [trunk, mp9t.stripes()[1].cx])
+    strap("p10", levels["p10"], [by_role["mp10t"].stripes()[1].cx, x_p10])
+    strap("p12", levels["p12"], [by_role["mp12t"].stripes()[1].cx, x_p12])
+    strap("p9", levels["p9"], [mp9t.stripes()[1].cx, x_p9])
+    gate_t = top_t + 1.0
+    pe_t = [gate_up(by_role[role], gate_t) for role in ("mp10t", "mp12t")]
+    cell.wire("metal2", min(pe_t), gate_t, max(pe_t), gate_t)
+    pg_t = gate_up(mp9t, gate_t)
+    cell.wire("metal2", x_pg, gate_t, right, gate_t)
+    join_guards([inst for _, inst in row_t], -1.5, levels["vdd"])
+    upper = levels
+
+    # lower row: p12 and p10 in, p12c and p10c out, MP9b from p9 to p9c
+    by_role = dict(row_b)
+    levels = {"vdd": y_b + 38, "p12": y_b + 34, "p10": y_b + 30, "p9": y_b + 26,
+              "p12c": y_b + 22, "p10c": y_b + 18, "p9c": y_b + 20}
+    for role, inst in row_b:
+        left, right_stripe = inst.stripes()
+        if role == "dummy":
+            contact(left, levels["vdd"])
+            contact(right_stripe, levels["vdd"])
+            pad = gate_pad(inst, "top")
+            contact(pad, pad.cy)
+            cell.wire("metal2", pad.cx, pad.cy, pad.cx, levels["vdd"])
+        else:
+            pair = role[2:4]
+            contact(left, levels[f"p{pair}"])
+            contact(right_stripe, levels[f"p{pair}c"])
+    left, right_stripe = mp9b.stripes()
+    contact(left, levels["p9"])
+    contact(right_stripe, levels["p9c"])
+    strap("vdd", levels["vdd"], [trunk, row_b[-1][1].stripes()[1].cx])
+    strap("p12", levels["p12"], [by_role["mp12b"].stripes()[0].cx, x_p12])
+    strap("p10", levels["p10"], [by_role["mp10b"].stripes()[0].cx, x_p10])
+    strap("p9", levels["p9"], [left.cx, x_p9])
+    strap("p12c", levels["p12c"], [by_role["mp12b"].stripes()[1].cx, x_p12c])
+    strap("p10c", levels["p10c"], [by_role["mp10b"].stripes()[1].cx, x_p10c])
+    strap("p9c", levels["p9c"], [right_stripe.cx, x_p9c])
+    gate_b = top_b + 1.0
+    pe_b = [gate_up(by_role[role], gate_b) for role in ("mp12b", "mp10b")]
+    cell.wire("metal2", min(pe_b), gate_b, max(pe_b), gate_b)
+    pg_b = gate_up(mp9b, gate_b)
+    cell.wire("metal2", x_pg, gate_b, pg_b, gate_b)
+    join_guards([inst for _, inst in row_b], -1.5, levels["vdd"])
+    for net, x in (("p10", x_p10), ("p12", x_p12), ("p9", x_p9)):
+        link(x, levels[net], upper[net])
+    link(x_pg, gate_b, gate_t)
+    lower = levels
+
+    # cascode row: sources p10c and p12c, drains pe and iexp, MC9 from p9c to g8
+    levels = {"vdd": y_c + 19, "p10c": y_c + 16, "p12c": y_c + 13, "pe": y_c + 10, "iexp": y_c + 7,
+              "p9c": mc9.box.y1 + 5.5, "g8": mc9.box.y1 + 3.0}
+    drains = {"mc10": "pe", "mc12": "iexp"}
+    gates_c = []
+    for role, inst in row_c:
+        left, right_stripe = inst.stripes()
+        if role == "dummy":
+            contact(left, levels["vdd"])
+            contact(right_stripe, levels["vdd"])
+            pad = gate_pad(inst, "top")
+            contact(pad, pad.cy)
+            cell.wire("metal2", pad.cx, pad.cy, pad.cx, levels["vdd"])
+        else:
+            contact(left, levels[f"p{role[2:]}c"])
+            contact(right_stripe, levels[drains[role]])
+    gate_c = top_c + 1.0
+    for role, inst in row_c:
+        if role != "dummy":
+            gates_c.append(gate_up(inst, gate_c))
+    left, right_stripe = mc9.stripes()
+    contact(left, levels["p9c"])
+    contact(right_stripe, levels["g8"])
+    gates_c.append(gate_up(mc9, gate_c))
+    cell.wire("metal2", min(gates_c), gate_c, right, gate_c)
+    stripes = {role: [inst.stripes() for r, inst in row_c if r == role] for role in ("mc10", "mc12")}
+    strap("vdd", levels["vdd"], [trunk, row_c[-1][1].stripes()[1].cx])
+    strap("p10c", levels["p10c"], [s[0].cx for s in stripes["mc10"]] + [x_p10c])
+    strap("p12c", levels["p12c"], [s[0].cx for s in stripes["mc12"]] + [x_p12c])
+    strap("pe", levels["pe"], [s[1].cx for s in stripes["mc10"]] + [x_pe])
+    strap("iexp", levels["iexp"], [s[1].cx for s in stripes["mc12"]] + [x_iexp])
+    strap("p9c", levels["p9c"], [left.cx, x_p9c])
+    strap("g8", levels["g8"], [right_stripe.cx, x_g8c])
+    join_guards([inst for _, inst in row_c], row_c[0][1].box.x1 - 1.5, levels["vdd"])
+    for net, x in (("p10c", x_p10c), ("p12c", x_p12c), ("p9c", x_p9c)):
+        link(x, levels[net], lower[net])
+    cell.wire("metal2", trunk, levels["vdd"], trunk, upper["vdd"])
+
+    # NMOS row: MCC8 and MN9 sources on vss, MN9 gate and MN8 source on d10, MN8 drain on pe
+    rows_n = {"vss": 3.8, "mn9_drain": 2.0, "d10": 7.0, "pe": 14.0, "g8": -1.5}
+    for stripe in mcc8.stripes():
+        contact(stripe, rows_n["vss"])
+    sink, drain9 = mn9.stripes()
+    contact(sink, rows_n["vss"])
+    contact(drain9, rows_n["mn9_drain"])
+    cell.wire("metal2", drain9.cx, rows_n["mn9_drain"], drain9.cx, rows_n["g8"])
+    source8, drain8 = mn8.stripes()
+    contact(source8, rows_n["d10"])
+    contact(drain8, rows_n["pe"])
+    gate9 = gate_up(mn9, rows_n["d10"])
+    strap("d10", rows_n["d10"], [gate9, source8.cx, x_d10])
+    strap("pe", rows_n["pe"], [drain8.cx, x_pe])
+    cap_gate = gate_down(mcc8, rows_n["g8"])
+    strap("g8", rows_n["g8"], [cap_gate, drain9.cx, x_g8])
+    gate8 = gate_down(mn8, bottom)
+    strap("vss", rows_n["vss"], [trunk - 1.5, sink.cx])
+    join_guards([mcc8, mn9, mn8], mcc8.box.x1 - 1.5, rows_n["vss"])
+
+    # pe from MN8 up through the cascode drains to both mirror gate lines
+    cell.via("via2", x_pe, rows_n["pe"])
+    cell.via("via2", x_pe, levels["pe"])
+    cell.via("via2", x_pe, gate_b)
+    cell.via("via2", x_pe, gate_t)
+    cell.wire("metal3", x_pe, rows_n["pe"], x_pe, gate_t)
+
+    # g8 from the capacitor and MN9 up to MC9 through the gap above the NMOS row
+    y_gap = top_n + 2.0
+    cell.via("via2", x_g8, rows_n["g8"])
+    cell.via("via2", x_g8, y_gap)
+    cell.wire("metal3", x_g8, bottom, x_g8, y_gap)
+    cell.wire("metal2", x_g8, y_gap, x_g8c, y_gap)
+    link(x_g8c, y_gap, levels["g8"])
+
+    # d10 and iexp down to the bottom edge
+    cell.via("via2", x_d10, rows_n["d10"])
+    cell.wire("metal3", x_d10, bottom, x_d10, rows_n["d10"])
+    cell.via("via2", x_iexp, levels["iexp"])
+    cell.wire("metal3", x_iexp, bottom, x_iexp, levels["iexp"])
+
+    # labels
+    cell.label("vdd", "metal2", trunk, (levels["vdd"] + upper["vdd"]) / 2)
+    cell.label("vss", "metal2", trunk - 1.2, rows_n["vss"])
+    cell.label("pg", "metal2", right - 0.3, gate_t)
+    cell.label("pcas", "metal2", right - 0.3, gate_c)
+    cell.label("iexp", "metal3", x_iexp, bottom + 0.2)
+    cell.label("g8", "metal3", x_g8, bottom + 0.2)
+    cell.label("g8g", "metal2", gate8, bottom + 0.2)
+    cell.label("d10", "metal3", x_d10, bottom + 0.2)
+    return cell
+
+
+# Trim selector (bgr_trim)
+
+TRIM_PITCH = 7.2
+# rails and lines as offsets from a band's centre line
+TRIM_RAIL = 1.125
+TRIM_LINES = {"vdd": 2.6, "trim": -2.6, "vss": -3.6, "vref": -4.6}
+
+
+def draw_trim(lib):
+    metal = dict(nf=1, full_metal=1, viagb=100, viagt=0)
+    units = {
+        "switch": lib.device(NFET, w=1, l=0.5, **metal),
+        "nlong": lib.device(NFET, w=0.42, l=20, **metal),
+        "plong": lib.device(PFET, w=0.42, l=20, **metal),
+        "n1": lib.device(NFET, w=1, l=1, **metal),
+        "p1": lib.device(PFET, w=1, l=1, **metal),
+    }
+    return lambda: _draw_trim(units)
+
+
+def _draw_trim(units):
+    cell = Cell("bgr_trim")
+    switch = units["switch"]
+    pitch = switch.width + 0.8
+    centres = [-k * TRIM_PITCH for k in range(4)]
+
+    def centred(device, x, yc):
+        return cell.place(device, x, yc - device.height / 2)
+
+    def drop(x, y1, y2):
+        """A metal2 line from a via1 at y1 to a via2 at y2."""
+        cell.wire("metal2", x, y1, x, y2)
+        cell.via("via2", x, y2)
+
+    # switch rows: level 1 in tap order, each later switch under the middle of its pair
+    rows = [[centred(switch, k * pitch, centres[0]) for k in range(16)]]
+    for level in (1, 2):
+        above = rows[-1]
+        rows.append([centred(switch, (above[2 * k].box.x1 + above[2 * k + 1].box.x1) / 2, centres[level])
+                     for k in range(len(above) // 2)])
+    # the root pair sits at the left edge to keep vref short
+    rows.append([centred(switch, k * pitch, centres[3]) for k in range(2)])
+    x_end = rows[0][-1].box.x2 + 1.0
+    x_spine = -1.0
+    x_edge = -2.0
+
+    for level, row in enumerate(rows):
+        yc = centres[level]
+
+        # gate rails, select_n on top and select below
+        top = (yc + TRIM_RAIL - 0.085, yc + TRIM_RAIL + 0.085)
+        bottom = (yc - TRIM_RAIL - 0.085, yc - TRIM_RAIL + 0.085)
+        x_first = row[0].box.cx - 0.3
+        cell.paint("metal1", x_first, top[0], x_end, top[1])
+        cell.paint("metal1", x_first, bottom[0], x_end, bottom[1])
+        for k, inst in enumerate(row):
+            if k % 2 == 0:
+                pad = inst.gate_pads("top")[0]
+                cell.paint("metal1", pad.x1, pad.y1, pad.x2, top[1])
+            else:
+                pad = inst.gate_pads("bottom")[0]
+                cell.paint("metal1", pad.x1, bottom[0], pad.x2, pad.y2)
+        for y in (yc + TRIM_RAIL, yc - TRIM_RAIL):
+            tap(cell, x_end, y)
+            cell.wire("metal2", x_end, y, x_end + 0.7, y)
+            cell.via("via2", x_end + 0.7, y)
+
+        # body rings along one bar, out to the vss spine
+        bar = guard_metal(row[0])
+        cell.paint("metal1", x_spine - 0.16, bar.y1, guard_metal(row[-1]).x2, bar.y2)
+        tap(cell, x_spine, bar.cy)
+
+        # inputs up, outputs down
+        for inst in row:
+            source, drain = inst.stripes()
+            tap(cell, source.cx, source.cy)
+            tap(cell, drain.cx, drain.cy)
+
+    # taps to the top edge
+    y_top = centres[0] + 3.6
+    for k, inst in enumerate(rows[0]):
+        source = inst.stripes()[0]
+        cell.wire("metal2", source.cx, source.cy, source.cx, y_top)
+        cell.label(f"tap{k}", "metal2", source.cx, y_top - 0.3)
+
+    # level nodes in the channel under each row
+    for level in (0, 1):
+        y = centres[level] - 2.6
+        for k, target in enumerate(rows[level + 1]):
+            outputs = [rows[level][2 * k + j].stripes()[1].cx for j in (0, 1)]
+            entry = target.stripes()[0]
+            xs = outputs + [entry.cx]
+            cell.wire("metal2", min(xs), y, max(xs), y)
+            for x in outputs:
+                cell.wire("metal2", x, centres[level], x, y)
+            cell.wire("metal2", entry.cx, entry.cy, entry.cx, y)
+    # level 3 on two tracks: the left pair above, the right pair below
+    for k, y in ((0, centres[2] - 2.6), (1, centres[2] - 3.6)):
+        outputs = [rows[2][2 * k + j].stripes()[1].cx for j in (0, 1)]
+        entry = rows[3][k].stripes()[0]
+        xs = outputs + [entry.cx]
+        cell.wire("metal2", min(xs), y, max(xs), y)
+        for x in outputs:
+            cell.wire("metal2", x, centres[2], x, y)
+        cell.wire("metal2", entry.cx, entry.cy, entry.cx, y)
+
+    # vref from both root outputs to the left edge on metal3
+    y_vref = centres[3] + TRIM_LINES["vref"]
+    outputs = [inst.stripes()[1].cx for inst in rows[3]]
+    for x in outputs:
+        drop(x, centres[3], y_vref)
+    cell.wire("metal3", x_edge, y_vref, max(outputs), y_vref)
+
+    # tree vss spine down to the lowest vss line
+    y_vss = centres[3] + TRIM_LINES["vss"]
+    drop(x_spine, guard_metal(rows[0][0]).cy, y_vss)
+
+    # pin stages beside the tree, one band per pin
+    np_gap = 1.8
+    x_right = None
+    for pin, yc in enumerate(centres):
+        lines = {net: yc + offset for net, offset in TRIM_LINES.items() if net != "vref"}
+        pulls = units["plong"] if pin == 3 else units["nlong"]
+        x = x_end + 1.5
+        xn = centred(units["n1"], x, yc)
+        xin = centred(units["n1"], xn.box.x2 + 0.8, yc)
+        xp = centred(units["p1"], xin.box.x2 + np_gap, yc)
+        xip = centred(units["plong"], xp.box.x2 + 0.8, yc)
+        pull_b = centred(pulls, xip.box.x2 + np_gap, yc)
+        pull_a = centred(pulls, pull_b.box.x2 + 0.8, yc)
+        x_right = pull_a.box.x2 + 1.0
+        if pin == 3:
+            # one well under MIP3 and the PMOS pull, which share vdd
+            cell.paint("nwell", xip.box.x1 - 0.475, yc - 1.695, pull_a.box.x2 + 0.475, yc + 1.695)
+        y_sn, y_s = yc + TRIM_RAIL, yc - TRIM_RAIL
+
+        # select_n and select lines on metal3 from the tree rails
+        cell.wire("metal3", x_end + 0.7, y_sn, xip.stripes()[0].cx, y_sn)
+        cell.wire("metal3", x_end + 0.7, y_s, xp.stripes()[0].cx, y_s)
+
+        def tie(inst, stripe, net):
+            """A supply stripe and the ring under it on one metal2 line to the supply line."""
+            bar = guard_metal(inst)
+            tap(cell, stripe.cx, stripe.cy)
+            tap(cell, stripe.cx, bar.cy)
+            ys = (bar.cy, stripe.cy, lines[net])
+            low, high = min(ys), max(ys)
+            cell.wire("metal2", stripe.cx, low, stripe.cx, high)
+            cell.via("via2", stripe.cx, lines[net])
+
+        def rise(stripe, y):
+            tap(cell, stripe.cx, stripe.cy)
+            drop(stripe.cx, stripe.cy, y)
+
+        # MN: gate select_n, drain select, source vss
+        pad = xn.gate_pads("top")[0]
+        tap(cell, pad.cx, pad.cy)
+        drop(pad.cx, pad.cy, y_sn)
+        left, right = xn.stripes()
+        rise(left, y_s)
+        tie(xn, right, "vss")
+
+        # MIN: gate on the pin, drain select_n, source vss
+        pad = xin.gate_pads("bottom")[0]
+        tap(cell, pad.cx, pad.cy)
+        drop(pad.cx, pad.cy, lines["trim"])
+        left, right = xin.stripes()
+        rise(left, y_sn)
+        tie(xin, right, "vss")
+
+        # MP: gate select_n, drain select, source vdd
+        pad = xp.gate_pads("top")[0]
+        tap(cell, pad.cx, pad.cy)
+        drop(pad.cx, pad.cy, y_sn)
+        left, right = xp.stripes()
+        rise(left, y_s)
+        tie(xp, right, "vdd")
+
+        # MIP: gate on the pin, drain select_n, source vdd
+        pad = gate_pad(xip, "bottom")
+        tap(cell, xip.box.cx, pad.cy)
+        drop(xip.box.cx, pad.cy, lines["trim"])
+        left, right = xip.stripes()
+        rise(left, y_sn)
+        tie(xip, right, "vdd")
+
+        # series pull: pin, link, supply of the pull's own type
+        supply, gate_net = ("vdd", "vss") if pin == 3 else ("vss", "vdd")
+        b_left, b_right = pull_b.stripes()
+        a_left, a_right = pull_a.stripes()
+        tie(pull_b, b_left, supply)
+        cell.paint("metal1", b_right.x1, b_right.cy - 0.115, a_left.x2, b_right.cy + 0.115)
+        rise(a_right, lines["trim"])
+        bars = guard_metal(pull_b), guard_metal(pull_a)
+        cell.paint("metal1", bars[0].x1, bars[0].y1, bars[1].x2, bars[0].y2)
+        for inst in (pull_b, pull_a):
+            pad = gate_pad(inst, "bottom" if gate_net == "vss" else "top")
+            tap(cell, inst.box.cx, pad.cy)
+            drop(inst.box.cx, pad.cy, lines[gate_net])
+
+        # band lines to the supply spines on the right
+        trim_end = a_right.cx
+        cell.wire("metal3", x_edge, lines["trim"], trim_end, lines["trim"])
+        cell.wire("metal3", x_end + 1.0 if pin < 3 else x_edge, lines["vss"], x_right + 1.0, lines["vss"])
+        cell.via("via2", x_right + 1.0, lines["vss"])
+        cell.wire("metal3", x_end + 1.0 if pin > 0 else x_edge, lines["vdd"], x_right, lines["vdd"])
+        cell.via("via2", x_right, lines["vdd"])
+        cell.label(f"trim{pin}", "metal3", x_edge + 0.3, lines["trim"])
+
+    # supply spines
+    cell.wire("metal2", x_right, centres[0] + TRIM_LINES["vdd"], x_right, centres[3] + TRIM_LINES["vdd"])
+    cell.wire("metal2", x_right + 1.0, centres[0] + TRIM_LINES["vss"], x_right + 1.0, y_vss)
+
+    # labels on the left edge
+    cell.label("vdd", "metal3", x_edge + 0.3, centres[0] + TRIM_LINES["vdd"])
+    cell.label("vss", "metal3", x_edge + 0.3, y_vss)
+    cell.label("vref", "metal3", x_edge + 0.3, y_vref)
+    return cell
+
+
+# ---------------------------------------------------------------------------------------------
+# Top cell (abecurve): the leaves in one row between two wiring channels
+
+TOP_ORDER = ["bgr_startup", "bgr_bias", "bgr_ptat", "bgr_pnp", "bgr_res", "bgr_trim", "bgr_vgs", "bgr_ctat", "bgr_exp"]
+TOP_GAP = 6.0
+TRACK = 1.0
+# a drop is a metal4 line from a port straight down or up into a channel
+DROP_CLEAR = 0.75
+SLIDE = 0.1
+STACK = {"metal1": ["via1", "via2", "via3"], "metal2": ["via2", "via3"], "metal3": ["via3"]}
+ABOVE = {"metal1": ["metal2", "metal3", "metal4"], "metal2": ["metal3", "metal4"], "metal3": ["metal4"]}
+
+
+def read_leaf(folder, name):
+    """Bounding box, port labels and own shapes of a drawn leaf, from its .mag."""
+    path = Path(folder) / f"{name}.mag"
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: draw {name} before the top cell")
+    lines = path.read_text().splitlines()
+    layers, layer, boxes, ports = {}, None, [], []
+    transform = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if line.startswith("<< "):
+            layer = line[3:-3]
+            continue
+        if words[:1] == ["use"]:
+            layer = None
+        elif words[:1] == ["transform"]:
+            transform = [int(word) for word in words[1:7]]
+        elif words[:1] == ["box"] and transform:
+            a, b, c, d, e, f = transform
+            x1, y1, x2, y2 = (int(word) for word in words[1:5])
+            corners = [(a * x + b * y + c, d * x + e * y + f) for x in (x1, x2) for y in (y1, y2)]
+            boxes.append(Rect(min(p[0] for p in corners) * GRID, min(p[1] for p in corners) * GRID,
+                              max(p[0] for p in corners) * GRID, max(p[1] for p in corners) * GRID))
+            transform = None
+        elif words[:1] == ["rect"] and layer and layer not in ("checkpaint", "labels", "properties"):
+            x1, y1, x2, y2 = (int(word) * GRID for word in words[1:5])
+            layers.setdefault(layer, []).append(Rect(x1, y1, x2, y2))
+        elif words[:1] == ["flabel"] and index + 1 < len(lines) and lines[index + 1].startswith("port"):
+            x1, y1, x2, y2 = (int(word) * GRID for word in words[2:6])
+            ports.append((words[-1], words[1], (x1 + x2) / 2, (y1 + y2) / 2))
+    shapes = [rect for rects in layers.values() for rect in rects] + boxes
+    # a contact is metal on both of its layers
+    for contact, metals in {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"),
+                            "via3": ("metal3", "metal4"), "mcon": ("metal1",)}.items():
+        for metal in metals:
+            layers.setdefault(metal, []).extend(layers.get(contact, []))
+    bbox = Rect(min(r.x1 for r in shapes), min(r.y1 for r in shapes), max(r.x2 for r in shapes), max(r.y2 for r in shapes))
+    return bbox, ports, {name: merge(rects) for name, rects in layers.items()}
+
+
+def top_connections():
+    """Map each leaf instance's ports to the top cell's nets."""
+    # the netlist reader of the project's probe script, loaded by path because this
+    # script's own name hides the abecurve package
+    spec = importlib.util.spec_from_file_location("abecurve_probe", ROOT / "abecurve" / "probe.py")
+    probe = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(probe)
+    parse_subckts = probe.parse_subckts
+    top = parse_subckts((ROOT / "cells" / "abecurve.spice").read_text())["abecurve"]
+    connections = {}
+    for instance, (nets, cell, _) in top["devices"].items():
+        ports = parse_subckts((ROOT / "cells" / f"{cell}.spice").read_text())[cell]["ports"]
+        if len(ports) != len(nets):
+            raise ValueError(f"abecurve: {instance} has {len(nets)} nets for {len(ports)} ports of {cell}")
+        connections[cell] = dict(zip(ports, nets))
+    return top["ports"], connections
+
+
+def near(rects, x, y, distance):
+    return any(r.x1 - distance < x < r.x2 + distance and r.y1 - distance < y < r.y2 + distance for r in rects)
+
+
+def draw_top(lib):
+    return lambda: _draw_top(lib.magic.folder)
+
+
+def _draw_top(folder):
+    cell = Cell("abecurve")
+    pins, connections = top_connections()
+
+    # leaves in a row, bottoms aligned
+    leaves, x = {}, 0.0
+    for name in TOP_ORDER:
+        bbox, ports, shapes = read_leaf(folder, name)
+        dx, dy = x - bbox.x1, -bbox.y1
+        cell.use(name, x, 0.0)
+        moved = {layer: [r.moved(dx, dy) for r in rects] for layer, rects in shapes.items()}
+        leaves[name] = (bbox.moved(dx, dy), [(net, layer, px + dx, py + dy) for net, layer, px, py in ports], moved)
+        x += bbox.x2 - bbox.x1 + TOP_GAP
+    bottom = min(box.y1 for box, _, _ in leaves.values()) - 3.0
+    top = max(box.y2 for box, _, _ in leaves.values()) + 3.0
+
+    # every place a port's via stack and metal4 drop could go
+    wanted = []
+    for name, (box, ports, shapes) in leaves.items():
+        for port, layer, px, py in ports:
+            net = connections[name][port]
+            shape = next((r for r in shapes.get(layer, []) if r.x1 <= px <= r.x2 and r.y1 <= py <= r.y2), None)
+            points = [(px, py)]
+            if shape is not None and shape.x2 - shape.x1 > shape.y2 - shape.y1:
+                for step in range(1, 400):
+                    for candidate in (px - step * SLIDE, px + step * SLIDE):
+                        if shape.x1 + 0.3 <= candidate <= shape.x2 - 0.3:
+                            points.append((candidate, py))
+            elif shape is not None:
+                for step in range(1, 400):
+                    for candidate in (py - step * SLIDE, py + step * SLIDE):
+                        if shape.y1 + 0.25 <= candidate <= shape.y2 - 0.25:
+                            points.append((px, candidate))
+            options = []
+            for vx, vy in points:
+                if any(near(shapes.get(upper, []), vx, vy, 0.6) for upper in ABOVE[layer][:-1]):
+                    continue
+                for direction in sorted(("down", "up"), key=lambda d: abs(vy - (bottom if d == "down" else top))):
+                    end_y = bottom if direction == "down" else top
+                    low, high = min(vy, end_y), max(vy, end_y)
+                    if any(r.x1 - DROP_CLEAR < vx < r.x2 + DROP_CLEAR and r.y1 < high and low < r.y2
+                           for r in shapes.get("metal4", [])):
+                        continue
+                    options.append((net, vx, low, high, direction, (layer, vy)))
+            if not options:
+                raise ValueError(f"abecurve: {name}.{port} has no place for a drop")
+            wanted.append((f"{name}.{port}", options))
+
+    def clash(first, second):
+        return (abs(first[1] - second[1]) < DROP_CLEAR and first[2] - DROP_CLEAR < second[3]
+                and second[2] < first[3] + DROP_CLEAR)
+
+    # choose greedily, fewest options first, moving one blocking drop where that frees a place
+    chosen = {}
+    for key, options in sorted(wanted, key=lambda item: len(item[1])):
+        free = next((option for option in options if not any(clash(option, other) for other in chosen.values())), None)
+        if free is None:
+            for option in options:
+                blockers = [other for other in chosen if clash(option, chosen[other])]
+                if len(blockers) != 1:
+                    continue
+                blocker = blockers[0]
+                others = [chosen[k] for k in chosen if k != blocker] + [option]
+                moved = next((alt for alt in dict(wanted)[blocker] if not any(clash(alt, other) for other in others)), None)
+                if moved is not None:
+                    chosen[blocker], free = moved, option
+                    break
+        if free is None:
+            raise ValueError(f"abecurve: no free drop for {key}")
+        chosen[key] = free
+    drops = list(chosen.values())
+
+    # channel tracks, one a net in each channel, and a bridge for nets in both
+    channels = {"down": {}, "up": {}}
+    for net, vx, _, _, direction, _ in drops:
+        channels[direction].setdefault(net, [])
+        channels[direction][net].append(vx)
+    track_y = {}
+    for direction, nets in channels.items():
+        for index, net in enumerate(sorted(nets, key=lambda n: min(nets[n]))):
+            track_y[direction, net] = bottom - index * TRACK if direction == "down" else top + index * TRACK
+    left = min(box.x1 for box, _, _ in leaves.values()) - 3.0
+    both = [net for net in channels["down"] if net in channels["up"]]
+    bridge_x = {net: left - index * TRACK for index, net in enumerate(sorted(both))}
+    for net, bx in bridge_x.items():
+        channels["down"][net].append(bx)
+        channels["up"][net].append(bx)
+        cell.wire("metal4", bx, track_y["down", net], bx, track_y["up", net])
+        cell.via("via3", bx, track_y["down", net])
+        cell.via("via3", bx, track_y["up", net])
+        cell.paint("metal4", bx - 0.25, track_y["down", net] - 0.25, bx + 0.25, track_y["down", net] + 0.25)
+        cell.paint("metal4", bx - 0.25, track_y["up", net] - 0.25, bx + 0.25, track_y["up", net] + 0.25)
+
+    # top pins with no drop in a channel still get a track start
+    for direction, nets in channels.items():
+        for net, xs in nets.items():
+            start = min(xs + [left - len(both) * TRACK - 1.0]) if net in pins else min(xs)
+            stop = max(max(xs), start + 1.0)
+            cell.wire("metal3", start, track_y[direction, net], stop, track_y[direction, net])
+
+    # stacked and landing vias get 0.5 um pads to meet the metals' minimum area
+    def pad(layers, x, y):
+        for metal in layers:
+            cell.paint(metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    for net, vx, low, high, direction, (layer, vy) in drops:
+        for via in STACK[layer]:
+            cell.via(via, vx, vy)
+        pad(ABOVE[layer], vx, vy)
+        cell.wire("metal4", vx, low, vx, high)
+        cell.via("via3", vx, track_y[direction, net])
+        pad(["metal4"], vx, track_y[direction, net])
+
+    # pins on the left ends of their tracks
+    pin_x = left - len(both) * TRACK - 1.0
+    for net in pins:
+        direction = "down" if net in channels["down"] else "up"
+        if net not in channels[direction]:
+            raise ValueError(f"abecurve: pin {net} reaches no leaf")
+        cell.label(net, "metal3", pin_x, track_y[direction, net])
+    return cell
+
+
+CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat,
+         "bgr_exp": draw_exp, "bgr_trim": draw_trim}
 
 
 def main(argv=None):
