@@ -1,7 +1,9 @@
 * Start-up
 .subckt bgr_startup vdd vss pg pgc pcas a
 
-XMR r r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1 as=1 pd=5 ps=5
+* reference, a PMOS diode over 28 res_high_po units, 1.1 uA at ss, -40 C, 3.0 V and 1.5 uA
+* at ff, -40 C, 3.6 V, high R; it scales with R as IP does, unlike a bare long PMOS
+XMR r r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
 XRR1 r rr1 vss sky130_fd_pr__res_high_po_1p41 l=200
 XRR2 rr1 rr2 vss sky130_fd_pr__res_high_po_1p41 l=200
 XRR3 rr2 rr3 vss sky130_fd_pr__res_high_po_1p41 l=200
@@ -30,37 +32,61 @@ XRR25 rr24 rr25 vss sky130_fd_pr__res_high_po_1p41 l=200
 XRR26 rr25 rr26 vss sky130_fd_pr__res_high_po_1p41 l=200
 XRR27 rr26 rr27 vss sky130_fd_pr__res_high_po_1p41 l=200
 XRR28 rr27 vss vss sky130_fd_pr__res_high_po_1p41 l=200
-XMBLp s r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1 as=1 pd=5 ps=5
-XMHp1 hp r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=1 as=1 pd=5 ps=5
-XMHp2 s sbp hp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1 as=1 pd=5 ps=5
-XMINPp sbp r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=8 ad=1 as=1 pd=5 ps=5
-XMINVp sbp s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1 as=1 pd=5 ps=5
-XMSDp s s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1 as=1 pd=5 ps=5
-XMPDp s dp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=4 ad=1 as=1 pd=5 ps=5
-XMBLc sc r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1 as=1 pd=5 ps=5
-XMHc1 hc r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=1 as=1 pd=5 ps=5
-XMHc2 sc sbc hc vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1 as=1 pd=5 ps=5
-XMINPc sbc r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=8 ad=1 as=1 pd=5 ps=5
-XMINVc sbc sc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1 as=1 pd=5 ps=5
-XMSDc sc sc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1 as=1 pd=5 ps=5
-XMPDc sc dc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=4 ad=1 as=1 pd=5 ps=5
+
+* PTAT gate: one bleeder, four more while s is high, so the injectors hold on to
+* five bleeders of pull-down but release keeps a margin of four against re-starting
+XMBLp s r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
+XMHp1 hp r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+XMHp2 s sbp hp vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
+XMINPp sbp r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+XMINVp sbp s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+* the gate is a diode, so the injectors taper as the sensed current grows
+XMSDp s s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+* gain 8 over the sense diode: 4.5 bleeders at ff, -40 C, 3.6 V, high R
+XMPDp s dp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=4 ad=32 as=32 pd=129 ps=129
+
+* CTAT gate, the same as the PTAT gate
+XMBLc sc r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
+XMHc1 hc r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+XMHc2 sc sbc hc vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
+XMINPc sbc r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+XMINVc sbc sc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMSDc sc sc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMPDc sc dc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=4 ad=32 as=32 pd=129 ps=129
+
+* PTAT sense, a full copy of the core branch with its cascode, so it sees no
+* current until pcas has come down and the core itself conducts
 XMSP1 sp1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMSP2 sp2 pg sp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMSP3 dp pcas sp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
-XMDP dp dp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=1 as=1 pd=5 ps=5
+XMDP dp dp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+
+* CTAT sense, a full copy of IC with its cascode
 XMSC1 sc1 pgc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=20 ad=25 as=25 pd=101 ps=101
 XMSC2 sc2 pgc sc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=20 ad=25 as=25 pd=101 ps=101
 XMSC3 dc pcas sc2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=25 as=25 pd=101 ps=101
-XMDC dc dc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=1 as=1 pd=5 ps=5
-XMIP pg s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.664 l=4 ad=1 as=1 pd=5 ps=5
+XMDC dc dc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+
+* injectors at 1/6 of the gate diode, 0.7 uA into pg and pcas at ss, -40 C, about
+* half of IP, so they cannot push any current past its final value
+XMIP pg s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.664 l=4 ad=0.5 as=0.5 pd=3 ps=3
+XMIB pcas s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.664 l=4 ad=0.5 as=0.5 pd=3 ps=3
 XMIC pgc sc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XMIB pcas s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.664 l=4 ad=1 as=1 pd=5 ps=5
-XMIQ q s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.664 l=4 ad=1 as=1 pd=5 ps=5
-XMQ q q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1 as=1 pd=5 ps=5
+
+* node-a injector at half the pg injector; pulling pg down drags node a down through
+* the Miller capacitor, and a lifts it back so MN3 can take over
+XMIQ q s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.664 l=4 ad=0.5 as=0.5 pd=3 ps=3
+XMQ q q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMIA a q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+
+* supply-slew sink on node a, 1.2 pF gate capacitor mirrored 4 times: it takes out about
+* a third of the current the Miller capacitor pushes into a while vdd rises; a full match
+* holds a so low after a fast ramp that ss, 125 C needs 138 us to settle
 XMCX vdd z vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
 XMZ z z vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 XMZA a z vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+
+* wire loads
 Cws s vss 10f
 Cwsc sc vss 10f
 .ends bgr_startup
