@@ -87,9 +87,14 @@ def match_device(schematic, extracted, instance):
     if instance not in schematic["devices"]:
         raise ProbeError(f"no device {instance} in the schematic")
     nets, model, params = schematic["devices"][instance]
-    for name, (other_nets, other_model, other_params) in extracted["devices"].items():
-        if other_model == model and other_nets == nets and _same_size(params, other_params):
-            return name
+    # a MOS is symmetric, and the extraction may list its drain and source either way
+    orders = [nets]
+    if "fet" in model and len(nets) == 4:
+        orders.append([nets[2], nets[1], nets[0], nets[3]])
+    for order in orders:
+        for name, (other_nets, other_model, other_params) in extracted["devices"].items():
+            if other_model == model and other_nets == order and _same_size(params, other_params):
+                return name
     raise ProbeError(f"no extracted device matches {instance} ({model} on {' '.join(nets)})")
 
 

@@ -47,7 +47,7 @@ foreach device xptat.xmn1a xptat.xmn2a xptat.xmn3a xbias.xmb2 xbias.xmb3 xctat.x
     set tightest = $device
   end
 end
-foreach device xptat.xmp1b xptat.xmp2b xptat.xmp3b xptat.xmp4ba xptat.xmc1 xptat.xmc2 xptat.xmc3 xptat.xmc4a xbias.xmb1b xbias.xmb4 xctat.xmp5b xctat.xmc5 xctat.xmp6b xctat.xmp7b xctat.xmc7 xctat.xmp8b xctat.xmc8 xexp.xmp9b xexp.xmc9 xexp.xmp10b xexp.xmc10a xexp.xmp12b xexp.xmc12a xstartup.xmsp2 xstartup.xmsp3 xstartup.xmsc2 xstartup.xmsc3
+foreach device xptat.xmp1b xptat.xmp2b xptat.xmp3b xptat.xmp4ba xptat.xmc1 xptat.xmc2 xptat.xmc3 xptat.xmc4a xbias.xmb1b xbias.xmb4 xctat.xmp5ba xctat.xmc5a xctat.xmp6ba xctat.xmp7ba xctat.xmc7a xctat.xmp8ba xctat.xmc8a xexp.xmp9b xexp.xmc9 xexp.xmp10b xexp.xmc10a xexp.xmp12b xexp.xmc12a xstartup.xmsp2 xstartup.xmsp3 xstartup.xmsc2 xstartup.xmsc3
   let m = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   if m lt margin
     let margin = m
@@ -106,8 +106,11 @@ end
 set temp = 125
 op
 let lowest = 1
-foreach device xptat.xmp1b xptat.xmp2b xptat.xmp3b xptat.xmp4ba xbias.xmb1b xbias.xmb4 xctat.xmp5b xctat.xmp6b xctat.xmp7b xctat.xmp8b xexp.xmp9b xexp.xmp10b xexp.xmp12b xstartup.xmr xstartup.xmblp xstartup.xmblc xstartup.xmsp2 xstartup.xmsc2
-  let current = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[id])
+* A branch drawn as equal parallel units is read from one unit times their count.
+foreach item xptat.xmp1b:1 xptat.xmp2b:1 xptat.xmp3b:1 xptat.xmp4ba:2 xbias.xmb1b:1 xbias.xmb4:1 xctat.xmp5ba:2 xctat.xmp6ba:2 xctat.xmp7ba:2 xctat.xmp8ba:2 xexp.xmp9b:1 xexp.xmp10b:1 xexp.xmp12b:1 xstartup.xmr:1 xstartup.xmblp:1 xstartup.xmblc:1 xstartup.xmsp2:1 xstartup.xmsc2:1
+  set device = `echo $item | cut -d: -f1`
+  set units = `echo $item | cut -d: -f2`
+  let current = $units*abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[id])
   if current lt lowest
     let lowest = current
     set weakest = $device

@@ -87,3 +87,15 @@ def test_garbled_input_fails():
         parse_subckts(".subckt blk a\nX1 a\n.ends\n")
     with pytest.raises(ProbeError):
         rewrite("foreach d xblk.xmn6", {"xblk": "blk"}, parse_subckts(SCHEMATIC), {})
+
+
+def test_swapped_drain_and_source():
+    print("probe: a MOS extracted with drain and source exchanged")
+    extracted = parse_subckts(EXTRACTED.replace("X1 d6 g6 vss vss", "X1 vss g6 d6 vss"))["blk"]
+    assert match_device(parse_subckts(SCHEMATIC)["blk"], extracted, "xmp1") == "x1"
+
+
+def test_exact_order_preferred():
+    print("probe: an exact terminal order wins over a swapped one, in either listing order")
+    text = EXTRACTED.replace("X1 d6 g6 vss vss", "X1 vss g6 d6 vss").replace(".ends", "X3 d6 g6 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1\n.ends")
+    assert match_device(parse_subckts(SCHEMATIC)["blk"], parse_subckts(text)["blk"], "xmp1") == "x3"
