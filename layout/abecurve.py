@@ -1491,24 +1491,23 @@ def _draw_top(folder):
         return (abs(first[1] - second[1]) < DROP_CLEAR and first[2] - DROP_CLEAR < second[3]
                 and second[2] < first[3] + DROP_CLEAR)
 
-    # choose greedily, fewest options first, moving one blocking drop where that frees a place
+    # Each port drops into its nearer channel. Two drops into one channel overlap in height,
+    # so within a leaf and a channel they only need to be apart in x: taking the ports in the
+    # order of their rightmost place, each takes its leftmost place clear of those before it.
     chosen = {}
-    for key, options in sorted(wanted, key=lambda item: len(item[1])):
-        free = next((option for option in options if not any(clash(option, other) for other in chosen.values())), None)
-        if free is None:
-            for option in options:
-                blockers = [other for other in chosen if clash(option, chosen[other])]
-                if len(blockers) != 1:
+    for name in leaves:
+        for direction in ("down", "up"):
+            group = []
+            for key, options in wanted:
+                if key.split(".")[0] != name or options[0][4] != direction:
                     continue
-                blocker = blockers[0]
-                others = [chosen[k] for k in chosen if k != blocker] + [option]
-                moved = next((alt for alt in dict(wanted)[blocker] if not any(clash(alt, other) for other in others)), None)
-                if moved is not None:
-                    chosen[blocker], free = moved, option
-                    break
-        if free is None:
-            raise ValueError(f"abecurve: no free drop for {key}")
-        chosen[key] = free
+                group.append((key, sorted((o for o in options if o[4] == direction), key=lambda o: o[1])))
+            group.sort(key=lambda item: item[1][-1][1])
+            for key, options in group:
+                free = next((o for o in options if not any(clash(o, other) for other in chosen.values())), None)
+                if free is None:
+                    raise ValueError(f"abecurve: no free drop for {key}")
+                chosen[key] = free
     drops = list(chosen.values())
 
     # channel tracks, one a net in each channel, and a bridge for nets in both

@@ -18,6 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402
 
+from abecurve.post import tc_curve  # noqa: E402
 from abecurve.measure import MeasureError, best_code, box_tc_ppm, read_wrdata, scale, settle_time, vector  # noqa: E402
 
 CODES = 16
@@ -38,8 +39,8 @@ class PlotError(Exception):
     pass
 
 
-def tc_path(build, corner, code):
-    return os.path.join(build, "spec", "tc", corner, f"tc_{code:02d}.dat")
+def tc_path(build, corner, code, suffix=""):
+    return os.path.join(build, "spec", "tc", corner, f"tc_{code:02d}{suffix}.dat")
 
 
 def startup_path(build, corner, ramp, temp):
@@ -48,7 +49,7 @@ def startup_path(build, corner, ramp, temp):
 
 def expected_files(build):
     paths = [os.path.join(build, "spec", "values.csv")]
-    paths += [tc_path(build, corner, code) for corner in TC_CORNERS for code in range(CODES)]
+    paths += [tc_path(build, corner, code, suffix) for corner in TC_CORNERS for code in range(CODES) for suffix in ("", "_cold")]
     paths += [startup_path(build, corner, ramp, temp) for corner in STARTUP_CORNERS for ramp in RAMPS for temp in STARTUP_TEMPS]
     return paths
 
@@ -81,7 +82,7 @@ def read_curve(path, name):
 def read_tc(build):
     curves = {}
     for corner in TC_CORNERS:
-        curves[corner] = [read_curve(tc_path(build, corner, code), "v(vref)") for code in range(CODES)]
+        curves[corner] = [tc_curve(os.path.dirname(tc_path(build, corner, code)), code) for code in range(CODES)]
         print(f"read {CODES} tc curves at {corner}")
     return curves
 
