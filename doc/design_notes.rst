@@ -249,3 +249,62 @@ devices (``points``) run through ``python3 -m abecurve.probe``, which finds
 each named device of a drawn leaf in the simulated netlist by its model, size
 and terminal nets and rewrites the name before ngspice runs. Benches of
 schematic leaves keep their names. ``tests/test_probe.py`` covers it.
+
+Start-up stalled at -40 C and overshot at 125 C
+-----------------------------------------------
+
+The first start-up stalled at ss_cold, -40 C, 1 us ramp: Vref reached 0.9 V
+within 5 us and settled at 91.5 us (87 to 98 us over 20 samples). The series
+pull-downs released the injectors at about 10% of IP, and node a, the Miller-
+compensated integrator, then charged by about 0.07 uA and climbed 0.7 V at 5
+to 9 mV/us. At ff the injectors carried about 10 uA once their gate reached
+the supply, and Vref peaked at 1.92 times its final value at 125 C with a
+1 us ramp. With a 100 us ramp at 125 C it still peaked at 1.15 times with the
+injectors off, because pg lagged the supply through the Miller capacitor to
+node a, which sits at a roughly fixed voltage.
+
+Attempts, each with ``signoff sim signoff/abecurve.toml startup`` at the
+three corners (schematic):
+
+#. An NMOS follower from the injector gate onto node a: 49 us at ss_cold,
+   but 2.0 overshoot at ff_hot, because the gate reached the supply.
+#. A bleeder referenced to 28 units of res_high_po_1p41 (l = 200 um) with
+   hysteresis, one injector gate and series pull-downs: 58 us and 1.98,
+   because the CTAT loop, with 25 pF of mirror gate on pgc, was slow to start
+   and the series stack kept the node-a injector on.
+#. Separate injector gates for the two loops, each a diode so its injectors
+   taper, a 4x hysteresis copy of the bleeder and a PMOS injector into node a:
+   at most 27 us, but 1.80 overshoot at ff_hot, 125 C, 1 us, and 1.35 at tt,
+   -40 C, because node a was pushed up while the core could not yet conduct.
+#. The senses cascoded from pcas (so they see no current until the core
+   conducts), an injector into pcas, the node-a injector at half the pg
+   injector, and a supply-slew sink (a 1.2 pF PMOS gate capacitor from vdd
+   into an NMOS diode, mirrored four times out of node a) that cancels the
+   current the Miller capacitor pushes into node a while vdd rises. With the
+   MIM capacitor in the core this gives at most 52.8 us (ss_cold, -40 C,
+   1 us ramp) and an overshoot of at most 1.13 (ss_cold, 125 C, 100 us ramp).
+   A slew sink of 8x holds every overshoot to 1.063 but takes 138 us at
+   ss_cold, 125 C, 1 us ramp, because node a starts too low.
+
+The fourth circuit is the one in ``cells/bgr_startup.spice``. The injectors
+turn off at every corner and at the crossing of ``signoff/crossings.toml``,
+where the pull-downs now hold each gate against four bleeders
+(``pulldown_margin``). Row ``startup_overshoot`` (limit 1.10) is still missed
+by the slow ramps and stays in ``signoff/pending`` with its best figure. A
+sink that is limited at large currents, or enabled only once the injector
+gate has released, is the next step.
+
+A supply dip to 1.5 V for 10 us after regulation is recovered in 10.8 to
+17.1 us at the three corners (row ``dip_recovery``, bench ``dip``).
+
+The planted fault that wires the PTAT injector to pgc is no longer caught,
+because the pcas and node-a injectors start the PTAT loop on their own. It
+stays in ``signoff/abecurve.toml`` as a listed miss, and a second fault (R1
+typed as 17 units in ``tools/gen_res.py``) is caught by ``vref_corners``.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench and the whole
+reference's ``op`` and ``startup`` at the crossings that the three corners do
+not pair (``sweeps/crossings.toml``). Its record is in ``doc/crossings.rst``.
