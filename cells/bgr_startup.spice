@@ -86,7 +86,4 @@ XMCX vdd z vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=4
 XMZ z z vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 XMZA a z vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 
-* wire loads
-Cws s vss 10f
-Cwsc sc vss 10f
 .ends bgr_startup

@@ -1759,8 +1759,150 @@ def _draw_ptat(units):
     return cell
 
 
+# Start-up (bgr_startup)
+
+# rows bottom to top, each device as (name, unit, drain, gate, source)
+STARTUP_ROWS = [
+    [("mip", "inj", "pg", "s", "vss"), ("mib", "inj", "pcas", "s", "vss"), ("miq", "inj", "q", "s", "vss"),
+     ("mic", "injc", "pgc", "sc", "vss"), ("msdp", "n4", "s", "s", "vss"), ("minvp", "n4", "sbp", "s", "vss"),
+     ("mpdp", "pull", "s", "dp", "vss"), ("mdp", "n8", "dp", "dp", "vss"), ("mdc", "n8", "dc", "dc", "vss"),
+     ("mpdc", "pull", "sc", "dc", "vss"), ("minvc", "n4", "sbc", "sc", "vss"), ("msdc", "n4", "sc", "sc", "vss"),
+     ("mz", "n1", "z", "z", "vss"), ("mza", "n4", "a", "z", "vss")],
+    [("mr", "p4l8", "r", "r", "vdd"), ("mblp", "p4l8", "s", "r", "vdd"), ("minpp", "p2l8", "sbp", "r", "vdd"),
+     ("mhp1", "p16l8", "hp", "r", "vdd"), ("mhp2", "p4l1", "s", "sbp", "hp"), ("mblc", "p4l8", "sc", "r", "vdd"),
+     ("minpc", "p2l8", "sbc", "r", "vdd"), ("mhc1", "p16l8", "hc", "r", "vdd"), ("mhc2", "p4l1", "sc", "sbc", "hc"),
+     ("mq", "p4l4", "q", "q", "vdd"), ("mia", "p2l4", "a", "q", "vdd")],
+    [("msp1", "sensep", "sp1", "pg", "vdd"), ("msp2", "sensep", "sp2", "pg", "sp1"),
+     ("msp3", "cascp", "dp", "pcas", "sp2"), ("mcx", "gatecap", "vdd", "z", "vdd")],
+    [("msc1", "sensec", "sc1", "pgc", "vdd"), ("msc2", "sensec", "sc2", "pgc", "sc1"),
+     ("msc3", "cascc", "dc", "pcas", "sc2")],
+]
+STARTUP_PORTS = ["vdd", "vss", "pg", "pgc", "pcas", "a"]
+STARTUP_UNITS = 28
+
+
+def draw_startup(lib):
+    metal = dict(full_metal=1, viagb=100, viagt=0)
+    units = {
+        "inj": lib.device(NFET, w=0.664, l=4, nf=1, **metal),
+        "injc": lib.device(NFET, w=2, l=4, nf=1, **metal),
+        "n1": lib.device(NFET, w=1, l=4, nf=1, **metal),
+        "n4": lib.device(NFET, w=4, l=4, nf=1, **metal),
+        "n8": lib.device(NFET, w=8, l=4, nf=1, **metal),
+        "pull": lib.device(NFET, w=16, l=4, nf=4, **metal),
+        "p4l8": lib.device(PFET, w=4, l=8, nf=1, **metal),
+        "p2l8": lib.device(PFET, w=2, l=8, nf=1, **metal),
+        "p16l8": lib.device(PFET, w=16, l=8, nf=1, **metal),
+        "p4l1": lib.device(PFET, w=4, l=1, nf=1, **metal),
+        "p4l4": lib.device(PFET, w=4, l=4, nf=1, **metal),
+        "p2l4": lib.device(PFET, w=2, l=4, nf=1, **metal),
+        "sensep": lib.device(PFET, w=40, l=20, nf=1, **metal),
+        "cascp": lib.device(PFET, w=40, l=4, nf=1, **metal),
+        "sensec": lib.device(PFET, w=50, l=20, nf=1, **metal),
+        "cascc": lib.device(PFET, w=50, l=4, nf=1, **metal),
+        "gatecap": lib.device(PFET, w=20, l=20, nf=1, **metal),
+        "res": lib.device(RES, w=1.41, l=200, nx=STARTUP_UNITS, m=1, guard=1, full_metal=1, vias=1),
+    }
+    return lambda: _draw_startup(units)
+
+
+def _draw_startup(units):
+    cell = Cell("bgr_startup")
+    pitch, channel_gap = 1.0, 1.5
+    y_label = -5.0
+    bottom_tracks = {"r": -1.5, "vss": -2.5}
+
+    # rows and their channels, every terminal rising on metal2 to its net's metal3 track
+    y = 0.0
+    rows, channels = [], []
+    for plan in STARTUP_ROWS:
+        placed = place_row(cell, [units[unit] for _, unit, _, _, _ in plan], 0.0, y)
+        risers = []
+        for (name, _, drain, gate, source), inst in zip(plan, placed):
+            stripes = inst.stripes()
+            for k, stripe in enumerate(stripes):
+                y_tap = max(stripe.cy, stripe.y2 - 0.3)
+                risers.append((source if k % 2 == 0 else drain, stripe.cx, y_tap))
+            for pad in top_pads(inst):
+                risers.append((gate, pad.cx, pad.cy))
+        top = max(inst.box.y2 for inst in placed)
+        nets = list(dict.fromkeys(net for net, _, _ in risers))
+        tracks = {net: top + channel_gap + k * pitch for k, net in enumerate(nets)}
+        rows.append(placed)
+        channels.append((tracks, risers))
+        y = top + channel_gap + len(nets) * pitch + channel_gap
+
+    # resistor string right of the rows, both ends at its bottom
+    right = max(inst.box.x2 for row in rows for inst in row)
+    string = cell.place(units["res"], right + 5.0, 0.0)
+    xs = sorted({round(r.x1, 3) for r in string.metal1 if r.x2 - r.x1 < 3.0 and r.y2 - r.y1 < 3.0})
+    pads = {}
+    for rect in string.metal1:
+        key = round(rect.x1, 3)
+        if key in xs and rect.x2 - rect.x1 < 3.0:
+            pads.setdefault(xs.index(key), []).append(rect)
+    ends = {k: sorted(group, key=lambda r: r.cy) for k, group in pads.items()}
+    if len(ends) != STARTUP_UNITS:
+        raise ValueError(f"bgr_startup: {len(ends)} resistor units read back")
+    for k in range(STARTUP_UNITS - 1):
+        side = -1 if k % 2 == 0 else 0
+        here, there = ends[k][side], ends[k + 1][side]
+        cell.paint("metal1", here.x1, here.y1, there.x2, there.y2)
+    bottom_risers = [("r", ends[0][0].cx, ends[0][0].cy), ("vss", ends[STARTUP_UNITS - 1][0].cx, ends[STARTUP_UNITS - 1][0].cy)]
+    channels.insert(0, (bottom_tracks, bottom_risers))
+
+    # spines left of the rows for nets in more than one channel and for the ports
+    seen = {}
+    for index, (tracks, _) in enumerate(channels):
+        for net in tracks:
+            seen.setdefault(net, []).append(index)
+    inner = [net for net in seen if len(seen[net]) > 1 and net not in STARTUP_PORTS]
+    spines = {net: -1.5 - k * pitch for k, net in enumerate(inner)}
+    x_ports = -1.5 - len(inner) * pitch - 1.0
+    for k, net in enumerate(STARTUP_PORTS):
+        spines[net] = x_ports - 2.0 * k
+
+    # risers, tracks and spine joins
+    joins = {net: [] for net in spines}
+    names = {}
+    for tracks, risers in channels:
+        for net, y_track in tracks.items():
+            xs_net = [x for n, x, _ in risers if n == net]
+            if net in spines:
+                xs_net.append(spines[net])
+                joins[net].append(y_track)
+                cell.via("via2", spines[net], y_track)
+            cell.wire("metal3", min(xs_net), y_track, max(xs_net), y_track)
+            names.setdefault(net, (min(xs_net) + 0.5, y_track))
+        for net, x, y_tap in risers:
+            tap(cell, x, y_tap)
+            cell.wire("metal2", x, y_tap, x, tracks[net])
+            cell.via("via2", x, tracks[net])
+    for net, x in spines.items():
+        ys = joins[net] + ([y_label] if net in STARTUP_PORTS else [])
+        cell.wire("metal2", x, min(ys), x, max(ys))
+
+    # body rings: NMOS row to vss, PMOS rows to vdd under one well
+    for index, row in enumerate(rows):
+        net = "vss" if index == 0 else "vdd"
+        y_bar = join_guards(cell, row, spines[net])
+        tap(cell, spines[net], y_bar)
+    wells = [inst.box for row in rows[1:] for inst in row]
+    cell.paint("nwell", min(b.x1 for b in wells) - 0.6, min(b.y1 for b in wells) - 0.6,
+               max(b.x2 for b in wells) + 0.6, max(b.y2 for b in wells) + 0.6)
+
+    # labels: ports at the bottom edge, inner nets named for the probes
+    for net in STARTUP_PORTS:
+        cell.label(net, "metal2", spines[net], y_label + 0.2)
+    for net, (x, y_track) in names.items():
+        if net not in STARTUP_PORTS:
+            cell.label(net, "metal3", x, y_track, port=False)
+    return cell
+
+
 CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat,
-         "bgr_exp": draw_exp, "bgr_trim": draw_trim, "bgr_ptat": draw_ptat}
+         "bgr_exp": draw_exp, "bgr_trim": draw_trim, "bgr_ptat": draw_ptat,
+         "bgr_startup": draw_startup}
 
 
 def main(argv=None):
