@@ -1547,7 +1547,7 @@ def _draw_top(folder):
         for via in STACK[layer]:
             cell.via(via, vx, vy)
         pad(ABOVE[layer], vx, vy)
-        cell.wire("metal4", vx, low, vx, high)
+        cell.wire("metal4", vx, vy, vx, track_y[direction, net])
         cell.via("via3", vx, track_y[direction, net])
         pad(["metal4"], vx, track_y[direction, net])
 
@@ -1901,7 +1901,7 @@ def _draw_startup(units):
 
 CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat,
          "bgr_exp": draw_exp, "bgr_trim": draw_trim, "bgr_ptat": draw_ptat,
-         "bgr_startup": draw_startup}
+         "bgr_startup": draw_startup, "abecurve": draw_top}
 
 
 def main(argv=None):
