@@ -48,6 +48,7 @@ crossings: netlists layout
 docs:
 	$(PYTHON) tools/plots.py --build build/signoff/abecurve --out doc/img
 	$(PYTHON) tools/datasheet.py --build build/signoff/abecurve --out doc/datasheet.md
+	$(PYTHON) tools/layout_png.py build/gds/abecurve.gds doc/img/layout.png --width 1000 --height 420
 
 clean:
 	rm -rf build spec
