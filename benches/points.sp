@@ -28,9 +28,13 @@ Vspair spair 0 dc 0.7
 Vgspair gpair spair dc 0.5
 Vdspair dpair spair dc 1.0
 
-* Each point of the replica sweeps re-solves the whole reference; a 1 TOhm node shunt
-* lets it converge without gmin stepping.
+* Each point of a replica sweep would re-solve the whole reference, so the reference's
+* supply is switched off while a replica is swept, and a 1 TOhm node shunt lets the
+* operating points converge without gmin stepping.
 .option rshunt=1e12
+
+* the run's temperature, for VT ln 8
+Btempsense tempsense 0 v = temper
 
 .control
 set num_threads=1
@@ -39,6 +43,16 @@ set num_threads=1
 * A series pair of mirror devices is judged at its lower device, because the upper one
 * works in triode by design as part of one long device.
 op
+let supply_level = v(supply)
+set supply_value = "$&supply_level"
+
+* dVEB of the core against VT ln 8 at the corner's own temperature
+let dveb_mv = 1000*(v(xdut.e1) - v(xdut.e2))
+let vtln8_mv = 1000*1.380649e-23*(v(tempsense) + 273.15)/1.602176634e-19*ln(8)
+let dveb_error_pct = 100*(dveb_mv/vtln8_mv - 1)
+echo "dveb_mv = $&dveb_mv"
+echo "vtln8_mv = $&vtln8_mv"
+echo "dveb_error_pct = $&dveb_error_pct"
 let margin = 10
 foreach device xptat.xmn1a xptat.xmn2a xptat.xmn3a xbias.xmb2 xbias.xmb3 xctat.xmn5 xvgs.xmn6 xexp.xmn8 xexp.xmn9 xvgs.xmn10_1
   let m = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
@@ -61,8 +75,7 @@ echo "sat_margin_mv = $&sat_margin_mv"
 * inversion coefficient of MN1 and MN2 at the corner's own temperature, from gm/ID against
 * the replica's weak-inversion peak 1/(n VT) and the EKV form gm n VT / ID = 2 / (1 + sqrt(1 + 4 IC))
 * The peak is the first maximum met walking down from strong inversion, as in tools/gmid.py,
-* because the kit's model shows a second, spurious gm/ID rise below about 1e-10 A/um. The sweep
-* is short because every point of it re-solves the whole reference.
+* because the kit's model shows a second, spurious gm/ID rise below about 1e-10 A/um.
 foreach pair xptat.xmn1a:e1:xmn1a xptat.xmn2a:r1t:xmn2a
   set device = `echo $pair | cut -d: -f1`
   set source = `echo $pair | cut -d: -f2`
@@ -80,7 +93,11 @@ foreach pair xptat.xmn1a:e1:xmn1a xptat.xmn2a:r1t:xmn2a
   set stop_value = "$&sweep_stop"
   alter vspair dc = $vs_value
   alter vdspair dc = $vds_value
+  alter vsupply dc = 0
+  alter vtrim3 dc = 0
   dc vgspair $start_value $stop_value 0.02
+  alter vsupply dc = $supply_value
+  alter vtrim3 dc = $supply_value
   let gmid_pair = deriv(ln(abs(i(vdspair))))
 
   * walk down from strong inversion to the first maximum
@@ -99,6 +116,9 @@ foreach pair xptat.xmn1a:e1:xmn1a xptat.xmn2a:r1t:xmn2a
   echo "{$short}_peak = $&pair_peak"
   echo "{$short}_wi_ratio = $&pair_ratio"
   echo "{$short}_ic = $&pair_ic"
+
+  * back to the running reference for the next device
+  op
   setplot op1
 end
 
@@ -127,24 +147,19 @@ echo "mn10_gmid = $&mn10_gmid"
 set gmid_value = "$&mn10_gmid"
 set vds_value = "$&mn10_vds"
 alter vdreplica dc = $vds_value
+alter vsupply dc = 0
+alter vtrim3 dc = 0
 dc vgreplica 0.2 1.2 0.005
+alter vsupply dc = $supply_value
+alter vtrim3 dc = $supply_value
 let gmid_replica = deriv(ln(abs(i(vdreplica))))
 let gmid_peak = vecmax(gmid_replica)
 let mn10_wi_ratio = $gmid_value/gmid_peak
 echo "gmid_peak = $&gmid_peak"
 echo "mn10_wi_ratio = $&mn10_wi_ratio"
 
-* dVEB of the core against VT ln 8 at both ends and at 27 C
-foreach point m40:-40 t27:27 t125:125
-  set name = `echo $point | cut -d: -f1`
-  set temp = `echo $point | cut -d: -f2`
-  op
-  let dveb_mv = 1000*(v(xdut.e1) - v(xdut.e2))
-  let vtln8_mv = 1000*1.380649e-23*($temp + 273.15)/1.602176634e-19*ln(8)
-  let error_pct = 100*(dveb_mv/vtln8_mv - 1)
-  echo "dveb_{$name}_mv = $&dveb_mv"
-  echo "vtln8_{$name}_mv = $&vtln8_mv"
-  echo "dveb_error_{$name}_pct = $&error_pct"
-end
+* back to the running reference at 125 C before the temperature steps
+op
+
 .endc
 .end
