@@ -47,8 +47,8 @@ crossings: netlists layout
 # plots and datasheet from the last signoff run (needs matplotlib)
 docs:
 	$(PYTHON) tools/plots.py --build build/signoff/abecurve --out doc/img
-	$(PYTHON) tools/datasheet.py --build build/signoff/abecurve --out doc/datasheet.md
 	$(PYTHON) tools/layout_png.py build/gds/abecurve.gds doc/img/layout.png --width 1000 --height 420
+	$(PYTHON) tools/datasheet.py --build build/signoff/abecurve --out doc/datasheet.md --areas build/signoff/abecurve_top/report.json
 
 clean:
 	rm -rf build spec

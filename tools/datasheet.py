@@ -8,7 +8,8 @@ import re
 import sys
 import tomllib
 
-NETLISTS = {"schematic": "schematic", "model": "model", "extracted": "extracted layout", "extracted layout": "extracted layout"}
+NETLISTS = {"schematic": "schematic", "model": "model", "extracted": "extracted layout", "extracted layout": "extracted layout",
+            "configured": "leaves as configured (each drawn leaf from its extraction)"}
 PLOTS = [
     ("vref_temperature.png", "Vref against temperature",
      "The left panel shows every trim code at tt. The right panel shows the best code at each corner, with its box-method TC."),
@@ -16,6 +17,27 @@ PLOTS = [
      "Each point is read from the temperature sweep of its code at 27 C, with the process and supply of the corner."),
     ("startup.png", "Vref start-up",
      "Time starts when the supply source reaches 3.0 V. The grey band is 1% about the final value, and the legend gives the settling time."),
+    ("layout.png", "Layout of abecurve",
+     "The nine leaves in one row between the two wiring channels of the top cell (routing layers, MIM and diffusion shown)."),
+]
+
+PINS = [
+    "| Pin | Type | Description |",
+    "|---|---|---|",
+    "| vdd | supply | 3.0 to 3.6 V |",
+    "| vss | ground | substrate and PNP collectors |",
+    "| vref | output | reference, unbuffered, 5 pF load; its output impedance is in rows zout_code0, zout_code8 and zout_code15 |",
+    "| trim3 ... trim0 | input | static TC trim code; a high is 1.8 V up to vdd, a low is 0 V; open pins give code 8 (1000) |",
+]
+
+NOTES = [
+    "The trim pins have weak pulls (trim3 up, trim2 to trim0 down), so undriven pins give code 8 (row trim_open). "
+    "A 1.8 V high gives the same code as a high at vdd (row trim_low_high) and draws about 0.3 uA per pin from vdd at 3.6 V; "
+    "pins driven to the rails draw no current.",
+    "The kit's pnp_05v5 model has no mismatch (its mismatch statements are commented out), "
+    "so every sigma figure leaves out Q1 to Q4 and comes from MOS and resistor mismatch alone.",
+    "Abecurve has no synthesised logic: the static trim pins drive a transistor decoder inside the analog block, "
+    "so the OpenROAD flow and the logic rows of the check do not apply.",
 ]
 
 
@@ -149,6 +171,24 @@ def status_text(row, statuses):
     return status
 
 
+def area_lines(report):
+    """Each drawn cell's area from the report of the top cell's configuration."""
+    if not report:
+        return []
+    if not os.path.isfile(report):
+        raise DatasheetError(f"{report}: no such file (run signoff run on the top cell's configuration first)")
+    import json
+    with open(report) as handle:
+        figures = json.load(handle).get("figures", {})
+    areas = {name[:-len(".area_um2")]: value for name, value in figures.items() if name.endswith(".area_um2")}
+    if not areas:
+        raise DatasheetError(f"{report}: no area figures")
+    lines = ["## Area", "", f"From the drawn layout, as reported by the run that wrote {report}.", "",
+             "| Cell | Area (um2) |", "|---|---|"]
+    lines += [f"| {name} | {number(value)} |" for name, value in sorted(areas.items())]
+    return lines + [""]
+
+
 def corner_table(corners):
     lines = ["| Corner | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |", "|---|---|---|---|---|---|"]
     for corner in corners:
@@ -222,6 +262,12 @@ def write_datasheet(args):
         "",
         *corner_table(corners),
         "",
+        "## Pins",
+        "",
+        *PINS,
+        "",
+        *[line for note in NOTES for line in (note, "")],
+        *area_lines(args.areas),
         "## Characteristics",
         "",
         "Each figure is the worst over the row's conditions at that corner. "
@@ -284,6 +330,7 @@ def main(argv=None):
     parser.add_argument("--build", help="run folder (default build/signoff/NAME of the configuration)")
     parser.add_argument("--pending", default="signoff/pending", help="pending list (default %(default)s)")
     parser.add_argument("--out", default="doc/datasheet.md", help="datasheet to write (default %(default)s)")
+    parser.add_argument("--areas", help="report.json of the top cell's run, for each cell's area")
     args = parser.parse_args(argv)
 
     try:
