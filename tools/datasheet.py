@@ -9,7 +9,7 @@ import sys
 import tomllib
 
 NETLISTS = {"schematic": "schematic", "model": "model", "extracted": "extracted layout", "extracted layout": "extracted layout",
-            "configured": "leaves as configured (each drawn leaf from its extraction)"}
+            "configured": "leaves as configured (each drawn leaf from its extraction)", "layout": "extracted layout"}
 PLOTS = [
     ("vref_temperature.png", "Vref against temperature",
      "The left panel shows every trim code at tt. The right panel shows the best code at each corner, with its box-method TC."),
