@@ -5,8 +5,8 @@ The plan was reviewed before design work by reading it against the
 specification. The table keeps each finding, its failing case, how serious it
 was, the fix now in the circuit, and the run or test of this project that
 covers it. Runs named here are rows of ``signoff run signoff/abecurve.toml``
-(or ``signoff/crossings.toml``) on the schematic, unless the table says
-otherwise.
+(or ``signoff/crossings.toml``), which simulate every leaf from its
+extracted layout, unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +22,10 @@ otherwise.
        the injector gate up, so the injector never turns off and latches
        current into pg.
      - serious
-     - Each sense copy runs into an NMOS diode, and NMOS mirrors of gain 8 in
-       series pull the injector gate down against a bleeder
-       (``bgr_startup``).
+     - Each loop has its own injector gate. A cascoded sense copy of the
+       loop's current runs into an NMOS diode, and an NMOS mirror of gain 8
+       pulls the gate down against a bleeder referenced to a res_high_po
+       string (``bgr_startup``).
      - Rows ``injector_off`` and ``injector_gate`` (bench ``op``, every
        corner), row ``startup`` (both ramps, both temperature ends).
    * - F2
@@ -65,8 +66,9 @@ otherwise.
      - serious
      - The model is to take dVEB(T) from the core run at the same corner.
        R3's lower part was set from the simulated gain.
-     - Stretch rows ``dveb_cold``, ``dveb_room`` and ``dveb_hot`` (bench
-       ``points``) print the error: 1.08 to 1.50% over the three corners.
+     - Stretch row ``dveb_ln8`` (bench ``points``, at each corner's own
+       temperature) and row ``dveb_ln8`` of ``signoff/bgr_pnp.toml`` on the
+       extracted PNP array print the error.
    * - F7
      - With beta = 0.8, MN10 sits 0.10 V below threshold at 125 C and IE is
        no longer exponential.
@@ -86,9 +88,9 @@ otherwise.
    * - F9
      - A long PMOS bleeder of 1 uA falls to 0.57 uA at ss, 125 C, 3.0 V.
      - serious
-     - The bleeder is 2.2 uA at typical (1.3 uA at ss, 125 C, 3.0 V) and the
-       pull-down gain is 12 for each series device, with full copies of IP
-       and IC as senses.
+     - The bleeder is a PMOS copy of a current set by 28 res_high_po_1p41
+       units, so it scales with R as IP does, and each gate's pull-down has a
+       gain of 8 over a full, cascoded copy of IP or IC.
      - Row ``branch_floor`` (bleeder included); ``signoff/crossings.toml``
        at ff, -40 C, 3.6 V, high resistors.
    * - F10
@@ -103,21 +105,22 @@ otherwise.
    * - F11
      - The core mirror's mismatch alone was 2.2 to 3.9 mV.
      - serious
-     - MP1 and MP2 are 1600 um2 each at gm/ID near 3.5.
-     - Row ``vref_sigma`` (20 fixed-seed samples at tt).
+     - MP1 and MP2 are 1600 um2 each at gm/ID near 3.5, and MN1 and MN2 are
+       in weak inversion (S7).
+     - Rows ``vref_sigma``, ``vref_sigma_cold`` and ``vref_sigma_hot`` (20
+       fixed-seed samples each).
    * - S1
      - Second review, case 1: at ff, -40 C, 3.6 V with high resistors the
        bleeder is strongest and the PTAT sense weakest, so a pull-down gain
        of 4 in series leaves the injectors on.
      - serious
-     - Both senses are full copies and each series pull-down has a gain of
-       12. The injectors turn off at the crossing (gate at 51 mV, 3e-11 nA),
-       but the pull-downs sink 2.7 bleeders there, not the four suggested,
-       because a stronger pull-down makes start-up miss 100 us (design
-       notes, three attempts).
+     - The resistor-referenced bleeder spreads far less over the corners
+       than the long PMOS did, and each gate's pull-down (gain 8) now holds
+       its gate against four bleeders at the crossing (design notes on the
+       start-up).
      - ``signoff/crossings.toml`` at ff, -40 C, 3.6 V, high resistors: rows
-       ``injector_off``, ``injector_gate`` and ``vref_crossing``, and row
-       ``pulldown_margin``, listed in ``signoff/pending`` while it is missed.
+       ``injector_off``, ``injector_gate``, ``vref_crossing`` and
+       ``pulldown_margin``.
    * - S2
      - Review of the first circuit: at ss_cold, -40 C, 1 us ramp, Vref
        stalls near 0.9 V and settles at 91.5 us (87 to 98 us over 20
