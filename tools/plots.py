@@ -32,7 +32,8 @@ STARTUP_TEMPS = ("-40", "125")
 SIZE = (6.4, 4.2)
 DPI = 100
 COLORS = 64
-NETLISTS = {"schematic": "schematic", "model": "model", "extracted": "extracted layout", "extracted layout": "extracted layout"}
+NETLISTS = {"schematic": "schematic", "model": "model", "extracted": "extracted layout", "extracted layout": "extracted layout",
+            "configured": "extracted leaves", "layout": "extracted layout"}
 
 
 class PlotError(Exception):

@@ -1,12 +1,12 @@
 # Abecurve
 
-Abecurve is a curvature-compensated 1.2 V bandgap reference for SKY130, for the ADC and LDOs of an automotive sensor-interface chip. It runs from a 3.0 to 3.6 V rail over -40 to 125 C, drives an unbuffered output loaded with 5 pF, and has a static 4-bit trim of its temperature coefficient. It is built from 5 V MOS (nfet_g5v0d10v5, pfet_g5v0d10v5), the vertical pnp_05v5 with the 3.4 um emitter and res_high_po only, and it has no op-amp.
+Abecurve is a curvature-compensated 1.2 V bandgap reference for SKY130, for the ADC and LDOs of an automotive sensor-interface chip. It runs from a 3.0 to 3.6 V rail over -40 to 125 C, drives an unbuffered output loaded with 5 pF, and has a static 4-bit trim of its temperature coefficient. It is built from 5 V MOS (nfet_g5v0d10v5, pfet_g5v0d10v5), the vertical pnp_05v5 with the 3.4 um emitter, res_high_po and a MIM loop capacitor, and it has no op-amp.
 
 Three currents meet in the output string, which ends in the emitter of Q4:
 
     Vref = VEB4 + (R2 + R3k) * M1 * dVEB / R1  +  R2 * M3 * VGS6 / R4  +  R2 * M4 * IE(T)
 
-A first-order PTAT core holds its two emitters equal with a local loop (Q3, MN3 and a low-voltage cascoded PMOS mirror) around a 1:8 PNP pair. A threshold-referenced CTAT current VGS6 / R4 feeds R5, whose voltage beta * VGS6 (beta = 0.714) holds MN10 in weak inversion, so that MN10's drain current IE rises exponentially with temperature and cancels the bow of VEB4. A second small loop holds MN10's drain. The trim selects one of sixteen taps of R3, which changes the PTAT gain in 1.6% steps.
+A first-order PTAT core holds its two emitters equal with a local loop (Q3, MN3 and a low-voltage cascoded PMOS mirror) around a 1:8 PNP pair. A threshold-referenced CTAT current VGS6 / R4 feeds R5, whose voltage beta * VGS6 (beta = 222/311 = 0.714) holds MN10 in weak inversion, so that MN10's drain current IE rises exponentially with temperature and cancels the bow of VEB4. A second small loop holds MN10's drain. The trim selects one of sixteen taps of R3, which changes the PTAT gain in 1.6% steps. Every resistor is a string of one res_high_po_1p41 unit (l = 3.2 um, 1.01 kOhm), so each ratio in the equation is a ratio of unit counts.
 
 ## Block diagram
 
@@ -15,69 +15,103 @@ A first-order PTAT core holds its two emitters equal with a local loop (Q3, MN3 
               │              │               │               │              │
         ┌─────┴─────┐  ┌─────┴─────┐   ┌─────┴─────┐   ┌─────┴─────┐  ┌─────┴─────┐
         │bgr_startup│  │ bgr_ptat  │pg │ bgr_bias  │   │ bgr_ctat  │  │  bgr_exp  │
-        │ bleeder,  ├pg┤ Q1, 8xQ2, ├───┤ pcas ncas ├───┤ MN6 R4    │  │ R5 MN10   │
-        │ senses,   │  │ R1 MN1-3  │   └───────────┘   │ MN5, PMOS ├──┤ drain loop│
-        │ injectors ├──┤ MP1-4     │                   │ mirror    │ir5│ MP12     │
-        └─────┬─────┘pgc└────┬─────┘                   └─────┬─────┘  └─────┬─────┘
-              │             iptat                          ictat          iexp
-              │              │                               └──────┬──────┘
-              │        ┌─────┴──────────────────────────────────────┴─┐
-              │        │ bgr_output: R3 upper, 16 taps, R3 lower, x, R2, Q4 │
-              │        └─────┬─────────────────────────────────────────┘
-              │          tap0..tap15
-              │        ┌─────┴─────┐
-              │        │ bgr_trim  ├── vref (5 pF)
-              │        │ 30 NMOS   │
-              │        └─────┬─────┘
-              │          trim3..trim0
-        vss ──┴──────────────────────────────────────────────────────────────────
+        │ injectors ├pg┤ MN1-3,    ├───┤ pcas ncas ├───┤ MN5, PMOS │  │ drain loop│
+        │ on pg pcas│  │ MP1-4,    │   └───────────┘   │ mirror    │  │ MN8 MN9,  │
+        │ pgc and a ├──┤ MIM Cc    │                   │           │  │ IE mirror │
+        └───────────┘  └──┬─────┬──┘                   └──┬─────┬──┘  └──┬─────┬──┘
+                    e1 e2 e3  iptat r1t                g6 d6  ir5 ictat  d10   iexp
+           ┌──────────────┴┐  ┌─┴─────┴──────────────────┴──────┴─┐  ┌───┴─────┐
+           │ bgr_pnp       │  │ bgr_res: R1, R2, R3 with 16 taps,  │  │ bgr_vgs │
+           │ Q1, 8 x Q2,   │  │ R4, R5, one interleaved array      │  │ MN6 in  │
+           │ Q3, Q4, ring  │  └───────────────┬───────────────────┘  │ 12 MN10 │
+           └───────────────┘            tap0..tap15                  └─────────┘
+                                      ┌─────┴─────┐
+                                      │ bgr_trim  ├── vref (5 pF)
+                                      │ 30 NMOS   │
+                                      └─────┬─────┘
+                                       trim3..trim0
 ```
 
 | Port | Type | Description |
 |---|---|---|
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground | substrate and PNP collectors |
-| vref | output | reference, unbuffered, 5 pF load |
-| trim3 ... trim0 | input | static TC trim code, 0 V or vdd; code 8 (1000) is the design centre |
+| vref | output | reference, unbuffered, 5 pF load; output impedance 117 to 207 kOhm at 1 kHz (rows zout_code0, zout_code8, zout_code15) |
+| trim3 ... trim0 | input | static TC trim code; a high is 1.8 V up to vdd, a low is 0 V; pins left open give code 8 (1000), the design centre |
 
-Each block is one hand-written SPICE subcircuit in `cells/`, except `cells/bgr_output.spice`, which is generated by `tools/gen_output.py`. The top level is `cells/abecurve.spice`. Every device carries the reason for its size in a comment beside it.
+Each block is one hand-written SPICE subcircuit in `cells/`, except `cells/bgr_res.spice`, which is generated by `tools/gen_res.py` from the unit counts. The matched groups are leaves of their own (`bgr_pnp`, `bgr_res`, `bgr_vgs`), so each is drawn and checked as one array. The top level is `cells/abecurve.spice`. Every device carries the reason for its size in a comment beside it.
+
+The trim pins have weak pulls (trim3 up, trim2 to trim0 down) that set code 8 when the pins are undriven, and a low-threshold input stage, so a 1.8 V logic high gives its code (row `trim_low_high`). A 1.8 V high draws about 0.3 uA per pin from vdd at 3.6 V. Driven to the rails, the pins draw no current.
+
+The kit's pnp_05v5 model has no mismatch (its mismatch statements are commented out), so every sigma figure below leaves out Q1 to Q4 and comes from MOS and resistor mismatch alone.
 
 ## Results
 
-Every figure below comes from the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads, by `signoff run signoff/abecurve.toml` (rows marked with a dagger by `signoff run signoff/crossings.toml`). None comes from a drawn layout or from the model, neither of which exists yet. Where a row runs at several conditions at one corner (temperatures, ramps), the worst is given.
+Every figure below comes from one clean-clone run of `.ci/run` on this commit's circuit, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). The top cell's own run, `signoff run signoff/abecurve_top.toml`, gives Vref on the flat extraction of the whole drawn reference: 1.2433 V at tt, 1.2449 V at ss_cold and 1.2424 V at ff_hot. No figure here comes from the error-budget model, which is not built yet. `doc/datasheet.md` gives the same rows with their conditions and sources.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Box TC at the best code (ppm/C) | at most 40 | 2.7 (code 8) | 6.7 (code 8) | 8.6 (code 8) | met |
-| Untrimmed Vref sigma at mid code, 20 samples (mV) | at most 8 | 6.44 | | | met |
-| Line, 3.0 to 3.6 V (mV) | at most 4 | 0.034 | 0.013 | 0.108 | met |
-| PSRR at DC (dB) | at most -45 | -83.9 | -87.6 | -74.6 | met |
-| Settling to 1% after the source reaches 3.0 V (us) | at most 100 | 42.8 | 91.5 | 33.1 | met |
-| Phase margin, PTAT loop (deg) | at least 45 | 62.7 | 54.4 | 66.0 | met |
-| Phase margin, CTAT loop (deg) | at least 45 | 85.4 | 85.2 | 85.8 | met |
-| Phase margin, MN10 drain loop (deg) | at least 45 | 70.5 | 66.9 | 73.8 | met |
-| Supply current at 3.3 V, 27 C (uA) | at most 40 | 31.2 | | | met |
-| Vref at typical, mid code (V) | 1.18 to 1.28 | 1.2436 | | | met |
-| Vref at mid code (V) | 1.16 to 1.30 | 1.2436 | 1.2450 | 1.2431 | met |
-| Model against transistors (mV) | at most 1.5 | | | | not built |
-| Model code against best code (codes) | at most 1 | | | | not built |
-| Untrimmed TC at mid code, stretch (ppm/C) | at most 12 | 2.7 | | | met |
-| Output noise at 1 kHz, stretch (nV/rtHz) | at most 500 | 1319 | 1297 | 1330 | missed |
-| Lowest branch current at 125 C (uA) | at least 1 | 1.52 | 1.31 | 1.76 | met |
-| Smallest saturation margin at ss, -40 C, 3.0 V (mV) | at least 100 | | 139 | | met |
-| MN10 gm/ID at 125 C over its weak-inversion peak | at least 0.8 | 0.953 | 0.950 | 0.956 | met |
-| Trim monotonic at 27 C | 1 | 1 | 1 | 1 | met |
-| Smallest trim step at 27 C (mV) | at least 4 | 8.06 | 8.07 | 8.06 | met |
-| Injector current after start-up (nA) | at most 1 | 3.2e-8 | 1.5e-12 | 1.3e-4 | met |
-| Injector gate after start-up (mV) | at most 200 | 30 | 23 | 39 | met |
-| Injector gate against four bleeders (mV) | at most 200 | 150 | 122 | 188 | met |
-| dVEB against VT ln 8 at -40, 27, 125 C, stretch (%) | at most 2 | 1.13, 1.23, 1.48 | 1.19, 1.25, 1.47 | 1.08, 1.22, 1.50 | printed |
-| Injector current at ff, -40 C, 3.6 V, high R (nA) † | at most 1 | 3.4e-11 at the crossing | | | met |
-| Injector gate after start-up at that crossing (mV) † | at most 200 | 51 at the crossing | | | met |
-| Vref at that crossing (V) † | 1.16 to 1.30 | 1.2416 at the crossing | | | met |
-| Injector gate against four bleeders at that crossing (mV) † | at most 200 | 1653 at the crossing | | | missed, pending |
+| tc_trimmed: Box-method TC over -40 to 125 C at the best of the sixteen trim codes (ppm/C) | at most 40 | 2.527 | 7.449 | 7.15 | met |
+| vref_sigma: Untrimmed Vref sigma at mid code, 27 C, 20 fixed-seed mismatch samples (mV) | at most 8 | 6.5 |  |  | met |
+| line: Vref change over a 3.0 to 3.6 V supply at mid code (mV) | at most 4 | 0.03635 | 0.01485 | 0.1102 | met |
+| psrr_dc: Supply rejection at DC with no filter capacitor (dB) | at most -45 | -83.17 | -86.7 | -74.64 | met |
+| startup: Vref within 1% of its final value after the supply reaches 3.0 V (us) | at most 100 | 30.26 | 54.99 | 27.41 | met |
+| pm_ptat: Phase margin of the PTAT core's local loop (deg) | at least 45 | 55.84 | 57.88 | 53.96 | met |
+| pm_ctat: Phase margin of the threshold-current generator's local loop (deg) | at least 45 | 83.74 | 83.61 | 83.77 | met |
+| pm_exp: Phase margin of the loop that holds the subthreshold drain (deg) | at least 45 | 69.75 | 66.48 | 72.79 | met |
+| iq: Supply current at typical, 3.3 V, 27 C (uA) | at most 40 | 33.31 |  |  | met |
+| vref_typ: Vref at typical, 3.3 V, 27 C, mid code, 5 pF load (V) | 1.18 to 1.28 | 1.243 |  |  | met |
+| vref_corners: Vref at mid code with a 5 pF load at every corner (V) | 1.16 to 1.3 | 1.243 | 1.245 | 1.242 | met |
+| model_vref: Largest difference between model and transistors over the temperature points (mV) | at most 1.5 |  |  |  | not measured, pending |
+| model_code: Distance from the model's trim code to the transistors' best code (codes) | at most 1 |  |  |  | not measured, pending |
+| tc_untrimmed: Box-method TC over -40 to 125 C at mid code, untrimmed (ppm/C) | at most 12 | 2.527 |  |  | met (stretch) |
+| noise_1k: Output noise density at 1 kHz, estimated from .noise (nV/rtHz) | at most 500 | 1243 | 1243 | 1221 | missed (stretch) |
+| branch_floor: Lowest branch current at 125 C over every branch, the start-up bleeder and sense copies included (uA) | at least 1 | 1.437 | 1.092 | 1.755 | met |
+| startup_overshoot: Peak of Vref over its final value during a supply ramp, since Vref feeds the LDOs (of final) | at most 1.1 | 1.127 | 1.136 | 1.117 | missed, pending |
+| dip_recovery: Settling of Vref after the supply source dips to 1.5 V for 10 us, from its return through 3.0 V (us) | at most 100 | 13.96 | 17.99 | 12.41 | met |
+| startup_samples: Settling after a 1 us ramp at -40 C for 20 fixed-seed mismatch samples (us) | at most 100 |  | 61.33 |  | met |
+| saturation: Smallest VDS - VDSAT over every stack at ss, -40 C, 3.0 V (mV) | at least 100 |  | 111.7 |  | met |
+| mn10_weak_inversion: MN10's gm/ID at 125 C against the weak-inversion peak of the same device (of 1/(n VT)) | at least 0.8 | 0.9526 | 0.9503 | 0.9555 | met |
+| trim_monotonic: Every step of Vref over code at 27 C has the same sign (flag) | at least 1 | 1 | 1 | 1 | met |
+| trim_step: Smallest Vref step between neighbouring codes at 27 C (mV) | at least 4 | 8.067 | 8.069 | 8.066 | met |
+| injector_off: Start-up injector current after power-up (nA) | at most 1 | 0.009362 | 0.008622 | 0.0139 | met |
+| injector_gate: Injector gate after power-up, held low by the series pull-downs (mV) | at most 200 | 7.527 | 5.985 | 11.67 | met |
+| pulldown_margin: Injector gate with three more bleeders pulling it up, so the series pull-downs sink at least four bleeders (mV) | at most 200 | 34.07 | 27.65 | 54.66 | met |
+| trim_open: Vref with the four trim pins left open against Vref at code 8 driven, one trim step allowed (mV) | at most 4 | 0 | 0 | 0 | met |
+| trim_low_high: Largest Vref change over the sixteen codes when the highs are driven at 1.8 V instead of vdd (mV) | at most 1 | 1.5e-09 | 2.4e-09 | 9.3e-09 | met |
+| zout_code0: Output impedance of vref at 1 kHz, code 0, printed for the load it can drive (kOhm) | at most 1000 | 127 | 141.4 | 116.9 | met (stretch) |
+| zout_code8: Output impedance of vref at 1 kHz, code 8, printed for the load it can drive (kOhm) | at most 1000 | 144.2 | 161.1 | 132.4 | met (stretch) |
+| zout_code15: Output impedance of vref at 1 kHz, code 15, printed for the load it can drive (kOhm) | at most 1000 | 159.3 | 178.7 | 146 | met (stretch) |
+| dveb_ln8: dVEB of the core against VT ln 8 at the corner's own temperature (-40 C at ss_cold, 27 C at tt, 125 C at ff_hot) (%) | at most 2 | 1.232 | 1.187 | 1.499 | met (stretch) |
+| mn1_weak_inversion: Inversion coefficient of MN1 at the corner's own temperature, from its gm/ID against the weak-inversion peak (IC) | at most 1 | 0.3481 | 0.2305 | 0.5983 | met |
+| mn2_weak_inversion: Inversion coefficient of MN2 at the corner's own temperature, from its gm/ID against the weak-inversion peak (IC) | at most 1 | 0.348 | 0.2304 | 0.5982 | met |
+| vref_sigma_cold: Untrimmed Vref sigma at mid code at ss_cold, 20 fixed-seed mismatch samples (mV) | at most 8 |  | 6.495 |  | met |
+| vref_sigma_hot: Untrimmed Vref sigma at mid code at ff_hot, 20 fixed-seed mismatch samples (mV) | at most 8 |  |  | 6.644 | met |
 
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C, low R and C). Rows with a temperature of their own (start-up, phase margins, trim, branch floor) run at it at each corner's process and supply. What is not met or not built yet is listed in `signoff/pending`, which CI prints: the error-budget model and its two rows, the drawn layout with DRC, LVS and every row on the extraction, the planted model and layout faults, the generated datasheet, the noise stretch row, and the pull-down margin at the crossing.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C, low R and C). Rows with a temperature of their own (start-up, phase margins, trim, branch floor) run at it at each corner's process and supply; where a row runs at several conditions at one corner, the worst is given. The 20-sample sigma leaves out the PNPs (see above). Over 100 fixed-seed samples at tt, run once outside CI on the schematic before the layout, the sigma was 3.99 mV with a one-sided 95% upper bound of 4.52 mV; on the extracted leaves the 20-sample figure is higher, and the 5 mV aim is not met there.
+
+## Layout
+
+`layout/abecurve.py` draws every leaf and the top cell into `build/gds` (`make layout`, about 15 s). It writes a Magic script for each cell, places the kit's generated devices (nfet and pfet_g5v0d10v5, res_high_po_1p41, cap_mim_m3_1 and the kit's pnp_05v5 cell), writes out the wires of that cell's floorplan and labels every port on metal. It has no general router: each leaf's rows, straps and channels are written for its own floorplan, and the top cell drops one metal4 line from every leaf port into a metal3 channel track of its net below or above the row of leaves.
+
+| Leaf | Floorplan and matching | Area (um2) |
+|---|---|---|
+| bgr_pnp | 5 x 5 units: Q1 in the centre ringed by the eight Q2 units, Q3 and Q4 on the middle row, dummies around, in a continuous collector ring with its own vss rail | 1 682 |
+| bgr_res | 52 x 16 units of one res_high_po_1p41 device: R1, R2 and R3 (every trim segment) and R4 and R5 cut into 20 stripes and interleaved, a dummy border | 13 739 |
+| bgr_vgs | one row: dummy, six MN10, MN6, six MN10, dummy, each with its body ring | 1 277 |
+| bgr_ptat | MN1/MN2 common-centroid (D A B B A A B B A D), mirror rows D MP1 MP4 MP2 MP4 MP3 D, cascode row, eight MIM units over the mirror | 32 393 |
+| bgr_ctat | mirror rows interleaved 5 6 7 8 8 7 6 5 with end dummies, cascodes in a row | 19 743 |
+| bgr_exp | IE mirror pairs crossed common-centroid, cascodes ABBA, end dummies | 19 461 |
+| bgr_bias | the bias pair and diodes, NMOS dummies | 2 615 |
+| bgr_startup | resistor reference, two gate stages, the two cascoded senses in rows | 41 171 |
+| bgr_trim | the sixteen first-level switches in tap order, the tree below, the pin stages beside it | 3 974 |
+| abecurve | the nine leaves in one row between two wiring channels | 323 762 |
+
+The top cell spends most of its area on the row floorplan and its channels; the leaves together take 136 056 um2.
+
+![Layout of abecurve](doc/img/layout.png)
+
+Every leaf has a configuration of kind analog (`signoff/bgr_*.toml`) with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and one row on that block alone, simulated on its extraction. `signoff/abecurve_top.toml` checks the top cell the same way and runs the `op` row on the flat extraction of the whole drawn reference. In `signoff/abecurve.toml` and `signoff/crossings.toml` every leaf is simulated from its capacitance-only extraction, and none from its schematic. The planted layout fault `tests/faults/layout_dummy_gate_open.patch` leaves the gates of the MN6/MN10 row's end dummies unconnected, and LVS of `bgr_vgs` catches it.
 
 ## Using it
 
@@ -94,39 +128,54 @@ Run the tests the way CI does (measurement tests, then every configuration in `s
 make check
 ```
 
-On 8 cores the whole of `.ci/run` takes about 2 minutes in a fresh clone (1 min 44 s and 2 min 1 s in two runs), nearly all of it the two sign-off runs. Expect three to four times as long on 2 cores.
+On 8 cores the whole of `.ci/run` took 11 min 30 s in a fresh clone (one run), 8 minutes of it the run of `signoff/abecurve.toml`. Expect three to four times as long on 2 cores.
 
 | Target | What it does |
 |---|---|
-| `make netlists` | regenerates `cells/bgr_output.spice` from `tools/gen_output.py` |
+| `make netlists` | regenerates `cells/bgr_res.spice` from `tools/gen_res.py` |
+| `make layout` | draws every leaf and the top cell into `build/gds` with `layout/abecurve.py` |
 | `make gmid` | sweeps the kit's 5 V MOS in ngspice and writes gm/ID tables to `build/gmid` (`python3 tools/gmid.py --query nfet 20 125 gm_id=10` looks one up) |
-| `make test` | runs the measurement tests in `tests/` with pytest |
-| `make signoff` | `signoff run` on `signoff/abecurve.toml` and `signoff/crossings.toml` |
+| `make test` | runs the measurement and probe tests in `tests/` with pytest |
+| `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make check` | `make test`, then `make signoff`; this is the test command CI runs |
 | `make sim BENCH=... CORNER=...` | `signoff sim` of one bench at one corner |
+| `make crossings` | each block's shortest bench at the crossings of `sweeps/crossings.toml`, outside CI (record in `doc/crossings.rst`) |
+| `make docs` | plots, the layout picture and `doc/datasheet.md` from the last sign-off runs (needs matplotlib) |
 | `make clean` | removes `build/` |
 
 ## Testbenches
 
-The benches in `benches/` are plain ngspice decks. Each drives vdd and the trim pins through a source resistance with real edges and loads vref with 5 pF. Where a deck cannot measure a figure itself, `python3 -m abecurve.post KIND` reads what it wrote (box TC and best code, settling time, Tian's loop gain and phase margin, trim steps, the noise contributors).
+The benches in `benches/` are plain ngspice decks. Each drives vdd and the trim pins through a source resistance with real edges and loads vref with 5 pF. Where a deck cannot measure a figure itself, `python3 -m abecurve.post KIND` reads what it wrote (box TC and best code, settling time, overshoot, dip recovery, Tian's loop gain and phase margin, trim steps, the noise contributors). Benches that probe devices by name (`op`, `points`, `pulldown`) run through `python3 -m abecurve.probe`, which finds each device of a drawn leaf in the extracted netlist by its model, size and terminal nets.
 
 | Bench | Figures |
 |---|---|
 | op | vref_v, vref_mv, iq_ua and the injector figures at the end of a 300 us power-up from zero |
-| tc | tc_best_ppm, best_code, tc_mid_ppm from DC temperature sweeps of all sixteen codes |
+| tc | tc_best_ppm, best_code, tc_mid_ppm from temperature sweeps at code 8 that read all sixteen taps |
 | line, psrr | dvref_mv over 3.0 to 3.6 V, psrr_db at 1 Hz |
-| startup | settle_us for 1 us and 100 us ramps at -40 and 125 C, timed from the source reaching 3.0 V |
+| startup | settle_us and overshoot for 1 us and 100 us ramps at -40 and 125 C, timed from the source reaching 3.0 V |
+| dip | recover_us after the supply source dips to 1.5 V for 10 us |
 | stab_ptat, stab_ctat, stab_exp | pm_deg from Tian's double injection at a loop-break port pair of the block |
 | noise | vn_1k_nv from .noise, with the largest contributors and each block's share |
-| trim | Vref against code at 27 C |
-| points | lowest branch current at 125 C, saturation margins, MN10's weak-inversion ratio, dVEB against VT ln 8 |
-| pulldown | the injector gate with three more bleeders pulling it up |
-| blk_trim, blk_ctat_exp | block testbenches with bench-only stand-ins for their neighbours, for `signoff sim` |
-
-The planted circuit fault `tests/faults/startup_injector_on_pgc.patch` wires the PTAT injector to the CTAT gate. The PTAT loop then fails to start at ss, -40 C, 3.0 V, and row `vref_corners` catches it.
+| trim, trim_open, trim_levels | Vref against code at 27 C; open pins against code 8; the selector with 1.8 V highs |
+| zout | vref's output impedance at 1 kHz at codes 0, 8 and 15 |
+| points | lowest branch current at 125 C, saturation margins, MN1/MN2 inversion coefficient, MN10's weak-inversion ratio, dVEB against VT ln 8 |
+| pulldown | each injector gate with three more bleeders pulling it up |
+| pnp_block, res_block, vgs_block, ptat_block, bias_block, ctat_block, exp_block, startup_block, trim_block | one row on each drawn leaf alone, in its own configuration |
+| blk_trim, blk_ctat_exp | block testbenches for `signoff sim` with `--schematic` while a block is worked on; they carry no row |
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine: it simulates every bench at every corner and judges each figure against the specification's limits in `signoff/abecurve.limits.toml`, a locked copy that the project includes and does not edit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, and CI accepts it while the design is unfinished.
 
-See `doc/design_review.rst` for the review findings and the runs that cover them, and `doc/design_notes.rst` for the failures met during design and their fixes.
+| Configuration | What it checks |
+|---|---|
+| `signoff/abecurve.toml` | every locked row and the project's rows, every leaf from its extraction, the planted circuit faults |
+| `signoff/crossings.toml` | the start-up pull-down and Vref at ff, -40 C, 3.6 V, high R; pm_ptat at ss, -40 C, 3.6 V and at ff, 125 C, 3.0 V |
+| `signoff/bgr_*.toml` | each leaf: DRC, LVS, extraction and one row; `bgr_vgs` carries the planted layout fault |
+| `signoff/abecurve_top.toml` | the top cell: DRC, LVS and Vref on the flat extraction of the whole drawn reference |
+
+The planted circuit fault `tests/faults/r1_unit_count.patch` types R1 as 17 units in `tools/gen_res.py`, which writes both the schematic and the layout's counts, and row `vref_corners` catches it. The older fault `tests/faults/startup_injector_on_pgc.patch` patches the start-up's schematic, which the runs no longer simulate now that the cell is drawn; it stays in as a listed miss in `signoff/pending`.
+
+What is not met or not built is listed in `signoff/pending`, which CI prints: the error-budget model with its two rows and its planted fault, the noise stretch row, the start-up overshoot row, and the start-up fault that no longer reaches the simulation.
+
+See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design_notes.rst` for the failures met during design and their fixes, `doc/crossings.rst` for the crossing run, and `doc/datasheet.md` for every row at every corner.

@@ -14,38 +14,80 @@ Rows are judged at the corners below. A row with its own temperatures runs at th
 | ss_cold | ss | 3.0 | -40 | high | high |
 | ff_hot | ff | 3.6 | 125 | low | low |
 
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | ground | substrate and PNP collectors |
+| vref | output | reference, unbuffered, 5 pF load; its output impedance is in rows zout_code0, zout_code8 and zout_code15 |
+| trim3 ... trim0 | input | static TC trim code; a high is 1.8 V up to vdd, a low is 0 V; open pins give code 8 (1000) |
+
+The trim pins have weak pulls (trim3 up, trim2 to trim0 down), so undriven pins give code 8 (row trim_open). A 1.8 V high gives the same code as a high at vdd (row trim_low_high) and draws about 0.3 uA per pin from vdd at 3.6 V; pins driven to the rails draw no current.
+
+The kit's pnp_05v5 model has no mismatch (its mismatch statements are commented out), so every sigma figure leaves out Q1 to Q4 and comes from MOS and resistor mismatch alone.
+
+Abecurve has no synthesised logic: the static trim pins drive a transistor decoder inside the analog block, so the OpenROAD flow and the logic rows of the check do not apply.
+
+## Area
+
+From the drawn layout, as reported by the run that wrote build/signoff/abecurve_top/report.json.
+
+| Cell | Area (um2) |
+|---|---|
+| abecurve | 3.238e+05 |
+| bgr_bias | 2615 |
+| bgr_ctat | 1.974e+04 |
+| bgr_exp | 1.946e+04 |
+| bgr_pnp | 1682 |
+| bgr_ptat | 3.239e+04 |
+| bgr_res | 1.374e+04 |
+| bgr_startup | 4.117e+04 |
+| bgr_trim | 3974 |
+| bgr_vgs | 1277 |
+
 ## Characteristics
 
 Each figure is the worst over the row's conditions at that corner. That is the largest value for a row with a maximum, the smallest for a row with a minimum, and the one nearest a limit for a row with both. A row with mismatch samples gives its statistic in place of the samples. The Source column names the netlist that the figures were simulated on. Stretch rows are goals, so they are reported but hold back no release.
 
 | Row | Quantity | Conditions | Limit | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| tc_trimmed | Box-method TC over -40 to 125 C at the best of the sixteen trim codes |  | at most 40 | 2.73 | 6.692 | 8.552 | ppm/C | schematic | met |
-| vref_sigma | Untrimmed Vref sigma at mid code, 27 C, 20 fixed-seed mismatch samples | sigma of 20 mismatch samples | at most 8 | 6.44 | n/a | n/a | mV | schematic | met |
-| line | Vref change over a 3.0 to 3.6 V supply at mid code |  | at most 4 | 0.03442 | 0.01278 | 0.1075 | mV | schematic | met |
-| psrr_dc | Supply rejection at DC with no filter capacitor |  | at most -45 | -83.91 | -87.6 | -74.57 | dB | schematic | met |
-| startup | Vref within 1% of its final value after the supply reaches 3.0 V | -40 and 125 C, ramp 1u and 100u | at most 100 | 42.8 | 91.51 | 33.11 | us | schematic | met |
-| pm_ptat | Phase margin of the PTAT core's local loop | -40 and 125 C | at least 45 | 62.72 | 54.38 | 65.99 | deg | schematic | met |
-| pm_ctat | Phase margin of the threshold-current generator's local loop | -40 and 125 C | at least 45 | 85.42 | 85.16 | 85.78 | deg | schematic | met |
-| pm_exp | Phase margin of the loop that holds the subthreshold drain | -40 and 125 C | at least 45 | 70.45 | 66.86 | 73.79 | deg | schematic | met |
-| iq | Supply current at typical, 3.3 V, 27 C |  | at most 40 | 31.25 | n/a | n/a | uA | schematic | met |
-| vref_typ | Vref at typical, 3.3 V, 27 C, mid code, 5 pF load |  | 1.18 to 1.28 | 1.244 | n/a | n/a | V | schematic | met |
-| vref_corners | Vref at mid code with a 5 pF load at every corner |  | 1.16 to 1.3 | 1.244 | 1.245 | 1.243 | V | schematic | met |
+| tc_trimmed | Box-method TC over -40 to 125 C at the best of the sixteen trim codes |  | at most 40 | 2.527 | 7.449 | 7.15 | ppm/C | leaves as configured (each drawn leaf from its extraction) | met |
+| vref_sigma | Untrimmed Vref sigma at mid code, 27 C, 20 fixed-seed mismatch samples | sigma of 20 mismatch samples | at most 8 | 6.5 | n/a | n/a | mV | leaves as configured (each drawn leaf from its extraction) | met |
+| line | Vref change over a 3.0 to 3.6 V supply at mid code |  | at most 4 | 0.03635 | 0.01485 | 0.1102 | mV | leaves as configured (each drawn leaf from its extraction) | met |
+| psrr_dc | Supply rejection at DC with no filter capacitor |  | at most -45 | -83.17 | -86.7 | -74.64 | dB | leaves as configured (each drawn leaf from its extraction) | met |
+| startup | Vref within 1% of its final value after the supply reaches 3.0 V | -40 and 125 C, ramp 1u and 100u | at most 100 | 30.26 | 54.99 | 27.41 | us | leaves as configured (each drawn leaf from its extraction) | met |
+| pm_ptat | Phase margin of the PTAT core's local loop | -40 and 125 C | at least 45 | 55.84 | 57.88 | 53.96 | deg | leaves as configured (each drawn leaf from its extraction) | met |
+| pm_ctat | Phase margin of the threshold-current generator's local loop | -40 and 125 C | at least 45 | 83.74 | 83.61 | 83.77 | deg | leaves as configured (each drawn leaf from its extraction) | met |
+| pm_exp | Phase margin of the loop that holds the subthreshold drain | -40 and 125 C | at least 45 | 69.75 | 66.48 | 72.79 | deg | leaves as configured (each drawn leaf from its extraction) | met |
+| iq | Supply current at typical, 3.3 V, 27 C |  | at most 40 | 33.31 | n/a | n/a | uA | leaves as configured (each drawn leaf from its extraction) | met |
+| vref_typ | Vref at typical, 3.3 V, 27 C, mid code, 5 pF load |  | 1.18 to 1.28 | 1.243 | n/a | n/a | V | leaves as configured (each drawn leaf from its extraction) | met |
+| vref_corners | Vref at mid code with a 5 pF load at every corner |  | 1.16 to 1.3 | 1.243 | 1.245 | 1.242 | V | leaves as configured (each drawn leaf from its extraction) | met |
 | model_vref | Largest difference between model and transistors over the temperature points |  | at most 1.5 | not measured | not measured | not measured | mV | not measured | not measured |
 | model_code | Distance from the model's trim code to the transistors' best code |  | at most 1 | not measured | not measured | not measured | codes | not measured | not measured |
-| tc_untrimmed (stretch) | Box-method TC over -40 to 125 C at mid code, untrimmed |  | at most 12 | 2.73 | n/a | n/a | ppm/C | schematic | met |
-| noise_1k (stretch) | Output noise density at 1 kHz, estimated from .noise |  | at most 500 | 1319 | 1297 | 1330 | nV/rtHz | schematic | missed |
-| branch_floor | Lowest branch current at 125 C over every branch, the start-up bleeder and sense copies included |  | at least 1 | 1.516 | 1.312 | 1.763 | uA | schematic | met |
-| saturation | Smallest VDS - VDSAT over every stack at ss, -40 C, 3.0 V |  | at least 100 | n/a | 139.2 | n/a | mV | schematic | met |
-| mn10_weak_inversion | MN10's gm/ID at 125 C against the weak-inversion peak of the same device |  | at least 0.8 | 0.9526 | 0.9502 | 0.9556 | of 1/(n VT) | schematic | met |
-| trim_monotonic | Every step of Vref over code at 27 C has the same sign | 27 C | at least 1 | 1 | 1 | 1 | flag | schematic | met |
-| trim_step | Smallest Vref step between neighbouring codes at 27 C | 27 C | at least 4 | 8.063 | 8.067 | 8.061 | mV | schematic | met |
-| injector_off | Start-up injector current after power-up |  | at most 1 | 3.2e-08 | 1.5e-12 | 0.00013 | nA | schematic | met |
-| injector_gate | Injector gate after power-up, held low by the series pull-downs |  | at most 200 | 30.01 | 23.41 | 38.95 | mV | schematic | met |
-| pulldown_margin | Injector gate with three more bleeders pulling it up, so the series pull-downs sink at least four bleeders |  | at most 200 | 150.2 | 122.3 | 188.3 | mV | schematic | met |
-| dveb_cold (stretch) | dVEB of the core against VT ln 8 at -40 C |  | at most 2 | 1.128 | 1.185 | 1.078 | % | schematic | met |
-| dveb_room (stretch) | dVEB of the core against VT ln 8 at 27 C |  | at most 2 | 1.231 | 1.255 | 1.217 | % | schematic | met |
-| dveb_hot (stretch) | dVEB of the core against VT ln 8 at 125 C |  | at most 2 | 1.477 | 1.468 | 1.501 | % | schematic | met |
+| tc_untrimmed (stretch) | Box-method TC over -40 to 125 C at mid code, untrimmed |  | at most 12 | 2.527 | n/a | n/a | ppm/C | leaves as configured (each drawn leaf from its extraction) | met |
+| noise_1k (stretch) | Output noise density at 1 kHz, estimated from .noise |  | at most 500 | 1243 | 1243 | 1221 | nV/rtHz | leaves as configured (each drawn leaf from its extraction) | missed |
+| branch_floor | Lowest branch current at 125 C over every branch, the start-up bleeder and sense copies included |  | at least 1 | 1.437 | 1.092 | 1.755 | uA | leaves as configured (each drawn leaf from its extraction) | met |
+| startup_overshoot | Peak of Vref over its final value during a supply ramp, since Vref feeds the LDOs | -40 and 125 C, ramp 1u and 100u | at most 1.1 | 1.127 | 1.136 | 1.117 | of final | leaves as configured (each drawn leaf from its extraction) | missed |
+| dip_recovery | Settling of Vref after the supply source dips to 1.5 V for 10 us, from its return through 3.0 V | -40 and 125 C | at most 100 | 13.96 | 17.99 | 12.41 | us | leaves as configured (each drawn leaf from its extraction) | met |
+| startup_samples | Settling after a 1 us ramp at -40 C for 20 fixed-seed mismatch samples | -40 C, ramp 1u, every sample of 20 mismatch samples | at most 100 | n/a | 61.33 | n/a | us | leaves as configured (each drawn leaf from its extraction) | met |
+| saturation | Smallest VDS - VDSAT over every stack at ss, -40 C, 3.0 V |  | at least 100 | n/a | 111.7 | n/a | mV | leaves as configured (each drawn leaf from its extraction) | met |
+| mn10_weak_inversion | MN10's gm/ID at 125 C against the weak-inversion peak of the same device |  | at least 0.8 | 0.9526 | 0.9503 | 0.9555 | of 1/(n VT) | leaves as configured (each drawn leaf from its extraction) | met |
+| trim_monotonic | Every step of Vref over code at 27 C has the same sign | 27 C | at least 1 | 1 | 1 | 1 | flag | leaves as configured (each drawn leaf from its extraction) | met |
+| trim_step | Smallest Vref step between neighbouring codes at 27 C | 27 C | at least 4 | 8.067 | 8.069 | 8.066 | mV | leaves as configured (each drawn leaf from its extraction) | met |
+| injector_off | Start-up injector current after power-up |  | at most 1 | 0.009362 | 0.008622 | 0.0139 | nA | leaves as configured (each drawn leaf from its extraction) | met |
+| injector_gate | Injector gate after power-up, held low by the series pull-downs |  | at most 200 | 7.527 | 5.985 | 11.67 | mV | leaves as configured (each drawn leaf from its extraction) | met |
+| pulldown_margin | Injector gate with three more bleeders pulling it up, so the series pull-downs sink at least four bleeders |  | at most 200 | 34.07 | 27.65 | 54.66 | mV | leaves as configured (each drawn leaf from its extraction) | met |
+| trim_open | Vref with the four trim pins left open against Vref at code 8 driven, one trim step allowed |  | at most 4 | 0 | 0 | 0 | mV | leaves as configured (each drawn leaf from its extraction) | met |
+| trim_low_high | Largest Vref change over the sixteen codes when the highs are driven at 1.8 V instead of vdd |  | at most 1 | 1.5e-09 | 2.4e-09 | 9.3e-09 | mV | leaves as configured (each drawn leaf from its extraction) | met |
+| zout_code0 (stretch) | Output impedance of vref at 1 kHz, code 0, printed for the load it can drive |  | at most 1000 | 127 | 141.4 | 116.9 | kOhm | leaves as configured (each drawn leaf from its extraction) | met |
+| zout_code8 (stretch) | Output impedance of vref at 1 kHz, code 8, printed for the load it can drive |  | at most 1000 | 144.2 | 161.1 | 132.4 | kOhm | leaves as configured (each drawn leaf from its extraction) | met |
+| zout_code15 (stretch) | Output impedance of vref at 1 kHz, code 15, printed for the load it can drive |  | at most 1000 | 159.3 | 178.7 | 146 | kOhm | leaves as configured (each drawn leaf from its extraction) | met |
+| dveb_ln8 (stretch) | dVEB of the core against VT ln 8 at the corner's own temperature (-40 C at ss_cold, 27 C at tt, 125 C at ff_hot) |  | at most 2 | 1.232 | 1.187 | 1.499 | % | leaves as configured (each drawn leaf from its extraction) | met |
+| mn1_weak_inversion | Inversion coefficient of MN1 at the corner's own temperature, from its gm/ID against the weak-inversion peak |  | at most 1 | 0.3481 | 0.2305 | 0.5983 | IC | leaves as configured (each drawn leaf from its extraction) | met |
+| mn2_weak_inversion | Inversion coefficient of MN2 at the corner's own temperature, from its gm/ID against the weak-inversion peak |  | at most 1 | 0.348 | 0.2304 | 0.5982 | IC | leaves as configured (each drawn leaf from its extraction) | met |
+| vref_sigma_cold | Untrimmed Vref sigma at mid code at ss_cold, 20 fixed-seed mismatch samples | sigma of 20 mismatch samples | at most 8 | n/a | 6.495 | n/a | mV | leaves as configured (each drawn leaf from its extraction) | met |
+| vref_sigma_hot | Untrimmed Vref sigma at mid code at ff_hot, 20 fixed-seed mismatch samples | sigma of 20 mismatch samples | at most 8 | n/a | n/a | 6.644 | mV | leaves as configured (each drawn leaf from its extraction) | met |
 
 A cell reading n/a is a corner that the row is not judged at:
 
@@ -53,7 +95,10 @@ A cell reading n/a is a corner that the row is not judged at:
 - iq has figures at tt only, because the specification sets the supply current at typical, 3.3 V and 27 C.
 - vref_typ has figures at tt only, because the nominal output is held at typical, 3.3 V and 27 C, at mid code.
 - tc_untrimmed has figures at tt only, because the specification sets the untrimmed TC at typical.
+- startup_samples has figures at ss_cold only, because the start-up is slowest at ss, -40 C, 3.0 V with high resistors, where mismatch moves the injector release.
 - saturation has figures at ss_cold only, because headroom is tightest at ss, -40 C and 3.0 V.
+- vref_sigma_cold has figures at ss_cold only, because the spread is held at each extreme corner as well as at typical.
+- vref_sigma_hot has figures at ff_hot only, because the spread is held at each extreme corner as well as at typical.
 
 ## Not measured
 
@@ -75,3 +120,7 @@ Each point is read from the temperature sweep of its code at 27 C, with the proc
 ![Vref start-up](img/startup.png)
 
 Time starts when the supply source reaches 3.0 V. The grey band is 1% about the final value, and the legend gives the settling time.
+
+![Layout of abecurve](img/layout.png)
+
+The nine leaves in one row between the two wiring channels of the top cell (routing layers, MIM and diffusion shown).
