@@ -281,8 +281,10 @@ three corners (schematic):
    injector, and a supply-slew sink (a 1.2 pF PMOS gate capacitor from vdd
    into an NMOS diode, mirrored four times out of node a) that cancels the
    current the Miller capacitor pushes into node a while vdd rises. With the
-   MIM capacitor in the core this gives at most 52.8 us (ss_cold, -40 C,
-   1 us ramp) and an overshoot of at most 1.13 (ss_cold, 125 C, 100 us ramp).
+   MIM capacitor in the core this gave at most 52.8 us (ss_cold, -40 C,
+   1 us ramp) and an overshoot of at most 1.13 (ss_cold, 125 C, 100 us ramp)
+   on the schematic, and 55.0 us and 1.136 with every leaf extracted (the
+   clean-clone CI run behind README.md).
    A slew sink of 8x holds every overshoot to 1.063 but takes 138 us at
    ss_cold, 125 C, 1 us ramp, because node a starts too low.
 
@@ -296,6 +298,12 @@ gate has released, is the next step.
 
 A supply dip to 1.5 V for 10 us after regulation is recovered in 10.8 to
 17.1 us at the three corners (row ``dip_recovery``, bench ``dip``).
+
+Settling stays inside the specification's 100 us at every corner, ramp and
+temperature end. The design target of half of it, 50 us, which leaves room
+for extraction and mismatch, is missed at ss_cold, -40 C, 1 us ramp: 55.0 us
+on the extracted leaves, and 61.3 us for the slowest of 20 mismatch samples
+(row ``startup_samples``).
 
 The planted fault that wires the PTAT injector to pgc is no longer caught,
 because the pcas and node-a injectors start the PTAT loop on their own. It
