@@ -296,8 +296,9 @@ by the slow ramps and stays in ``signoff/pending`` with its best figure. A
 sink that is limited at large currents, or enabled only once the injector
 gate has released, is the next step.
 
-A supply dip to 1.5 V for 10 us after regulation is recovered in 10.8 to
-17.1 us at the three corners (row ``dip_recovery``, bench ``dip``).
+A supply dip to 1.5 V for 10 us after regulation is recovered in 12.4 to
+18.0 us at the three corners with every leaf extracted (row
+``dip_recovery``, bench ``dip``, the CI run behind README.md).
 
 Settling stays inside the specification's 100 us at every corner, ramp and
 temperature end. The design target of half of it, 50 us, which leaves room
