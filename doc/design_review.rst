@@ -199,3 +199,17 @@ extracted layout, unless the table says otherwise.
      - Reported, not changed: the output is unbuffered by design.
      - Printed rows ``zout_code0``, ``zout_code8`` and ``zout_code15`` (bench
        ``zout``, every corner).
+   * - S11
+     - Review of the second start-up, made from the specification and the
+       circuit alone: ramps of 1 and 100 us at both temperature ends, a dip
+       to 1.5 V for 20 us, release and re-engage thresholds (release at 4.5
+       bleeders of sensed current, re-engage below a sixteenth of normal),
+       mismatch in the 1:8 pull-downs, injector leakage at 125 C, partly
+       running states and a 0.6 V supply step. Three scratch simulations at
+       ff with high resistors, with stand-ins for the arrays. No fault was
+       shown.
+     - none
+     - No change. The case left open by that review, ss at 125 C and 3.0 V
+       after a 1 us ramp, is part of row ``startup``.
+     - Rows ``startup``, ``startup_samples``, ``dip_recovery``,
+       ``injector_off``, ``injector_gate`` and ``pulldown_margin``.
