@@ -128,7 +128,7 @@ Run the tests the way CI does (measurement tests, then every configuration in `s
 make check
 ```
 
-On 8 cores the whole of `.ci/run` took 11 min 30 s in a fresh clone (one run), 8 minutes of it the run of `signoff/abecurve.toml`. Expect three to four times as long on 2 cores.
+On 8 cores the whole of `.ci/run` took 11 min 30 s and 10 min 40 s in two fresh-clone runs, about 8 minutes of each the run of `signoff/abecurve.toml`. Expect three to four times as long on 2 cores.
 
 | Target | What it does |
 |---|---|
