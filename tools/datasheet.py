@@ -32,7 +32,7 @@ PINS = [
 
 NOTES = [
     "The trim pins have weak pulls (trim3 up, trim2 to trim0 down), so undriven pins give code 8 (row trim_open). "
-    "A 1.8 V high gives the same code as a high at vdd (row trim_low_high) and draws about 0.3 uA per pin from vdd at 3.6 V; "
+    "A 1.8 V high gives the same code as a high at vdd (row trim_low_high) and draws 0.17 to 0.50 uA per pin from vdd at the three corners (figure input_ua_1v8 of bench trim_levels); "
     "pins driven to the rails draw no current.",
     "The kit's pnp_05v5 model has no mismatch (its mismatch statements are commented out), "
     "so every sigma figure leaves out Q1 to Q4 and comes from MOS and resistor mismatch alone.",
