@@ -98,6 +98,21 @@ def match_device(schematic, extracted, instance):
     raise ProbeError(f"no extracted device matches {instance} ({model} on {' '.join(nets)})")
 
 
+def schematic_label(schematic, extracted, instance):
+    """Schematic name of an extracted device, without its unit suffix (xmn10_3 gives MN10)."""
+    if instance not in extracted["devices"]:
+        raise ProbeError(f"no device {instance} in the extracted netlist")
+    nets, model, params = extracted["devices"][instance]
+    orders = [nets]
+    if "fet" in model and len(nets) == 4:
+        orders.append([nets[2], nets[1], nets[0], nets[3]])
+    for name, (other_nets, other_model, other_params) in schematic["devices"].items():
+        if other_model == model and other_nets in orders and _same_size(params, other_params):
+            match = re.match(r"x([a-z]+\d+)", name)
+            return (match.group(1) if match else name).upper()
+    raise ProbeError(f"no schematic device matches {instance} ({model} on {' '.join(nets)})")
+
+
 def block_instances(top_text, top="abecurve"):
     """Map each block instance of the top cell to its subcircuit."""
     subckts = parse_subckts(top_text)

@@ -24,5 +24,8 @@ save v(vref)
 dc vsupply 3.0 3.6 0.05
 let dvref_mv = 1000*(vecmax(v(vref)) - vecmin(v(vref)))
 echo "dvref_mv = $&dvref_mv"
+set wr_vecnames
+set wr_singlescale
+wrdata line.dat v(vref)
 .endc
 .end

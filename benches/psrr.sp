@@ -20,10 +20,13 @@ Cload vref 0 5p
 set num_threads=1
 save v(vref)
 
-* small-signal gain from the supply source to vref at 1 Hz
+* small-signal gain from the supply source to vref, read at 1 Hz
 op
-ac dec 10 1 10
+ac dec 10 1 10meg
 let psrr_db = db(v(vref)[0])
 echo "psrr_db = $&psrr_db"
+set wr_vecnames
+set wr_singlescale
+wrdata psrr.dat v(vref)
 .endc
 .end

@@ -1,0 +1,295 @@
+"""Error-budget model against the transistors
+
+Runs the block deck and the whole reference's temperature sweep through the run's header
+and netlist, fits the model to the blocks and prints its figures. Figures, as name = value:
+
+| Figure | Meaning |
+|---|---|
+| vref_err_mv | largest model-transistor difference over the temperature points, at mid code and at the model's code |
+| code_err | distance from the model's code to the transistors' best code |
+| code_miss | 1 where that distance is more than one code |
+| tc_best_ppm | the transistors' box TC at their own best code |
+| sigma_mv, sigma_pnp_mv, sigma_pnp_stated_mv | untrimmed sigma at mid code from the sensitivities |
+| noise_1k_nv | output noise at 1 kHz summed from the block runs |
+"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from abecurve import model
+from abecurve.measure import MeasureError, best_code, box_tc_ppm
+from abecurve.post import tc_curve
+from abecurve.probe import ROOT, TOP, ProbeError, block_instances, build_deck, parse_subckts, schematic_label
+
+BLOCK_DECK = ROOT / "benches" / "model_blocks.sp"
+WHOLE_DECK = ROOT / "benches" / "tc.sp"
+TIMEOUT = 1800
+RETRIES = 2
+GRID_STEP = 5.0
+WHOLE_TOLERANCE = 0.5e-3
+
+
+def run_ngspice(deck, name, folder, header, netlist):
+    """Run one deck in the run folder and fail on any ngspice error."""
+    path = folder / f"{name}.sp"
+    path.write_text(build_deck(deck, header, netlist))
+    print(f"model: running {path.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise model.ModelError(f"ngspice failed on {path.name}: {errors[:3]}")
+
+
+def retry_deck(folder, name, start, stop, step):
+    """The block deck cut down to one sweep under the sparse solver."""
+    head, _, rest = BLOCK_DECK.read_text().partition(".control")
+    lines = [line.strip() for line in rest.partition(".endc")[0].splitlines()]
+    save = next(line for line in lines if line.startswith("save "))
+    lets = list(dict.fromkeys(line for line in lines if line.startswith("let vth_")))
+    write = next(line for line in lines if line.startswith("wrdata blocks.dat"))
+    control = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "option sparse", save,
+               f"dc temp {start:g} {stop:g} {step:g}", *lets, write.replace("blocks.dat", f"{name}.dat"), ".endc", ".end", ""]
+    path = folder / f"{name}_template.sp"
+    path.write_text(head + "\n".join(control))
+    return path
+
+
+def sparse_deck(folder, deck, name):
+    """A deck with the sparse solver chosen before its first analysis."""
+    head, _, rest = deck.read_text().partition(".control")
+    path = folder / f"{name}_template.sp"
+    path.write_text(head + ".control\noption sparse" + rest)
+    return path
+
+
+def solve_blocks(folder, header, netlist):
+    """Run the block deck, and sweep a side again past any point off the running state."""
+    run_ngspice(BLOCK_DECK, "blocks", folder, header, netlist)
+    patches = []
+    for attempt in range(RETRIES + 1):
+        try:
+            return model.load_blocks(folder, patches)
+        except model.OffStateError as error:
+            if attempt == RETRIES:
+                raise
+            print(f"model: {error}", flush=True)
+            temp, _ = model.block_table(folder)
+            start = float(temp[int(np.argmin(np.abs(temp - error.corner_temp)))])
+            # With KLU and the 1 TOhm shunts a point can fail every stepping method and
+            # still be written, so the side is swept again from the corner under the sparse
+            # solver, in finer steps on the second attempt.
+            step = GRID_STEP / (attempt + 1)
+            for side in (1, -1):
+                bad = [value for value in error.temps if side * (value - start) > 0]
+                if not bad:
+                    continue
+                first = min(bad, key=lambda value: abs(value - start))
+                end = float(temp.max() if side > 0 else temp.min())
+                name = f"retry{attempt}_{'up' if side > 0 else 'down'}"
+                deck = retry_deck(folder, name, start, end, side * step)
+                run_ngspice(deck, name, folder, header, netlist)
+                segment = [float(value) for value in temp if side * (value - first) >= 0]
+                patches = [(path, value) for path, value in patches if value not in segment]
+                patches += [(folder / f"{name}.dat", value) for value in segment]
+
+
+def solve_whole(folder, header, netlist, corner_temp):
+    """Run the whole reference's sweep, and once more under the sparse solver if a point is off its curve."""
+    run_ngspice(WHOLE_DECK, "whole", folder, header, netlist)
+    for attempt in range(2):
+        rough = []
+        for code in range(model.CODES):
+            temp, vref = tc_curve(str(folder), code)
+            start = float(temp[int(np.argmin(np.abs(temp - corner_temp)))])
+            rough += model.off_curve(temp, vref, WHOLE_TOLERANCE, start)
+        if not rough:
+            return
+        if attempt:
+            raise model.ModelError(f"the whole reference's sweep leaves its curve at {', '.join(f'{t:g} C' for t in sorted(set(rough)))}")
+        print(f"model: the whole reference's sweep leaves its curve at {', '.join(f'{t:g} C' for t in sorted(set(rough)))}", flush=True)
+        run_ngspice(sparse_deck(folder, WHOLE_DECK, "whole_sparse"), "whole_sparse", folder, header, netlist)
+
+
+def resistor_chains(subckt):
+    """Units in series between each pair of ports of a drawn resistor array."""
+    ports = set(subckt["ports"])
+    neighbours = {}
+    for name, (nets, device_model, _) in subckt["devices"].items():
+        if "res" not in device_model:
+            continue
+        first, second = nets[0], nets[1]
+        neighbours.setdefault(first, []).append((name, second))
+        neighbours.setdefault(second, []).append((name, first))
+
+    chains = {}
+    for start in sorted(ports & set(neighbours)):
+        for device, net in neighbours[start]:
+            count, previous = 1, device
+            while net not in ports:
+                onward = [(other, far) for other, far in neighbours[net] if other != previous]
+                if len(onward) != 1:
+                    break
+                previous, net = onward[0]
+                count += 1
+            else:
+                if net != start:
+                    chains[(start, net)] = count
+    return chains
+
+
+def drawn_counts(netlist_text, code=model.MID_CODE):
+    """Unit counts of R1 and of R2 + R3k at a code, read from the simulated array."""
+    subckts = parse_subckts(netlist_text)
+    if "bgr_res" not in subckts:
+        raise model.ModelError("the simulated netlist has no bgr_res")
+    chains = resistor_chains(subckts["bgr_res"])
+
+    def chain(first, second):
+        count = chains.get((first, second))
+        if count is None:
+            raise model.ModelError(f"bgr_res: no series chain from {first} to {second}")
+        return count
+
+    string = chain("x", "e4") + chain("x", "tap0") + sum(chain(f"tap{k}", f"tap{k + 1}") for k in range(code))
+    return {"r1": chain("r1t", "e2"), "string": string}
+
+
+def noise_labels(devices, netlist_text):
+    """Sum each block device's noise power under its schematic name."""
+    extracted = parse_subckts(netlist_text)
+    blocks = block_instances(TOP.read_text())
+    schematics = {}
+    for cell in set(blocks.values()):
+        path = ROOT / "cells" / f"{cell}.spice"
+        if path.exists():
+            schematics.update(parse_subckts(path.read_text()))
+    power = {}
+    for name, density in devices.items():
+        parts = name.split(".")
+        label = name
+        if len(parts) > 2 and parts[1] in blocks:
+            cell = blocks[parts[1]]
+            try:
+                label = f"{cell}.{schematic_label(schematics[cell], extracted[cell], parts[2])}"
+            except (ProbeError, KeyError):
+                label = f"{cell}.{parts[2]}"
+        power[label] = power.get(label, 0.0) + density ** 2
+    return {label: value ** 0.5 for label, value in power.items()}
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def evaluate(folder, blocks, netlist_text):
+    """Model against transistors in one run folder; returns the record written to model.json."""
+
+    # transistors, from the whole reference's sweep
+    curves = {}
+    for code in range(model.CODES):
+        temp, vref = tc_curve(str(folder), code)
+        curves[code] = vref
+    if len(temp) != len(blocks.temp) or not np.allclose(temp, blocks.temp):
+        raise model.ModelError("the block run and the temperature sweep have different temperature points")
+    tc_transistors = {code: box_tc_ppm(temp, curves[code]) for code in range(model.CODES)}
+    code_transistors, tc_best = best_code(tc_transistors)
+
+    # model
+    code_model, tc_model, _ = blocks.pick_code()
+    predicted = {code: blocks.vref(code) for code in range(model.CODES)}
+    errors = {code: float(np.max(np.abs(predicted[code] - curves[code]))) for code in {model.MID_CODE, code_model}}
+    vertex_c, branch = blocks.curvature_vertex()
+
+    # untrimmed spread and noise
+    counts = drawn_counts(netlist_text)
+    sigma_temp, mos, pnp = model.sigma_terms(blocks, counts)
+    sigma = model.root_sum_square(mos.values())
+    sigma_pnp = model.root_sum_square(list(mos.values()) + list(pnp["runs"].values()))
+    sigma_stated = model.root_sum_square(list(mos.values()) + list(pnp["stated"].values()))
+    noise = {}
+    for output, name in model.NOISE_FILES.items():
+        total, devices = model.read_noise(folder / name)
+        noise[output] = (total, noise_labels(devices, netlist_text))
+    noise_total, noise_terms = model.noise_budget(blocks, noise)
+    ranked = sorted(noise_terms.items(), key=lambda item: -item[1])
+
+    print(f"model: code {code_model} (TC {tc_model:.2f} ppm/C), transistors' best {code_transistors} ({tc_best:.2f} ppm/C)")
+    print(f"model: IE fit B {blocks.ie_b:.4g} A, C {blocks.ie_c:.1f} K; vertex {vertex_c:.1f} C on branch {branch}")
+    print(f"model: untrimmed sigma terms at {sigma_temp:g} C, mid code, in mV:")
+    for label, value in sorted(mos.items(), key=lambda item: -item[1]):
+        print(f"  {label}: {value * 1e3:.3f}")
+    for label in ("runs", "stated"):
+        for device, value in pnp[label].items():
+            print(f"  {device}, pnp spreads as {label}: {value * 1e3:.3f}")
+    print("model: largest noise terms at 1 kHz, in nV/rtHz:")
+    for (output, device), value in ranked[:6]:
+        print(f"  {device} ({output}): {value * 1e9:.1f}")
+
+    figure("vref_err_mv", max(errors.values()) * 1e3)
+    figure("vref_err_mid_mv", errors[model.MID_CODE] * 1e3)
+    figure("code_model", code_model)
+    figure("code_transistors", code_transistors)
+    figure("code_err", abs(code_model - code_transistors))
+    figure("code_miss", int(abs(code_model - code_transistors) > 1))
+    figure("tc_model_ppm", tc_model)
+    figure("tc_best_ppm", tc_best)
+    figure("vertex_c", vertex_c)
+    figure("sigma_mv", sigma * 1e3)
+    figure("sigma_pnp_mv", sigma_pnp * 1e3)
+    figure("sigma_pnp_stated_mv", sigma_stated * 1e3)
+    figure("noise_1k_nv", noise_total * 1e9)
+
+    return {
+        "temp": blocks.temp.tolist(),
+        "transistors": {str(code): curves[code].tolist() for code in curves},
+        "model": {str(code): predicted[code].tolist() for code in predicted},
+        "terms": {name: values.tolist() for name, values in blocks.terms().items()},
+        "dveb": blocks.dveb.tolist(),
+        "code_model": code_model,
+        "code_transistors": code_transistors,
+        "vref_err_mv": max(errors.values()) * 1e3,
+        "vertex_c": vertex_c,
+        "vertex_branch": branch,
+        "ie_fit": [blocks.ie_b, blocks.ie_c],
+        "sigma_temp": sigma_temp,
+        "sigma_mos_mv": {label: value * 1e3 for label, value in mos.items()},
+        "sigma_pnp_mv": {label: {device: value * 1e3 for device, value in terms.items()} for label, terms in pnp.items()},
+        "sigma_mv": [sigma * 1e3, sigma_pnp * 1e3, sigma_stated * 1e3],
+        "noise_nv": [[output, device, value * 1e9] for (output, device), value in ranked],
+        "noise_1k_nv": noise_total * 1e9,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: python3 -m abecurve.model_bench", file=sys.stderr)
+        return 2
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        print(f"error: {missing} is not set", file=sys.stderr)
+        return 2
+
+    folder = Path(folder)
+    try:
+        blocks = solve_blocks(folder, header, netlist)
+        solve_whole(folder, header, netlist, blocks.op["corner_temp"])
+        record = evaluate(folder, blocks, Path(netlist).read_text())
+    except (model.ModelError, MeasureError, ProbeError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    (folder / "model.json").write_text(json.dumps(record))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
