@@ -229,11 +229,15 @@ class Blocks:
         code, tc = best_code(tc_by_code)
         return code, tc, tc_by_code
 
-    def curvature_vertex(self):
-        """Vertex of the CTAT plus exponential current, with the branch it came from."""
+    def curvature_fit(self):
+        """(b, B, C) of the CTAT plus exponential current a - b T + B exp(-C / T)."""
         ctat = self.m3 * self.vgs6 / self.r4
         slope, _ = np.polyfit(self.temp + KELVIN, ctat, 1)
-        return vertex(-slope, float(np.mean(self.m4)) * self.ie_b, self.ie_c)
+        return -slope, float(np.mean(self.m4)) * self.ie_b, self.ie_c
+
+    def curvature_vertex(self):
+        """Vertex of the CTAT plus exponential current, with the branch it came from."""
+        return vertex(*self.curvature_fit())
 
 
 def off_curve(temp, values, tolerance, start):

@@ -258,6 +258,7 @@ def evaluate(folder, blocks, netlist_text):
         "vref_err_mv": max(errors.values()) * 1e3,
         "vertex_c": vertex_c,
         "vertex_branch": branch,
+        "vertex_roots_c": [[kelvin - model.KELVIN, root_branch] for kelvin, root_branch, _ in model.vertex_candidates(*blocks.curvature_fit())],
         "ie_fit": [blocks.ie_b, blocks.ie_c],
         "sigma_temp": sigma_temp,
         "sigma_mos_mv": {label: value * 1e3 for label, value in mos.items()},

@@ -342,3 +342,106 @@ operating point of the whole reference away from its corner temperature:
   corner's own temperature.
 - ``trim_levels`` drives the trim selector on a stand-in string of the same
   resistor unit, because the row is a property of the selector.
+
+The error-budget model
+----------------------
+
+``abecurve/model.py`` writes Vref(T, k) as the four terms of the equation in
+README.md, each taken from block runs at the same corner
+(``benches/model_blocks.sp``, run by ``python3 -m abecurve.model_bench``):
+
+- The blocks are cut where their currents enter the output string. The PTAT
+  output is held at 1.25 V and the joined CTAT and exponential outputs near
+  node x, each through a noiseless 1 kOhm for the noise runs, and zero-volt
+  sources sense the currents in R1, R4, R5 and MN10.
+- Q4 runs on a 5 uA test current over temperature, and at 10 uA at the corner
+  temperature for its slope factor, so VEB4 is moved to the current that the
+  three generators would put through it.
+- The output string and selector run on test currents, so R2 and every R3k
+  are the resistances of the drawn array and not a ratio of design counts.
+- IE(T) is fitted to B exp(-C/T). The fit leaves up to 2.7% at the ends of
+  the range (0.38 mV of Vref at 125 C at tt), the largest part of the
+  model's error.
+
+The block deck instantiates the leaves in the order of the top cell. A
+mismatch sample then draws the same value for every device as the whole
+reference does under the same seed, and the model can pick the code of each
+sample from that sample's own blocks. The draws also depend on the
+``.spiceinit`` that signoff writes: a block deck run by hand outside it drew
+different values and read VEB4 42 uV away.
+
+At typical, the first block run, without node sets, landed in a low-current
+state at -35 and -40 C, so the loop nodes pg, pgc and a are now seeded. In
+mismatch sample 2 of a two-sample run of bench ``model`` at tt (``signoff
+sim signoff/abecurve.toml model --corner tt --samples 2``), the point at
+-15 C then failed every stepping method under KLU with the 1 TOhm shunts,
+and ngspice wrote it anyway (IP 0.24 uA). The same operating point
+converges under the sparse solver, without the shunts, or with gmin at
+1e-11. The bench therefore checks every point (the loop offset between Q1
+and R1, M1, and each current and voltage against a quadratic through the
+three points before it on its side) and sweeps a failing side again from
+the corner under the sparse solver, with finer steps on a second attempt.
+The whole reference's sweep is checked the same way and run again under the
+sparse solver if a point leaves its curve. With this, sample 2 agrees with
+its transistors to 0.51 mV at the same code.
+
+The same sims gave these agreements (extracted leaves, 5 C points over -40 to
+125 C, largest difference at mid code and at the model's code):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model's code
+     - Transistors' best
+     - Largest difference (mV)
+     - Vertex (C)
+   * - tt
+     - 8
+     - 8
+     - 0.52
+     - -5.4
+   * - ss_cold
+     - 8
+     - 8
+     - 0.47
+     - 1.4
+   * - ff_hot
+     - 8
+     - 8
+     - 0.64
+     - -12.1
+
+The vertex is the minimum of M3 VGS6 / R4 + M4 IE with the CTAT current
+fitted to a line. It comes from the lower branch W(-1) at every corner. The
+principal branch gives the maximum, at about 5200 K at tt.
+
+The PNPs' mismatch in the runs
+------------------------------
+
+The plan held that the kit's pnp_05v5 mismatch statements are commented out,
+so that the mismatch runs see none. That holds for the device's own model
+file, but the combined models that the runs load draw an IS and a BF spread
+for every pnp_05v5_W3p40L3p40 unit (0.22% and 2.5%), and tie the XTI spread
+to the IS spread (XTI = 5 (1 + mm_is), 0.011). Three units on equal
+currents in a two-line deck read VEB differences of 0.14 and 0.27 mV. The
+20-sample sigma rows therefore include the PNPs. What the runs leave out is
+the XTI spread that the commented-out statements state, 0.06 on a slope of
+5 (0.3). At 27 C, three degrees from the model's 30 C reference, it adds
+little, but at the ends of the range it moves each VEB by VT 0.3 ln(T/303 K)
+and would dominate: the model's sigma with the stated spreads is 4.4 mV at
+27 C, 15.8 mV at -40 C (ss_cold) and 27.4 mV at 125 C (ff_hot).
+
+The model fault
+---------------
+
+The model reads the resistor array as drawn and the blocks as simulated, so a
+slip inside a leaf, such as a wrong unit count in ``tools/gen_res.py``, moves
+the model with the transistors and is for other rows to catch (the R1 fault
+fails ``vref_corners``). What the model adds is the design's intent for how
+the blocks meet: code k selects tap k, two units per code above the bottom
+of R3.
+``tests/faults/tap_bus_reversed.patch`` wires the tap bus into the selector
+in reverse at the top level. Every trim step keeps its size and all share
+one sign, so the trim rows pass, while Vref at mid code sits one step low and
+``model_vref`` fails.

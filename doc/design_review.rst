@@ -48,10 +48,16 @@ extracted layout, unless the table says otherwise.
      - The principal Lambert W branch gives the maximum of the compensating
        current, not its minimum.
      - serious
-     - To be built into the error-budget model, which evaluates both
-       branches and keeps the minimum.
-     - Not covered yet: the model is not built (``signoff/pending``, key
-       ``model``).
+     - The error-budget model (``abecurve/model.py``) evaluates both real
+       branches of Lambert W, checks that -1/e < -s < 0, keeps the root
+       whose second derivative is positive and reports its branch. Each
+       corner's code is picked by the box TC of the predicted curve.
+     - ``tests/test_model.py``: ``test_vertex_closed_form`` (a curve whose
+       minimum is placed at 300 K), ``test_vertex_principal_branch_is_the_maximum``,
+       ``test_pick_minimum_in_both_orders`` and
+       ``test_vertex_without_a_root_fails``. Bench ``model`` prints the
+       vertex (``vertex_c``) at every corner, and rows ``model_vref`` and
+       ``model_code`` hold the model to the transistors.
    * - F5
      - At ss_cold the supply pin never reaches 3.0 V behind its source
        resistance, so a settling time counted from the pin has no start.
@@ -64,11 +70,16 @@ extracted layout, unless the table says otherwise.
    * - F6
      - The kit's PNP gives a dVEB about 1% away from VT ln 8.
      - serious
-     - The model is to take dVEB(T) from the core run at the same corner.
-       R3's lower part was set from the simulated gain.
+     - The model takes dVEB(T), and the loop offset between Q1's emitter
+       and the top of R1, from the core's block run at the same corner
+       (``benches/model_blocks.sp``). R3's lower part was set from the
+       simulated gain.
      - Stretch row ``dveb_ln8`` (bench ``points``, at each corner's own
        temperature) and row ``dveb_ln8`` of ``signoff/bgr_pnp.toml`` on the
-       extracted PNP array print the error.
+       extracted PNP array print the error. Rows ``model_vref`` and
+       ``model_code`` (bench ``model``) hold the model that uses the
+       simulated dVEB(T) to the transistors, and the datasheet plots dVEB(T)
+       beside VT ln 8.
    * - F7
      - With beta = 0.8, MN10 sits 0.10 V below threshold at 125 C and IE is
        no longer exponential.

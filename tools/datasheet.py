@@ -17,6 +17,17 @@ PLOTS = [
      "Each point is read from the temperature sweep of its code at 27 C, with the process and supply of the corner."),
     ("startup.png", "Vref start-up",
      "Time starts when the supply source reaches 3.0 V. The grey band is 1% about the final value, and the legend gives the settling time."),
+    ("line.png", "Vref against supply",
+     "Vref change at mid code over the 3.0 to 3.6 V range of the supply source, from the line bench."),
+    ("psrr.png", "Supply rejection against frequency",
+     "Gain from the supply source to vref with the 5 pF load and no filter capacitor, from the psrr bench. Row psrr_dc reads it at 1 Hz."),
+    ("noise.png", "Output noise",
+     "Output noise density at mid code from .noise, from the noise bench. The dashed line is the stretch row's 500 nV/rtHz at 1 kHz."),
+    ("model.png", "Error-budget model against the transistors",
+     "Top: Vref at the model's code from the model (dots) and from the whole reference's temperature sweep (lines). "
+     "Bottom: their difference at mid code (solid) and at the model's code (dashed); the grey band is the 1.5 mV limit of row model_vref."),
+    ("dveb.png", "dVEB against VT ln 8",
+     "dVEB of Q1 and the eight Q2 units in the PTAT core's block run, which the model takes in place of VT ln 8."),
     ("layout.png", "Layout of abecurve",
      "The nine leaves in one row between the two wiring channels of the top cell (routing layers, MIM and diffusion shown)."),
 ]
@@ -34,15 +45,100 @@ NOTES = [
     "The trim pins have weak pulls (trim3 up, trim2 to trim0 down), so undriven pins give code 8 (row trim_open). "
     "A 1.8 V high gives the same code as a high at vdd (row trim_low_high) and draws 0.17 to 0.50 uA per pin from vdd at the three corners (figure input_ua_1v8 of bench trim_levels); "
     "pins driven to the rails draw no current.",
-    "The kit's pnp_05v5 model has no mismatch (its mismatch statements are commented out), "
-    "so every sigma figure leaves out Q1 to Q4 and comes from MOS and resistor mismatch alone.",
+    "The kit's combined models, which every run loads, draw an IS and a BF spread for each pnp_05v5 unit, "
+    "so the sigma rows include the PNPs. The runs tie the XTI spread to the IS spread and leave out the larger XTI spread "
+    "that the commented-out statements of the device's own model file state; the model adds it (section Error-budget model).",
     "Abecurve has no synthesised logic: the static trim pins drive a transistor decoder inside the analog block, "
     "so the OpenROAD flow and the logic rows of the check do not apply.",
 ]
 
 
+MODEL_FIGURES = {"model.vref_err_mv", "model.code_err", "model.code_miss"}
+CODES_IN_SAMPLES = "model_code_samples"
+
+
 class DatasheetError(Exception):
     pass
+
+
+def read_model(build, corners):
+    """model.json of the model bench at each corner, or nothing for a corner it did not run."""
+    import json
+    records = {}
+    for corner in corners:
+        path = os.path.join(build, "spec", "model", corner["name"], "model.json")
+        if os.path.isfile(path):
+            with open(path) as handle:
+                records[corner["name"]] = json.load(handle)
+    return records
+
+
+def model_lines(records, values, run):
+    """The model's section: agreement, vertex, untrimmed spread and noise budget."""
+    if not records:
+        raise DatasheetError("no model.json from bench model at any corner (run signoff run first)")
+    lines = [
+        "## Error-budget model",
+        "",
+        "The model (abecurve/model.py) writes Vref(T, k) = VEB4 + (R2 + R3k) M1 dVEB / R1 + R2 M3 VGS6 / R4 + R2 M4 IE(T), "
+        "with every term taken from block runs at the same corner, in which each current generator drives a held node "
+        "in place of the output string (benches/model_blocks.sp). Bench model runs those blocks and the whole reference's "
+        f"temperature sweep itself. Every figure in this section is from the model, or from the model against the transistors "
+        f"on the extracted leaves, in the {run}.",
+        "",
+        "| Corner | Model's code | Transistors' best code | Largest difference (mV) | Vertex (C) | Lambert W branch | IE fit C (K) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, record in records.items():
+        lines.append(f"| {corner} | {record['code_model']} | {record['code_transistors']} | {record['vref_err_mv']:.2f} | "
+                     f"{record['vertex_c']:.1f} | {record['vertex_branch']} | {record['ie_fit'][1]:.0f} |")
+    lines += ["", "The vertex is the minimum of the CTAT plus exponential current. The principal branch of Lambert W gives "
+              "the maximum of that current, far above the range, so the model evaluates both real branches and keeps the minimum. "
+              "Each code is picked by the box TC of the predicted curve.", ""]
+
+    samples = values.get(CODES_IN_SAMPLES, [])
+    if samples:
+        share = samples[0][1]
+        lines += [f"Over the 20 mismatch samples at tt, the model, fed each sample's own block runs, misses the "
+                  f"transistors' best code by more than one code in {round(share * 20)} samples (row {CODES_IN_SAMPLES}).", ""]
+
+    # untrimmed spread at the typical corner
+    typical = records.get("tt")
+    if typical:
+        sigma = typical["sigma_mv"]
+        measured = [value for where, value, _ in values.get("vref_sigma", []) if where.startswith("tt")]
+        lines += [f"Untrimmed Vref sigma at mid code and {typical['sigma_temp']:g} C from the model's sensitivities, "
+                  "each term the sigma it adds alone:", "", "| Source | Sigma (mV) |", "|---|---|"]
+        for label, value in sorted(typical["sigma_mos_mv"].items(), key=lambda item: -item[1]):
+            lines.append(f"| {label} | {value:.2f} |")
+        for label, terms in typical["sigma_pnp_mv"].items():
+            spread = "as the runs draw them" if label == "runs" else "as the kit's commented-out statements state them"
+            for device, value in terms.items():
+                lines.append(f"| {device}, PNP spreads {spread} | {value:.2f} |")
+        lines += [f"| MOS and resistors | {sigma[0]:.2f} |",
+                  f"| with the PNP spreads the runs draw | {sigma[1]:.2f} |",
+                  f"| with the PNP spreads the kit states | {sigma[2]:.2f} |"]
+        if measured:
+            lines.append(f"| transistors, row vref_sigma, 20 samples, extracted leaves | {measured[0]:.2f} |")
+        lines.append("")
+        stated = {corner: record["sigma_mv"][2] for corner, record in records.items()}
+        lines += ["The stated XTI spread matters away from the model's 30 C reference: with it the model's sigma at mid code is "
+                  + ", ".join(f"{value:.1f} mV at {corner}" for corner, value in stated.items()) + ".", ""]
+
+        # noise budget
+        top = typical["noise_nv"][:3]
+        measured = {corner_name: value for where, value, _ in values.get("noise_1k", []) for corner_name in records if where.startswith(corner_name)}
+        lines += ["Output noise at 1 kHz, summed in power from the .noise densities of the block runs (three largest terms at tt):", "",
+                  "| Term | nV/rtHz |", "|---|---|"]
+        lines += [f"| {device} ({'PTAT output' if output == 'ptat' else output}) | {value:.0f} |" for output, device, value in top]
+        lines += [f"| model total at {corner} | {record['noise_1k_nv']:.0f} |" for corner, record in records.items()]
+        lines += [f"| transistors at {corner}, row noise_1k | {value:.0f} |" for corner, value in measured.items()]
+        lines.append("")
+        if measured and max(measured.values()) > 500:
+            lines += [f"The stretch row noise_1k (500 nV/rtHz) is missed by a factor of {max(measured.values()) / 500:.1f}. "
+                      "The flicker noise of the PNPs in the PTAT core reaches vref through the PTAT gain of about 9, and Q1, "
+                      "which carries the whole core current in one 3.4 um unit, is the largest term.", ""]
+    return lines
 
 
 def load_config(path):
@@ -218,6 +314,8 @@ def row_table(rows, corners, values, statuses):
                 figures.append("n/a")
         sources = sorted({NETLISTS[netlist] for _, _, netlist in found})
         source = " and ".join(sources) if sources else "not measured"
+        if found and row.get("figure") in MODEL_FIGURES:
+            source = f"model against transistors on {source}"
 
         cells = [label, row.get("about", ""), conditions_text(row), limit_text(row), *figures,
                  row.get("unit", ""), source, status_text(row, statuses)]
@@ -280,6 +378,7 @@ def write_datasheet(args):
         *row_table(rows, corners, values, statuses),
         "",
     ]
+    run = f"signoff run of {args.config} (results in {build})"
 
     # explain the corners a row leaves out
     names = [corner["name"] for corner in corners]
@@ -297,6 +396,8 @@ def write_datasheet(args):
             limited.append(f"- {row['name']} has figures at {judged} only, because {reason}.")
     if limited:
         lines += ["A cell reading n/a is a corner that the row is not judged at:", "", *limited, ""]
+
+    lines += model_lines(read_model(build, corners), values, run)
 
     # list the rows with no figure
     unmeasured = [row for row in rows if not values.get(row["name"])]

@@ -48,8 +48,14 @@ def startup_path(build, corner, ramp, temp):
     return os.path.join(build, "spec", "startup", f"{corner}_ramp_{ramp}_temp_{temp}", "startup.dat")
 
 
+def bench_path(build, bench, corner, name):
+    return os.path.join(build, "spec", bench, corner, name)
+
+
 def expected_files(build):
     paths = [os.path.join(build, "spec", "values.csv")]
+    paths += [bench_path(build, bench, corner, name) for corner in TC_CORNERS
+              for bench, name in (("line", "line.dat"), ("psrr", "psrr.dat"), ("noise", "noise.dat"), ("model", "model.json"))]
     paths += [tc_path(build, corner, code, suffix) for corner in TC_CORNERS for code in range(CODES) for suffix in ("", "_cold")]
     paths += [startup_path(build, corner, ramp, temp) for corner in STARTUP_CORNERS for ramp in RAMPS for temp in STARTUP_TEMPS]
     return paths
@@ -219,6 +225,115 @@ def plot_startup(build, label, out):
     save(figure, out, "startup.png")
 
 
+def plot_corners(out, name, title, label, xlabel, ylabel, curves, log_x=False, limit=None):
+    """One panel with a curve for each corner; curves maps corner to (x, y, legend)."""
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    figure.suptitle(f"{title}\n{label}", fontsize=10)
+    for index, corner in enumerate(TC_CORNERS):
+        x, y, legend = curves[corner]
+        axes.plot(x, y, color=f"C{index}", linewidth=1.5, label=legend)
+    if limit is not None:
+        value, text = limit
+        axes.axhline(value, color="0.3", linestyle="--", linewidth=1, label=text)
+    if log_x:
+        axes.set_xscale("log")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which="both", linewidth=0.4)
+    axes.tick_params(labelsize=8)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    save(figure, out, name)
+
+
+def plot_line(build, label, out):
+    curves = {}
+    for corner in TC_CORNERS:
+        supply, vref = read_curve(bench_path(build, "line", corner, "line.dat"), "v(vref)")
+        change = (np.real(vref) - np.real(vref)[0]) * 1e6
+        curves[corner] = (np.real(supply), change, f"{corner}, {np.ptp(change):.1f} uV over the range")
+        print(f"{corner}: Vref moves {np.ptp(change):.1f} uV from 3.0 to 3.6 V")
+    plot_corners(out, "line.png", "Vref change against supply at mid code", label, "supply source (V)",
+                 "Vref change from 3.0 V (uV)", curves)
+
+
+def plot_psrr(build, label, out):
+    curves = {}
+    for corner in TC_CORNERS:
+        freq, vref = read_curve(bench_path(build, "psrr", corner, "psrr.dat"), "v(vref)")
+        gain = 20 * np.log10(np.abs(vref))
+        curves[corner] = (np.real(freq), gain, f"{corner}, {gain[0]:.1f} dB at {np.real(freq)[0]:g} Hz")
+        print(f"{corner}: supply gain {gain[0]:.1f} dB at {np.real(freq)[0]:g} Hz, {gain.max():.1f} dB at worst")
+    plot_corners(out, "psrr.png", "Supply to vref gain, 5 pF load, no filter capacitor", label, "frequency (Hz)",
+                 "gain (dB)", curves, log_x=True, limit=(-45, "DC limit, -45 dB"))
+
+
+def plot_noise(build, label, out):
+    curves = {}
+    for corner in TC_CORNERS:
+        path = bench_path(build, "noise", corner, "noise.dat")
+        data = read_wrdata(path, allow_nan=True)
+        freq = np.real(scale(data))
+        density = np.real(vector(data, "onoise_spectrum", path)) * 1e9
+        at_1k = float(np.interp(1e3, freq, density))
+        curves[corner] = (freq, density, f"{corner}, {at_1k:.0f} nV/rtHz at 1 kHz")
+        print(f"{corner}: {at_1k:.0f} nV/rtHz at 1 kHz")
+    plot_corners(out, "noise.png", "Output noise density at mid code", label, "frequency (Hz)",
+                 "noise (nV/rtHz)", curves, log_x=True, limit=(500, "stretch limit at 1 kHz, 500 nV/rtHz"))
+
+
+def read_model(build):
+    records = {}
+    for corner in TC_CORNERS:
+        with open(bench_path(build, "model", corner, "model.json")) as handle:
+            records[corner] = json.load(handle)
+    return records
+
+
+def plot_model(records, label, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True, height_ratios=(3, 2))
+    figure.suptitle(f"Error-budget model against the transistors\n{label}", fontsize=10)
+    for index, corner in enumerate(TC_CORNERS):
+        record = records[corner]
+        temp = np.array(record["temp"])
+        code = record["code_model"]
+        model = np.array(record["model"][str(code)])
+        transistors = np.array(record["transistors"][str(code)])
+        top.plot(temp, transistors, color=f"C{index}", linewidth=1.5, label=f"{corner}, transistors, code {code}")
+        top.plot(temp, model, color=f"C{index}", linestyle="none", marker="o", markersize=2.5, label=f"{corner}, model")
+        for other, line in ((MID_CODE, "-"), (code, "--")):
+            error = (np.array(record["model"][str(other)]) - np.array(record["transistors"][str(other)])) * 1e3
+            bottom.plot(temp, error, color=f"C{index}", linestyle=line, linewidth=1.2,
+                        label=f"{corner}, code {other}" if other == MID_CODE or other != code else None)
+        print(f"{corner}: model code {code}, transistors' best {record['code_transistors']}, largest difference {record['vref_err_mv']:.2f} mV")
+    bottom.axhspan(-1.5, 1.5, color="0.9", zorder=0)
+    top.set_ylabel("Vref (V)")
+    top.ticklabel_format(axis="y", useOffset=False)
+    bottom.set_ylabel("model - transistors (mV)")
+    bottom.set_xlabel("temperature (C)")
+    bottom.set_ylim(-2, 2)
+    for axes in (top, bottom):
+        axes.set_xlim(-40, 125)
+        axes.grid(True, linewidth=0.4)
+        axes.tick_params(labelsize=8)
+    top.legend(fontsize=6, ncol=3, loc="lower center")
+    bottom.legend(fontsize=6, ncol=3, loc="lower center")
+    figure.tight_layout()
+    save(figure, out, "model.png")
+
+
+def plot_dveb(records, label, out):
+    curves = {}
+    for corner in TC_CORNERS:
+        temp = np.array(records[corner]["temp"])
+        dveb = np.array(records[corner]["dveb"])
+        ideal = 8.617333262e-5 * (temp + 273.15) * np.log(8)
+        error = (dveb / ideal - 1) * 100
+        curves[corner] = (temp, error, f"{corner}, {error.min():.2f} to {error.max():.2f}%")
+    plot_corners(out, "dveb.png", "dVEB of the PTAT core's block run against VT ln 8", label, "temperature (C)",
+                 "dVEB / (VT ln 8) - 1 (%)", curves)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the Vref plots of a sign-off run.")
     parser.add_argument("--build", default="build/signoff/abecurve", help="run folder of signoff run (default %(default)s)")
@@ -238,6 +353,13 @@ def main(argv=None):
         plot_temperature(curves, run_label(args.build, "tc_trimmed"), args.out)
         plot_trim(curves, run_label(args.build, "tc_trimmed"), args.out)
         plot_startup(args.build, run_label(args.build, "startup"), args.out)
+        plot_line(args.build, run_label(args.build, "line"), args.out)
+        plot_psrr(args.build, run_label(args.build, "psrr_dc"), args.out)
+        plot_noise(args.build, run_label(args.build, "noise_1k"), args.out)
+        records = read_model(args.build)
+        model_label = f"model, {run_label(args.build, 'model_vref')}"
+        plot_model(records, model_label, args.out)
+        plot_dveb(records, f"block run of the model bench, {run_label(args.build, 'model_vref')}", args.out)
     except (MeasureError, PlotError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

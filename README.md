@@ -43,7 +43,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`, except `cells/bgr_r
 
 The trim pins have weak pulls (trim3 up, trim2 to trim0 down) that set code 8 when the pins are undriven, and a low-threshold input stage, so a 1.8 V logic high gives its code (row `trim_low_high`). A 1.8 V high draws 0.17 to 0.50 uA per pin from vdd (figure input_ua_1v8 of bench trim_levels at the three corners, the trim3 pull-up included). Driven to the rails, the pins draw no current.
 
-The kit's pnp_05v5 model has no mismatch (its mismatch statements are commented out), so every sigma figure below leaves out Q1 to Q4 and comes from MOS and resistor mismatch alone.
+The kit's combined models, which every run loads, draw an IS spread (0.22%) and a BF spread (2.5%) for each pnp_05v5 unit, so the sigma rows below include Q1 to Q4. The runs tie the XTI spread to the IS spread, and leave out the 0.3 that the commented-out mismatch statements of the device's own model file state; the error-budget model adds it.
 
 ## Results
 
@@ -160,6 +160,7 @@ The benches in `benches/` are plain ngspice decks. Each drives vdd and the trim 
 | zout | vref's output impedance at 1 kHz at codes 0, 8 and 15 |
 | points | lowest branch current at 125 C, saturation margins, MN1/MN2 inversion coefficient, MN10's weak-inversion ratio, dVEB against VT ln 8 |
 | pulldown | each injector gate with three more bleeders pulling it up |
+| model | the error-budget model against the transistors: vref_err_mv, code_err, code_miss, the model's and the transistors' codes, the vertex, the untrimmed sigma from the sensitivities and the noise at 1 kHz from the block runs; it runs `benches/model_blocks.sp` and `benches/tc.sp` itself |
 | pnp_block, res_block, vgs_block, ptat_block, bias_block, ctat_block, exp_block, startup_block, trim_block | one row on each drawn leaf alone, in its own configuration |
 | blk_trim, blk_ctat_exp | block testbenches for `signoff sim` with `--schematic` while a block is worked on; they carry no row |
 
@@ -174,7 +175,7 @@ The project needs the `signoff` command, which is installed on the machine: it s
 | `signoff/bgr_*.toml` | each leaf: DRC, LVS, extraction and one row; `bgr_vgs` carries the planted layout fault |
 | `signoff/abecurve_top.toml` | the top cell: DRC, LVS and Vref on the flat extraction of the whole drawn reference |
 
-The planted circuit fault `tests/faults/r1_unit_count.patch` types R1 as 17 units in `tools/gen_res.py`, which writes both the schematic and the layout's counts, and row `vref_corners` catches it. The older fault `tests/faults/startup_injector_on_pgc.patch` patches the start-up's schematic, which the runs no longer simulate now that the cell is drawn; it stays in as a listed miss in `signoff/pending`.
+The planted circuit fault `tests/faults/r1_unit_count.patch` types R1 as 17 units in `tools/gen_res.py`, which writes both the schematic and the layout's counts, and row `vref_corners` catches it. The model's fault `tests/faults/tap_bus_reversed.patch` wires the tap bus into the trim selector in reverse order at the top level: every trim step keeps its size and all share one sign, so the trim rows pass, and row `model_vref` catches it. The older fault `tests/faults/startup_injector_on_pgc.patch` patches the start-up's schematic, which the runs no longer simulate now that the cell is drawn; it stays in as a listed miss in `signoff/pending`.
 
 What is not met or not built is listed in `signoff/pending`, which CI prints: the error-budget model with its two rows and its planted fault, the noise stretch row, the start-up overshoot row, and the start-up fault that no longer reaches the simulation.
 
