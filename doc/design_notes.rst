@@ -445,3 +445,34 @@ of R3.
 in reverse at the top level. Every trim step keeps its size and all share
 one sign, so the trim rows pass, while Vref at mid code sits one step low and
 ``model_vref`` fails.
+
+Untrimmed spread against the model's sensitivities
+--------------------------------------------------
+
+The model's sensitivities, with the kit's mismatch coefficients and the
+operating points of the block run, give 4.20 mV of untrimmed sigma at mid
+code (4.25 mV with the PNP spreads), while row ``vref_sigma`` reads 6.50 mV
+on the extracted leaves. The 20 samples' own block runs account for the
+transistors' figure (the model's Vref over the samples has the same 6.50 mV
+sigma) and put nearly all of it in the PTAT term (6.23 mV). Within it, the
+loop offset between Q1 and the top of R1 has a sigma of 0.49 mV, against
+0.41 mV that the kit's coefficient gives for MN1 and MN2 and 0.42 mV with the
+core mirror, and M1 has 0.24%, twice the 0.12% from MP4 and MP2 alone. The
+excess was not traced further. The specification's 8 mV row is met, and the
+plan's 5 mV aim is met on the schematic only, where 100 samples gave
+3.99 mV.
+
+Supply rejection above 100 Hz
+-----------------------------
+
+Row ``psrr_dc`` holds the rejection at 1 Hz, where it is -75 to -87 dB. The
+psrr bench now sweeps to 10 MHz (``doc/img/psrr.png``): the gain from the
+supply to vref rises at 20 dB a decade, crosses -45 dB near 200 Hz and peaks
+at +8 to +9 dB near 90 kHz at all three corners, before the 5 pF load rolls
+it off. The likely path, which no run has confirmed, is that above the PTAT
+loop's bandwidth the Miller capacitor holds pg to node a and not to vdd, so
+supply ripple appears across every PMOS mirror's gate and source and its
+current reaches the string. No row of the
+specification covers supply rejection above DC, so the circuit is unchanged;
+a user who feeds an LDO from vref should filter the supply or vref above
+100 Hz. The datasheet shows the curve.

@@ -112,7 +112,9 @@ extracted layout, unless the table says otherwise.
        block. The plan's budget also left out the PNPs' flicker noise,
        which is now the largest term.
      - Stretch row ``noise_1k`` (bench ``noise``), missed and listed in
-       ``signoff/pending``.
+       ``signoff/pending``. Bench ``model`` sums the block runs' .noise
+       densities into the output noise and names its three largest terms
+       (``doc/datasheet.md``).
    * - F11
      - The core mirror's mismatch alone was 2.2 to 3.9 mV.
      - serious
@@ -154,10 +156,16 @@ extracted layout, unless the table says otherwise.
        mismatch statements commented out, so ``vref_sigma`` leaves out Q1
        and Q2.
      - moderate
-     - Stated in README.md next to every sigma figure. The error-budget model
-       is to add the kit's stated IS spread.
-     - Rows ``vref_sigma``, ``vref_sigma_cold`` and ``vref_sigma_hot`` (MOS
-       and resistor mismatch only); ``signoff/pending`` key ``model``.
+     - The case does not hold for the runs: the kit's combined models, which
+       every run loads, draw IS and BF spreads for each pnp_05v5 unit (a
+       two-line deck of three units read VEB differences of 0.14 and
+       0.27 mV), and only the device's own model file has its statements
+       commented out. What the runs leave out is that file's XTI spread of
+       0.3; the error-budget model prints the sigma with and without it
+       (design notes, the PNPs' mismatch in the runs).
+     - Rows ``vref_sigma``, ``vref_sigma_cold`` and ``vref_sigma_hot``
+       (PNPs included); bench ``model`` figures ``sigma_mv``,
+       ``sigma_pnp_mv`` and ``sigma_pnp_stated_mv``.
    * - S5
      - Review of the first circuit: R1, R2 and R3 used a w = 2, l = 5 unit
        and R4 and R5 a w = 2, l = 68 unit, whose heads are 16% and 1.5% of

@@ -54,7 +54,6 @@ NOTES = [
 
 
 MODEL_FIGURES = {"model.vref_err_mv", "model.code_err", "model.code_miss"}
-CODES_IN_SAMPLES = "model_code_samples"
 
 
 class DatasheetError(Exception):
@@ -73,7 +72,41 @@ def read_model(build, corners):
     return records
 
 
-def model_lines(records, values, run):
+def read_samples(build):
+    """model.json of every mismatch sample of bench model at tt."""
+    import glob
+    import json
+    records = []
+    for path in sorted(glob.glob(os.path.join(build, "spec", "model", "tt_sample_*", "model.json"))):
+        with open(path) as handle:
+            records.append(json.load(handle))
+    return records
+
+
+def sample_lines(samples, room=25.0):
+    """Spread of each term of the model over the mismatch samples, from each sample's own block runs."""
+    if len(samples) < 2:
+        return []
+    import statistics
+    index = samples[0]["temp"].index(room)
+    spreads = {}
+    for name in ("veb4", "ptat", "ctat", "exponential"):
+        spreads[name] = statistics.stdev(record["terms"][name][index] for record in samples) * 1e3
+    model = statistics.stdev(sum(record["terms"][name][index] for name in spreads) for record in samples) * 1e3
+    transistors = statistics.stdev(record["transistors"]["8"][index] for record in samples) * 1e3
+    misses = sum(abs(record["code_model"] - record["code_transistors"]) > 1 for record in samples)
+    lines = [f"Each of the {len(samples)} mismatch samples at tt runs its own block deck, in which every device draws the value it "
+             "draws in the whole reference, so the model can follow each sample. Sigma over the samples at mid code and "
+             f"{room:g} C:", "", "| Term | Sigma (mV) |", "|---|---|"]
+    lines += [f"| {name} | {value:.2f} |" for name, value in spreads.items()]
+    lines += [f"| model Vref, all four terms | {model:.2f} |", f"| transistors' Vref | {transistors:.2f} |", "",
+              f"The model's code misses the transistors' best by more than one code in {misses} of {len(samples)} samples, "
+              f"and by exactly one in {sum(abs(record['code_model'] - record['code_transistors']) == 1 for record in samples)}. "
+              f"The largest model-transistor difference in any sample is {max(record['vref_err_mv'] for record in samples):.2f} mV.", ""]
+    return lines
+
+
+def model_lines(records, values, run, samples=()):
     """The model's section: agreement, vertex, untrimmed spread and noise budget."""
     if not records:
         raise DatasheetError("no model.json from bench model at any corner (run signoff run first)")
@@ -96,11 +129,7 @@ def model_lines(records, values, run):
               "the maximum of that current, far above the range, so the model evaluates both real branches and keeps the minimum. "
               "Each code is picked by the box TC of the predicted curve.", ""]
 
-    samples = values.get(CODES_IN_SAMPLES, [])
-    if samples:
-        share = samples[0][1]
-        lines += [f"Over the 20 mismatch samples at tt, the model, fed each sample's own block runs, misses the "
-                  f"transistors' best code by more than one code in {round(share * 20)} samples (row {CODES_IN_SAMPLES}).", ""]
+    lines += sample_lines(samples)
 
     # untrimmed spread at the typical corner
     typical = records.get("tt")
@@ -397,7 +426,7 @@ def write_datasheet(args):
     if limited:
         lines += ["A cell reading n/a is a corner that the row is not judged at:", "", *limited, ""]
 
-    lines += model_lines(read_model(build, corners), values, run)
+    lines += model_lines(read_model(build, corners), values, run, read_samples(build))
 
     # list the rows with no figure
     unmeasured = [row for row in rows if not values.get(row["name"])]

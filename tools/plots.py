@@ -299,12 +299,11 @@ def plot_model(records, label, out):
         code = record["code_model"]
         model = np.array(record["model"][str(code)])
         transistors = np.array(record["transistors"][str(code)])
-        top.plot(temp, transistors, color=f"C{index}", linewidth=1.5, label=f"{corner}, transistors, code {code}")
-        top.plot(temp, model, color=f"C{index}", linestyle="none", marker="o", markersize=2.5, label=f"{corner}, model")
-        for other, line in ((MID_CODE, "-"), (code, "--")):
+        top.plot(temp, transistors, color=f"C{index}", linewidth=1.5, label=f"{corner}, code {code}")
+        top.plot(temp, model, color=f"C{index}", linestyle="none", marker="o", markersize=2.5)
+        for other, line in sorted({(MID_CODE, "-"), (code, "-" if code == MID_CODE else "--")}):
             error = (np.array(record["model"][str(other)]) - np.array(record["transistors"][str(other)])) * 1e3
-            bottom.plot(temp, error, color=f"C{index}", linestyle=line, linewidth=1.2,
-                        label=f"{corner}, code {other}" if other == MID_CODE or other != code else None)
+            bottom.plot(temp, error, color=f"C{index}", linestyle=line, linewidth=1.2, label=f"{corner}, code {other}")
         print(f"{corner}: model code {code}, transistors' best {record['code_transistors']}, largest difference {record['vref_err_mv']:.2f} mV")
     bottom.axhspan(-1.5, 1.5, color="0.9", zorder=0)
     top.set_ylabel("Vref (V)")
@@ -316,7 +315,8 @@ def plot_model(records, label, out):
         axes.set_xlim(-40, 125)
         axes.grid(True, linewidth=0.4)
         axes.tick_params(labelsize=8)
-    top.legend(fontsize=6, ncol=3, loc="lower center")
+    top.set_title("lines: transistors; dots: model", fontsize=8)
+    top.legend(fontsize=6, ncol=3, loc="upper center", bbox_to_anchor=(0.5, 1.0), framealpha=0.9)
     bottom.legend(fontsize=6, ncol=3, loc="lower center")
     figure.tight_layout()
     save(figure, out, "model.png")

@@ -47,7 +47,7 @@ The kit's combined models, which every run loads, draw an IS spread (0.22%) and 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on this commit's circuit, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). The top cell's own run, `signoff run signoff/abecurve_top.toml`, gives Vref on the flat extraction of the whole drawn reference: 1.2433 V at tt, 1.2449 V at ss_cold and 1.2424 V at ff_hot. No figure here comes from the error-budget model, which is not built yet. `doc/datasheet.md` gives the same rows with their conditions and sources.
+Every figure below comes from one clean-clone run of `.ci/run` on this commit's circuit, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). The top cell's own run, `signoff run signoff/abecurve_top.toml`, gives Vref on the flat extraction of the whole drawn reference: 1.2433 V at tt, 1.2449 V at ss_cold and 1.2424 V at ff_hot. Rows model_vref, model_code and model_code_samples compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -89,6 +89,26 @@ Every figure below comes from one clean-clone run of `.ci/run` on this commit's 
 | vref_sigma_hot: Untrimmed Vref sigma at mid code at ff_hot, 20 fixed-seed mismatch samples (mV) | at most 8 |  |  | 6.644 | met |
 
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C, low R and C). Rows with a temperature of their own (start-up, phase margins, trim, branch floor) run at it at each corner's process and supply; where a row runs at several conditions at one corner, the worst is given. The 20-sample sigma leaves out the PNPs (see above). Over 100 fixed-seed samples at tt, run once outside CI on the schematic before the layout, the sigma was 3.99 mV with a one-sided 95% upper bound of 4.52 mV; on the extracted leaves the 20-sample figure is higher, and the 5 mV aim is not met there.
+
+## Error-budget model
+
+`abecurve/model.py` computes Vref(T, k) term by term from the equation above. Bench `model` (`python3 -m abecurve.model_bench`) runs `benches/model_blocks.sp`, in which every leaf is instantiated as at the top level but the current generators drive held nodes in place of the output string, Q4 and the string run on test currents, and .noise reads each output's current noise. The model takes from that run, at the corner being judged, dVEB(T) and the core's loop offset, M1, M3 and M4 as mirror ratios, VGS6(T), a fit of IE(T) to B exp(-C/T), VEB4(T) with its slope factor, R2 and every R3k of the drawn array, the operating points that its mismatch sensitivities need, and the noise densities. The bench then runs the whole reference's temperature sweep (`benches/tc.sp`) and compares.
+
+| Corner | Model's code | Transistors' best | Largest difference over -40 to 125 C (mV) | Vertex of the compensation (C) |
+|---|---|---|---|---|
+| tt | 8 | 8 | 0.52 | -5.4 |
+| ss_cold | 8 | 8 | 0.47 | 1.4 |
+| ff_hot | 8 | 8 | 0.64 | -12.1 |
+
+The vertex is the minimum of M3 VGS6 / R4 + M4 IE. The principal branch of Lambert W gives the maximum of that current (near 4900 C at tt), so the model evaluates both real branches and keeps the minimum, on branch W(-1) at every corner. Each code is picked by the box TC of the predicted curve.
+
+The block deck instantiates the leaves in the top cell's order, so each mismatch sample draws the same device values in its block run as in its whole-reference run. Over the 20 fixed-seed samples at tt (row `tc_trimmed_samples`), the worst sample trimmed to its own best code has a box TC of 10.8 ppm/C, the model's code misses the transistors' best by more than one code in none of them (row `model_code_samples`) and by one code in one, and the model follows each sample within 0.53 mV.
+
+The untrimmed sigma at mid code from the model's sensitivities is 4.20 mV for MOS and resistor mismatch, 4.25 mV with the PNP spreads that the runs draw, and 4.42 mV with the XTI spread that the kit's commented-out statements state, against 6.50 mV on the transistors (row `vref_sigma`). The analytic budget misses about a third of the spread: the samples' own block runs give the core's loop offset a sigma of 0.49 mV against 0.41 mV from the kit's coefficient for MN1 and MN2, and M1 a sigma of 0.24% against 0.12%. The stated XTI spread is small at 27 C, near the PNP model's 30 C reference, but would raise the sigma to 15.8 mV at -40 C and 27.4 mV at 125 C.
+
+The model's noise at 1 kHz, summed from the block runs' .noise densities, is 1241 nV/rtHz at tt against 1243 nV/rtHz from the noise bench. The three largest terms are the flicker noise of Q1 (898 nV/rtHz) and of the eight Q2 units (684 nV/rtHz), both through the PTAT gain, and MN1 (273 nV/rtHz). The stretch row `noise_1k` (500 nV/rtHz) is missed by a factor of 2.5.
+
+All figures in this section come from the model bench of one run of `signoff run signoff/abecurve.toml` on the extracted leaves, the same run as the table above.
 
 ## Layout
 
@@ -177,6 +197,6 @@ The project needs the `signoff` command, which is installed on the machine: it s
 
 The planted circuit fault `tests/faults/r1_unit_count.patch` types R1 as 17 units in `tools/gen_res.py`, which writes both the schematic and the layout's counts, and row `vref_corners` catches it. The model's fault `tests/faults/tap_bus_reversed.patch` wires the tap bus into the trim selector in reverse order at the top level: every trim step keeps its size and all share one sign, so the trim rows pass, and row `model_vref` catches it. The older fault `tests/faults/startup_injector_on_pgc.patch` patches the start-up's schematic, which the runs no longer simulate now that the cell is drawn; it stays in as a listed miss in `signoff/pending`.
 
-What is not met or not built is listed in `signoff/pending`, which CI prints: the error-budget model with its two rows and its planted fault, the noise stretch row, the start-up overshoot row, and the start-up fault that no longer reaches the simulation.
+What is not met is listed in `signoff/pending`, which CI prints: the noise stretch row, the start-up overshoot row, and the start-up fault that no longer reaches the simulation.
 
 See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design_notes.rst` for the failures met during design and their fixes, `doc/crossings.rst` for the crossing run, and `doc/datasheet.md` for every row at every corner.
