@@ -79,7 +79,10 @@ def block_table(folder):
     for name in BLOCK_FILES:
         path = os.path.join(folder, name)
         if os.path.exists(path):
-            tables.append(read_wrdata(path))
+            try:
+                tables.append(read_wrdata(path))
+            except MeasureError as error:
+                raise ModelError(str(error)) from None
     if not tables:
         raise ModelError(f"{folder}: no block-run sweep ({' or '.join(BLOCK_FILES)})")
     names = list(tables[0])

@@ -167,6 +167,12 @@ def test_missing_block_run_fails(tmp_path):
         model.load_blocks(tmp_path)
 
 
+def test_garbled_block_run_fails(tmp_path):
+    (tmp_path / "blocks.dat").write_text("v(tempsense) v(e1)\n25 0.7\n30 0.69 0.1\n")
+    with pytest.raises(model.ModelError, match="line 3"):
+        model.load_blocks(tmp_path)
+
+
 def test_resistor_unit_sigma():
     # body 776 Ohm at 0.93%, heads 221 Ohm at 5.0%: 1.33% for the unit
     assert model.resistor_unit_sigma() == pytest.approx(0.0133, rel=0.02)
