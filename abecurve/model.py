@@ -1,11 +1,6 @@
 """Abecurve error-budget model
 
     Vref(T, k) = VEB4(T) + (R2 + R3k) M1 dVEB(T) / R1 + R2 M3 VGS6(T) / R4 + R2 M4 IE(T)
-
-Every term is taken from the block runs of benches/model_blocks.sp at the same corner,
-in which each current generator drives a held node in place of the output string. The
-current through R1 is (dVEB - VOS) / R1, with VOS the small offset that the core's loop
-leaves between the emitter of Q1 and the top of R1.
 """
 
 import math
@@ -196,7 +191,7 @@ class Blocks:
     # the four terms of Vref
 
     def ptat_current(self):
-        """Current through R1, held at dVEB by the core's loop."""
+        """Current through R1, (dVEB - VOS) / R1 with VOS the loop's offset from Q1's emitter to the top of R1."""
         return (self.dveb - self.v_os) / self.r1
 
     def ie_fit(self, temp=None):

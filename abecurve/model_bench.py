@@ -1,21 +1,7 @@
-"""Error-budget model against the transistors
-
-Runs the block deck and the whole reference's temperature sweep through the run's header
-and netlist, fits the model to the blocks and prints its figures. Figures, as name = value:
-
-| Figure | Meaning |
-|---|---|
-| vref_err_mv | largest model-transistor difference over the temperature points, at mid code and at the model's code |
-| code_err | distance from the model's code to the transistors' best code |
-| code_miss | 1 where that distance is more than one code |
-| tc_best_ppm | the transistors' box TC at their own best code |
-| sigma_mv, sigma_pnp_mv, sigma_pnp_stated_mv | untrimmed sigma at mid code from the sensitivities |
-| noise_1k_nv | output noise at 1 kHz summed from the block runs |
-"""
+"""Error-budget model against the transistors"""
 
 import json
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
