@@ -213,8 +213,9 @@ coefficient of 0.35, 0.23 and 0.60 at tt, ss_cold and ff_hot (schematic).
 Over 100 fixed-seed samples at tt (``signoff sim signoff/abecurve.toml op
 --corner tt --samples 100``, schematic, run once outside CI) Vref spans 1231.8
 to 1253.6 mV with a sample sigma of 3.99 mV. Its one-sided 95% upper bound is
-3.99 x sqrt(99 / 77.05) = 4.52 mV. The kit's PNP model has no mismatch, so
-Q1 to Q4 are not in these figures.
+3.99 x sqrt(99 / 77.05) = 4.52 mV. These figures include the PNPs' IS and
+BF spreads, which the combined models draw (see the PNPs' mismatch in the
+runs below).
 
 Trim pins left open or driven at 1.8 V
 --------------------------------------
@@ -411,6 +412,11 @@ The same sims gave these agreements (extracted leaves, 5 C points over -40 to
      - 8
      - 0.64
      - -12.1
+
+At ss_cold the block run's dVEB steps by about 13 uV between 30 and 45 C
+(``doc/img/dveb.png``), within the bench's checks, and shows as a 0.1 mV blip
+in the model's curve there. It is taken to be a point that the solver left
+short of full convergence; it was not run down.
 
 The vertex is the minimum of M3 VGS6 / R4 + M4 IE with the CTAT current
 fitted to a line. It comes from the lower branch W(-1) at every corner. The
