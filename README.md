@@ -47,7 +47,7 @@ The kit's combined models, which every run loads, draw an IS spread (0.22%) and 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on this commit's circuit, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). The top cell's own run, `signoff run signoff/abecurve_top.toml`, gives Vref on the flat extraction of the whole drawn reference: 1.2433 V at tt, 1.2449 V at ss_cold and 1.2424 V at ff_hot. Rows model_vref, model_code and model_code_samples compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
+Every figure below comes from one clean-clone run of `.ci/run` on commit d17eb60, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). Later commits change only documents and their generators. The top cell's own run, `signoff run signoff/abecurve_top.toml`, gives Vref on the flat extraction of the whole drawn reference: 1.2433 V at tt, 1.2449 V at ss_cold and 1.2424 V at ff_hot. Rows model_vref, model_code and model_code_samples compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -62,14 +62,16 @@ Every figure below comes from one clean-clone run of `.ci/run` on this commit's 
 | iq: Supply current at typical, 3.3 V, 27 C (uA) | at most 40 | 33.31 |  |  | met |
 | vref_typ: Vref at typical, 3.3 V, 27 C, mid code, 5 pF load (V) | 1.18 to 1.28 | 1.243 |  |  | met |
 | vref_corners: Vref at mid code with a 5 pF load at every corner (V) | 1.16 to 1.3 | 1.243 | 1.245 | 1.242 | met |
-| model_vref: Largest difference between model and transistors over the temperature points (mV) | at most 1.5 |  |  |  | not measured, pending |
-| model_code: Distance from the model's trim code to the transistors' best code (codes) | at most 1 |  |  |  | not measured, pending |
+| model_vref: Largest difference between model and transistors over the temperature points (mV) | at most 1.5 | 0.5172 | 0.4748 | 0.6431 | met |
+| model_code: Distance from the model's trim code to the transistors' best code (codes) | at most 1 | 0 | 0 | 0 | met |
 | tc_untrimmed: Box-method TC over -40 to 125 C at mid code, untrimmed (ppm/C) | at most 12 | 2.527 |  |  | met (stretch) |
 | noise_1k: Output noise density at 1 kHz, estimated from .noise (nV/rtHz) | at most 500 | 1243 | 1243 | 1221 | missed (stretch) |
 | branch_floor: Lowest branch current at 125 C over every branch, the start-up bleeder and sense copies included (uA) | at least 1 | 1.437 | 1.092 | 1.755 | met |
 | startup_overshoot: Peak of Vref over its final value during a supply ramp, since Vref feeds the LDOs (of final) | at most 1.1 | 1.127 | 1.136 | 1.117 | missed, pending |
 | dip_recovery: Settling of Vref after the supply source dips to 1.5 V for 10 us, from its return through 3.0 V (us) | at most 100 | 13.96 | 17.99 | 12.41 | met |
 | startup_samples: Settling after a 1 us ramp at -40 C for 20 fixed-seed mismatch samples (us) | at most 100 |  | 61.33 |  | met |
+| tc_trimmed_samples: Box TC of each of 20 fixed-seed mismatch samples at its own best code, from the whole reference's temperature sweep in the model bench (ppm/C) | at most 40 | 10.8 |  |  | met |
+| model_code_samples: Share of 20 fixed-seed mismatch samples in which the model's code misses the transistors' best by more than one code (of samples) | at most 0.1 | 0 |  |  | met (stretch) |
 | saturation: Smallest VDS - VDSAT over every stack at ss, -40 C, 3.0 V (mV) | at least 100 |  | 111.7 |  | met |
 | mn10_weak_inversion: MN10's gm/ID at 125 C against the weak-inversion peak of the same device (of 1/(n VT)) | at least 0.8 | 0.9526 | 0.9503 | 0.9555 | met |
 | trim_monotonic: Every step of Vref over code at 27 C has the same sign (flag) | at least 1 | 1 | 1 | 1 | met |
@@ -149,7 +151,7 @@ Run the tests the way CI does (measurement tests, then every configuration in `s
 make check
 ```
 
-On 8 cores the whole of `.ci/run` took 11 min 30 s and 10 min 40 s in two fresh-clone runs, about 8 minutes of each the run of `signoff/abecurve.toml`. Expect three to four times as long on 2 cores.
+On 8 cores the whole of `.ci/run` took 57 minutes in a fresh-clone run, with another sign-off run sharing the machine at the lowest priority, and about 50 minutes of it was the run of `signoff/abecurve.toml`. That is well over the 30 minutes CI aims at. Most of it is bench `model`: each of its 23 runs (three corners and 20 mismatch samples) takes about 9 minutes for two temperature sweeps of the whole extracted reference, because ngspice solves each 5 C point through gmin stepping, and the planted model fault runs it three times more. Expect three to four times as long on 2 cores.
 
 | Target | What it does |
 |---|---|
