@@ -304,11 +304,13 @@ def area_lines(report):
         raise DatasheetError(f"{report}: no such file (run signoff run on the top cell's configuration first)")
     import json
     with open(report) as handle:
-        figures = json.load(handle).get("figures", {})
+        content = json.load(handle)
+    figures = content.get("figures", {})
+    config = content.get("name") or os.path.basename(os.path.dirname(os.path.abspath(report)))
     areas = {name[:-len(".area_um2")]: value for name, value in figures.items() if name.endswith(".area_um2")}
     if not areas:
         raise DatasheetError(f"{report}: no area figures")
-    lines = ["## Area", "", f"From the drawn layout, as reported by the run that wrote {report}.", "",
+    lines = ["## Area", "", f"From the drawn layout, as reported by the signoff run of signoff/{config}.toml beside the run above.", "",
              "| Cell | Area (um2) |", "|---|---|"]
     lines += [f"| {name} | {number(value)} |" for name, value in sorted(areas.items())]
     return lines + [""]

@@ -31,7 +31,7 @@ Abecurve has no synthesised logic: the static trim pins drive a transistor decod
 
 ## Area
 
-From the drawn layout, as reported by the run that wrote /tmp/ci_clone/build/signoff/abecurve_top/report.json.
+From the drawn layout, as reported by the signoff run of signoff/abecurve_top.toml beside the run above.
 
 | Cell | Area (um2) |
 |---|---|
