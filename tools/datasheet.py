@@ -20,7 +20,9 @@ PLOTS = [
     ("line.png", "Vref against supply",
      "Vref change at mid code over the 3.0 to 3.6 V range of the supply source, from the line bench."),
     ("psrr.png", "Supply rejection against frequency",
-     "Gain from the supply source to vref with the 5 pF load and no filter capacitor, from the psrr bench. Row psrr_dc reads it at 1 Hz."),
+     "Gain from the supply source to vref with the 5 pF load and no filter capacitor, from the psrr bench. Row psrr_dc reads it at 1 Hz. "
+     "No row covers rejection above DC: the gain crosses -45 dB in the low hundreds of hertz and peaks above 0 dB near 100 kHz, "
+     "so a load that needs a quiet reference there should filter the supply or vref."),
     ("noise.png", "Output noise",
      "Output noise density at mid code from .noise, from the noise bench. The dashed line is the stretch row's 500 nV/rtHz at 1 kHz."),
     ("model.png", "Error-budget model against the transistors",

@@ -188,7 +188,7 @@ Vref change at mid code over the 3.0 to 3.6 V range of the supply source, from t
 
 ![Supply rejection against frequency](img/psrr.png)
 
-Gain from the supply source to vref with the 5 pF load and no filter capacitor, from the psrr bench. Row psrr_dc reads it at 1 Hz.
+Gain from the supply source to vref with the 5 pF load and no filter capacitor, from the psrr bench. Row psrr_dc reads it at 1 Hz. No row covers rejection above DC: the gain crosses -45 dB in the low hundreds of hertz and peaks above 0 dB near 100 kHz, so a load that needs a quiet reference there should filter the supply or vref.
 
 ![Output noise](img/noise.png)
 
