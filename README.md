@@ -202,7 +202,7 @@ The planted circuit fault `tests/faults/r1_unit_count.patch` types R1 as 17 unit
 
 What is not met is listed in `signoff/pending`, which CI prints: the noise stretch row, the start-up overshoot row, and the start-up fault that no longer reaches the simulation.
 
-`signoff run signoff/abecurve.toml --release` was tried on commit 939d17a, started at the lowest priority beside the clean-clone CI run, and ended after 86 minutes with exit status 1:
+`signoff run signoff/abecurve.toml --release` was tried in the working checkout, started at the lowest priority beside the clean-clone CI run on commit 939d17a, while the commits up to d17eb60 changed only the model code's error handling and docstrings. It ended after 86 minutes with exit status 1:
 
 ```
 PASS  lock         2 of 2 items passed, 0 s
