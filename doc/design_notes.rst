@@ -460,7 +460,8 @@ operating points of the block run, give 4.20 mV of untrimmed sigma at mid
 code (4.25 mV with the PNP spreads), while row ``vref_sigma`` reads 6.50 mV
 on the extracted leaves. The 20 samples' own block runs account for the
 transistors' figure (the model's Vref over the samples has the same 6.50 mV
-sigma) and put nearly all of it in the PTAT term (6.23 mV). Within it, the
+sigma) and put nearly all of it in the PTAT term (6.23 mV). Within it, read
+at 25 C from the samples' block-run files by a one-off script, the
 loop offset between Q1 and the top of R1 has a sigma of 0.49 mV, against
 0.41 mV that the kit's coefficient gives for MN1 and MN2 and 0.42 mV with the
 core mirror, and M1 has 0.24%, twice the 0.12% from MP4 and MP2 alone. The

@@ -106,7 +106,7 @@ The vertex is the minimum of M3 VGS6 / R4 + M4 IE. The principal branch of Lambe
 
 The block deck instantiates the leaves in the top cell's order, so each mismatch sample draws the same device values in its block run as in its whole-reference run. Over the 20 fixed-seed samples at tt (row `tc_trimmed_samples`), the worst sample trimmed to its own best code has a box TC of 10.8 ppm/C, the model's code misses the transistors' best by more than one code in none of them (row `model_code_samples`) and by one code in one, and the model follows each sample within 0.53 mV.
 
-The untrimmed sigma at mid code from the model's sensitivities is 4.20 mV for MOS and resistor mismatch, 4.25 mV with the PNP spreads that the runs draw, and 4.42 mV with the XTI spread that the kit's commented-out statements state, against 6.50 mV on the transistors (row `vref_sigma`). The analytic budget misses about a third of the spread: the samples' own block runs give the core's loop offset a sigma of 0.49 mV against 0.41 mV from the kit's coefficient for MN1 and MN2, and M1 a sigma of 0.24% against 0.12%. The stated XTI spread is small at 27 C, near the PNP model's 30 C reference, but would raise the sigma to 15.8 mV at -40 C and 27.4 mV at 125 C.
+The untrimmed sigma at mid code from the model's sensitivities is 4.20 mV for MOS and resistor mismatch, 4.25 mV with the PNP spreads that the runs draw, and 4.42 mV with the XTI spread that the kit's commented-out statements state, against 6.50 mV on the transistors (row `vref_sigma`). The analytic budget misses about a third of the spread: the samples' own block runs, read at 25 C by a one-off script that is not part of the project, give the core's loop offset a sigma of 0.49 mV against 0.41 mV from the kit's coefficient for MN1 and MN2, and M1 a sigma of 0.24% against 0.12%. The stated XTI spread is small at 27 C, near the PNP model's 30 C reference, but would raise the sigma to 15.8 mV at -40 C and 27.4 mV at 125 C.
 
 The model's noise at 1 kHz, summed from the block runs' .noise densities, is 1241 nV/rtHz at tt against 1243 nV/rtHz from the noise bench. The three largest terms are the flicker noise of Q1 (898 nV/rtHz) and of the eight Q2 units (684 nV/rtHz), both through the PTAT gain, and MN1 (273 nV/rtHz). The stretch row `noise_1k` (500 nV/rtHz) is missed by a factor of 2.5.
 
