@@ -202,19 +202,17 @@ The planted circuit fault `tests/faults/r1_unit_count.patch` types R1 as 17 unit
 
 What is not met is listed in `signoff/pending`, which CI prints: the noise stretch row, the start-up overshoot row, and the start-up fault that no longer reaches the simulation.
 
-`signoff run signoff/abecurve.toml --release` was tried in the working checkout, started at the lowest priority beside the clean-clone CI run on commit 939d17a, while the commits up to d17eb60 changed only the model code's error handling and docstrings. It ended after 86 minutes with exit status 1:
+`signoff run signoff/abecurve.toml --release` was run on commit d28e235 (later commits change only documents) with the machine to itself. It took 45 minutes and exited with status 1:
 
 ```
 PASS  lock         2 of 2 items passed, 0 s
-FAIL  spec         28 of 31 items passed, 4399 s
-        error tc_trimmed: 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/abecurve/spec/tc/tt/run.log
-        error line: 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/abecurve/spec/line/tt/run.log
+FAIL  spec         30 of 31 items passed, 1997 s
         fail startup_overshoot: 1.13614 of final (at most 1.1) at ss_cold ramp=100u temp=125; 12 values from 1 to 1.1361, 5 outside [open: ...]
-FAIL  faults       2 of 3 items passed, 746 s
+FAIL  faults       2 of 3 items passed, 679 s
         fail startup_injector_on_pgc: no item of spec:vref_corners went from pass to fail (error vref_corners: 3 of 3 runs gave no value: ...)
 SIGNOFF FAIL abecurve (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The two time-outs at tt came from the CI run holding all eight cores while the release run waited at the lowest priority; the same rows were met in the CI run (tc_trimmed 2.527 ppm/C, line 0.036 mV at tt). The release bars then fail on exactly the open items of `signoff/pending`: row startup_overshoot and the listed miss of fault startup_injector_on_pgc. No release can be cut while they stand.
+The release bars fail on exactly the open items of `signoff/pending`: row startup_overshoot and the listed miss of fault startup_injector_on_pgc. No release can be cut while they stand. An earlier try, started at the lowest priority beside the CI run, also timed out on benches tc and line at tt because the CI run held every core.
 
 See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design_notes.rst` for the failures met during design and their fixes, `doc/crossings.rst` for the crossing run, and `doc/datasheet.md` for every row at every corner.
