@@ -25,20 +25,25 @@ Vir5 ir5s ir5 dc 0
 Vie d10s d10 dc 0
 
 * PTAT output held near the top of R3, through a noiseless 1 kOhm for the noise run
+* 1.25 V is the top of R3 at 27 C; the cascoded mirror makes the level matter by microvolts.
 Vhp hp 0 dc 1.25
 Rlp ipo hp 1k noisy=0
 
 * CTAT and exponential outputs joined and held near node x
+* Node x sits near VEB4 + R2 I4, 0.72 V at 27 C, and falls about 1.6 mV/C with VEB4.
 Vico ico xj dc 0
 Vieo ieo xj dc 0
 Bhx hx 0 v = 0.72 - 1.6m*(temper - 27)
 Rlx xj hx 1k noisy=0
 
 * Q4 on a test current
+* 5 uA lies below Q4's 6 to 9 uA over temperature, and the 10 uA point at the corner
+* temperature gives the slope that carries VEB4 to the current the generators set.
 Ie4 0 e4s dc 5u
 Vq4 e4s e4 dc 0
 
 * output string and selector on test currents, code 8
+* 4 uA is near M1 IP and 3 uA near IC + IE, so each unit runs at about its own current.
 Istring 0 spi dc 4u
 Vsp spi sp dc 0
 Ishunt 0 sx dc 3u

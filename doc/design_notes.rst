@@ -430,7 +430,8 @@ so that the mismatch runs see none. That holds for the device's own model
 file, but the combined models that the runs load draw an IS and a BF spread
 for every pnp_05v5_W3p40L3p40 unit (0.22% and 2.5%), and tie the XTI spread
 to the IS spread (XTI = 5 (1 + mm_is), 0.011). Three units on equal
-currents in a two-line deck read VEB differences of 0.14 and 0.27 mV. The
+currents in a one-off deck outside the project read VEB differences of 0.14
+and 0.27 mV. The
 20-sample sigma rows therefore include the PNPs. What the runs leave out is
 the XTI spread that the commented-out statements state, 0.06 on a slope of
 5 (0.3). At 27 C, three degrees from the model's 30 C reference, it adds
