@@ -21,7 +21,7 @@ Rtrim3 drive3 trim3 1k
 * R1, R4 and R5 of the array carry no current here
 Xres 0 0 0 iptat x e4 0 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 bgr_res
 Xpnp 0 0 0 0 e4 bgr_pnp
-Xtrim vdd 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref bgr_trim
+Xtrim vdd 0 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref bgr_trim
 
 Cload vref 0 5p
 

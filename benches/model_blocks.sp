@@ -7,7 +7,7 @@ Rsupply supply vdd 10
 * Leaves in the order of the top cell, so that a mismatch sample draws the same values for
 * every device as the whole reference does under the same seed. The blocks are cut where
 * their currents enter the output string, and each cut is held at its level by a source.
-Xstartup vdd 0 pg pgc pcas a bgr_startup
+Xstartup vdd 0 pg pgc pcas a pup bgr_startup
 Xptat vdd 0 pg pcas ipo a a e1 r1s e3 bgr_ptat
 Xbias vdd 0 pg pcas ncas bgr_bias
 Xctat vdd 0 pgc pcas ir5s ico d6 d6 g6s bgr_ctat
@@ -15,7 +15,7 @@ Xexp vdd 0 pg pcas ieo g8 g8 d10s bgr_exp
 Xpnp 0 e1 e2 e3 e4 bgr_pnp
 Xres 0 r1t e2 sp sx se g6 ir5 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 bgr_res
 Xvgs 0 d6 g6 d10 ir5 bgr_vgs
-Xtrim vdd 0 0 0 0 vdd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref bgr_trim
+Xtrim vdd 0 pup 0 0 0 vdd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref bgr_trim
 Cload vref 0 5p
 
 * current senses inside the generators

@@ -13,7 +13,7 @@ Vtrim0 drive0 0 dc 0
 Rtrim0 drive0 trim0 1k
 
 * the reference as in abecurve, with the drain loop broken between the drain of MN9 and the gate of MN8
-Xstartup vdd 0 pg pgc pcas a bgr_startup
+Xstartup vdd 0 pg pgc pcas a pup bgr_startup
 Xptat vdd 0 pg pcas iptat a a e1 r1t e3 bgr_ptat
 Xbias vdd 0 pg pcas ncas bgr_bias
 Xctat vdd 0 pgc pcas ir5 x d6 d6 g6 bgr_ctat
@@ -21,7 +21,7 @@ Xexp vdd 0 pg pcas x drv rcv d10 bgr_exp
 Xpnp 0 e1 e2 e3 e4 bgr_pnp
 Xres 0 r1t e2 iptat x e4 g6 ir5 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 bgr_res
 Xvgs 0 d6 g6 d10 ir5 bgr_vgs
-Xtrim vdd 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref bgr_trim
+Xtrim vdd 0 pup trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref bgr_trim
 Cload vref 0 5p
 
 * Tian probe, with no DC across it so the closed loop keeps its operating point

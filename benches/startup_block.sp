@@ -28,7 +28,7 @@ Rpgc pgcs pgc 1k
 Va as 0 dc 1.8
 Ra as a 10k
 
-Xdut vdd 0 pg pgc pcas a bgr_startup
+Xdut vdd 0 pg pgc pcas a s bgr_startup
 
 .control
 set num_threads=1

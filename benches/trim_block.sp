@@ -52,7 +52,7 @@ XRb0 mid0 tap0 0 sky130_fd_pr__res_high_po_1p41 l=3.2
 XRl1 tap0 bottom 0 sky130_fd_pr__res_high_po_1p41 l=3.2
 XRl0 bottom low 0 sky130_fd_pr__res_high_po_1p41 l=3.2
 
-Xdut vdd 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref bgr_trim
+Xdut vdd 0 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref bgr_trim
 Cload vref 0 5p
 
 .control

@@ -2,7 +2,7 @@
 .subckt abecurve vdd vss vref trim0 trim1 trim2 trim3
 
 * loops and their start-up
-Xstartup vdd vss pg pgc pcas a bgr_startup
+Xstartup vdd vss pg pgc pcas a pup bgr_startup
 Xptat vdd vss pg pcas iptat a a e1 r1t e3 bgr_ptat
 Xbias vdd vss pg pcas ncas bgr_bias
 
@@ -16,5 +16,5 @@ Xres vss r1t e2 iptat x e4 g6 ir5 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 t
 Xvgs vss d6 g6 d10 ir5 bgr_vgs
 
 * trim selector
-Xtrim vdd vss trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref bgr_trim
+Xtrim vdd vss pup trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref bgr_trim
 .ends abecurve

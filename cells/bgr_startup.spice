@@ -1,5 +1,5 @@
 * Start-up
-.subckt bgr_startup vdd vss pg pgc pcas a
+.subckt bgr_startup vdd vss pg pgc pcas a s
 
 * reference, a PMOS diode over 28 res_high_po units, 1.1 uA at ss, -40 C, 3.0 V and 1.5 uA
 * at ff, -40 C, 3.6 V, high R; it scales with R as IP does, unlike a bare long PMOS

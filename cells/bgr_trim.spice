@@ -1,6 +1,6 @@
 * Trim selector
 
-.subckt bgr_trim vdd vss trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref
+.subckt bgr_trim vdd vss pup trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref
 
 * Pull an open pin set to code 8
 * Each pull is off at code 8 with the pins driven to the rails, and a 1 kOhm driver drops under 5 mV across it.

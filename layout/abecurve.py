@@ -1776,7 +1776,7 @@ STARTUP_ROWS = [
     [("msc1", "sensec", "sc1", "pgc", "vdd"), ("msc2", "sensec", "sc2", "pgc", "sc1"),
      ("msc3", "cascc", "dc", "pcas", "sc2")],
 ]
-STARTUP_PORTS = ["vdd", "vss", "pg", "pgc", "pcas", "a"]
+STARTUP_PORTS = ["vdd", "vss", "pg", "pgc", "pcas", "a", "s"]
 STARTUP_UNITS = 28
 
 
