@@ -18,13 +18,13 @@ Cload vref 0 5p
 
 .control
 set num_threads=1
-save v(vref) i(vsupply) v(xdut.xstartup.s) v(xdut.xstartup.sc) @m.xdut.xstartup.xmip.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmib.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmia.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(vref) i(vsupply) v(xdut.pup) v(xdut.xstartup.sc) @m.xdut.xstartup.xmip.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmib.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmia.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 * power up from zero and take the figures at the end
 tran 0.2u 300u
 meas tran vref_end find v(vref) at=299u
 meas tran iq_a avg i(vsupply) from=280u to=299u
-meas tran sgate_v find v(xdut.xstartup.s) at=299u
+meas tran sgate_v find v(xdut.pup) at=299u
 meas tran scgate_v find v(xdut.xstartup.sc) at=299u
 meas tran injp_a find @m.xdut.xstartup.xmip.msky130_fd_pr__nfet_g5v0d10v5[id] at=299u
 meas tran injc_a find @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_g5v0d10v5[id] at=299u

@@ -17,7 +17,7 @@ Xdut vdd 0 vref trim0 trim1 trim2 trim3 abecurve
 Cload vref 0 5p
 
 * extra pull-up on each injector gate, set to three of its bleeders below
-Iextra vdd xdut.xstartup.s dc 0
+Iextra vdd xdut.pup dc 0
 Iextrac vdd xdut.xstartup.sc dc 0
 
 .control
@@ -36,7 +36,7 @@ echo "bleeder_ua = $&bleeder_ua"
 alter iextra dc = 3*$extra
 alter iextrac dc = 3*$extrac
 op
-let sgate4_mv = 1000*max(v(xdut.xstartup.s), v(xdut.xstartup.sc))
+let sgate4_mv = 1000*max(v(xdut.pup), v(xdut.xstartup.sc))
 let vref4_v = v(vref)
 echo "sgate4_mv = $&sgate4_mv"
 echo "vref4_v = $&vref4_v"
