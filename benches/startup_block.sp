@@ -33,7 +33,7 @@ Xdut vdd 0 pg pgc pcas a s bgr_startup
 .control
 set num_threads=1
 op
-let s_mv = 1000*v(xdut.s)
+let s_mv = 1000*v(s)
 let sc_mv = 1000*v(xdut.sc)
 let sgate_mv = max(s_mv, sc_mv)
 let pg_v = v(pg)

@@ -23,8 +23,10 @@ XMP1t p1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=
 XMP1b p1c pg p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMP2t p2 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMP2b p2c pg p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
-XMP3t p3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
-XMP3b p3c pg p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+* MP3 at W/L 4 carries 2 IP, so the pg diode's gm puts its pole well above crossover;
+* short, since its match only moves node a and its gate area loads pg
+XMP3t p3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 ad=10 as=10 pd=21 ps=21
+XMP3b p3c pg p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 ad=10 as=10 pd=21 ps=21
 * MP4 gives M1 = 2, drawn as two mirror units either side of MP2
 XMP4ta p4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMP4tb p4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
@@ -39,16 +41,26 @@ XMC3 pg pcas p3c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=
 XMC4a iptat pcas p4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 XMC4b iptat pcas p4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 
-* Miller split from a to pg, eight 30 x 30 um MIM units (14.6 pF at 2 fF/um2) placed over
-* the core; fewer units leave the ng pole too close to crossover, and more slow start-up.
-* The metal3 bottom plate (c1) goes on pg, the lower-impedance node, to keep its parasitic
-* off node a.
-XCM1 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCM2 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCM3 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCM4 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCM5 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCM6 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCM7 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCM8 a pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* dominant pole on node a, sixteen 30 x 30 um MIM units to vss (29 pF at 2 fF/um2) over
+* the core: a capacitor to ground leaves MN3 a current source at frequency, so pg follows
+* vdd, where a Miller capacitor from a to pg made MN3 a diode and tied pg to ground.
+* Twelve units leave 54 deg at ff, -40 C. The kit's metal4-metal5 MIM leaves metal3 free
+* under it for a sheet on vdd over the mirror, so the mirror gates couple to the supply and
+* not to ground; its metal4 bottom plate (c1) goes on vss.
+XCA1 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA2 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA3 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA4 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA5 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA6 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA7 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA8 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA9 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA10 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA11 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA12 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA13 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA14 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA15 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCA16 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 .ends bgr_ptat

@@ -55,15 +55,16 @@ XMSDc sc sc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XMPDc sc dc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=4 ad=32 as=32 pd=129 ps=129
 
 * PTAT sense, a full copy of the core branch with its cascode, so it sees no
-* current until pcas has come down and the core itself conducts
-XMSP1 sp1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
-XMSP2 sp2 pg sp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+* current until pcas has come down and the core itself conducts; short, at the
+* mirror's W/L, to keep its gate area off pg
+XMSP1 sp1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=5 as=5 pd=11 ps=11
+XMSP2 sp2 pg sp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=5 as=5 pd=11 ps=11
 XMSP3 dp pcas sp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 XMDP dp dp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 
-* CTAT sense, a full copy of IC with its cascode
-XMSC1 sc1 pgc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=20 ad=25 as=25 pd=101 ps=101
-XMSC2 sc2 pgc sc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=20 ad=25 as=25 pd=101 ps=101
+* CTAT sense, a full copy of IC with its cascode, short at the mirror's W/L
+XMSC1 sc1 pgc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=7.5 as=7.5 pd=31 ps=31
+XMSC2 sc2 pgc sc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=7.5 as=7.5 pd=31 ps=31
 XMSC3 dc pcas sc2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=25 as=25 pd=101 ps=101
 XMDC dc dc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 
@@ -73,17 +74,11 @@ XMIP pg s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.664 l=4 ad=0.5 as=0.5 pd=3 ps
 XMIB pcas s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.664 l=4 ad=0.5 as=0.5 pd=3 ps=3
 XMIC pgc sc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
-* node-a injector at half the pg injector; pulling pg down drags node a down through
-* the Miller capacitor, and a lifts it back so MN3 can take over
+* node-a injector at three times the pg injector, to charge the 29 pF on node a until
+* MN3 takes over: ss, -40 C settles in 62 us after a 1 us ramp, and four times lets
+* Vref overshoot 7% at ff, -40 C
 XMIQ q s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.664 l=4 ad=0.5 as=0.5 pd=3 ps=3
 XMQ q q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-XMIA a q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-
-* supply-slew sink on node a, 1.2 pF gate capacitor mirrored 4 times: it takes out about
-* a third of the current the Miller capacitor pushes into a while vdd rises; a full match
-* holds a so low after a fast ramp that ss, 125 C needs 138 us to settle
-XMCX vdd z vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
-XMZ z z vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-XMZA a z vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMIA a q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=6 as=6 pd=25 ps=25
 
 .ends bgr_startup

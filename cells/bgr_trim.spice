@@ -2,17 +2,29 @@
 
 .subckt bgr_trim vdd vss pup trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vref
 
-* Pull an open pin set to code 8
-* Each pull is off at code 8 with the pins driven to the rails, and a 1 kOhm driver drops under 5 mV across it.
-* The kit's models stop at L = 20, so each pull is two L = 20 devices in series.
-XU3a trim3 vss pull3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.8 uA into a low pin at 3.3 V, 1.4 uA at most (gm/ID tables, pfet L 20)
-XU3b pull3 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.8 uA into a low pin at 3.3 V, 1.4 uA at most (gm/ID tables, pfet L 20)
-XD2a trim2 vdd pull2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.5 uA from a high pin at 3.3 V, 4.9 uA at most (gm/ID tables, nfet L 20)
-XD2b pull2 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.5 uA from a high pin at 3.3 V, 4.9 uA at most (gm/ID tables, nfet L 20)
-XD1a trim1 vdd pull1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.5 uA from a high pin at 3.3 V, 4.9 uA at most (gm/ID tables, nfet L 20)
-XD1b pull1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.5 uA from a high pin at 3.3 V, 4.9 uA at most (gm/ID tables, nfet L 20)
-XD0a trim0 vdd pull0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.5 uA from a high pin at 3.3 V, 4.9 uA at most (gm/ID tables, nfet L 20)
-XD0b pull0 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.5 uA from a high pin at 3.3 V, 4.9 uA at most (gm/ID tables, nfet L 20)
+* Power-up level from the start-up gate
+* pup sits near 1.2 V while the core starts and under 20 mV once it runs, so MB mirrors
+* one to two bleeders against a PMOS load of a third of that, and powerup is high only
+* during start-up.
+XMB powerup_n pup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 ; 1.1 to 2.3 uA at pup 1.1 to 1.3 V, about one bleeder (gm/ID tables, nfet L 1)
+XBLa powerup_n vss load vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.3 to 0.7 uA load with its pair, under MB at every corner (gm/ID tables, pfet L 20)
+XBLb load vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 0.3 to 0.7 uA load with its pair, under MB at every corner (gm/ID tables, pfet L 20)
+XBP powerup powerup_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 ; static input, drives 4 pull gates only
+XBN powerup powerup_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 ; static input, drives 4 pull gates only
+
+* Pulls to code 8 while powerup is high
+* trim3 has an NMOS follower, which reaches vdd less a threshold with no p+ on the pin.
+XR3 vdd powerup trim3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.4 uA into a low pin at 3.3 V, charges an open pin in well under a microsecond (gm/ID tables, nfet L 20)
+XR2 trim2 powerup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.4 uA from a high pin at 3.3 V, only during start-up (gm/ID tables, nfet L 20)
+XR1 trim1 powerup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.4 uA from a high pin at 3.3 V, only during start-up (gm/ID tables, nfet L 20)
+XR0 trim0 powerup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.4 uA from a high pin at 3.3 V, only during start-up (gm/ID tables, nfet L 20)
+
+* Keepers that hold an open pin at its decoded level
+* Each keeper is off when its pin is driven to either rail, so a strapped pin draws nothing.
+XH3 vdd select3 trim3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; weak follower, under 0.5 uA into a 1.8 V high at 3.6 V (gm/ID tables, nfet L 20)
+XH2 trim2 select2_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.4 uA, holds an open low pin against coupling (gm/ID tables, nfet L 20)
+XH1 trim1 select1_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.4 uA, holds an open low pin against coupling (gm/ID tables, nfet L 20)
+XH0 trim0 select0_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; 2.4 uA, holds an open low pin against coupling (gm/ID tables, nfet L 20)
 
 * Input stages with a low threshold
 * The weak PMOS is gated by the pin, so a stage draws current only while a high sits more than a threshold below vdd.

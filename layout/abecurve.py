@@ -16,12 +16,12 @@ GRID = 0.005
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 RES = "sky130_fd_pr__res_high_po_1p41"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM = "sky130_fd_pr__cap_mim_m3_2"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 
 # contact and wire sizes that clear Magic's sky130A rules
-VIA = {"mcon": 0.23, "via1": 0.32, "via2": 0.4, "via3": 0.4}
-WIRE = {"locali": 0.17, "metal1": 0.32, "metal2": 0.32, "metal3": 0.4, "metal4": 0.4}
+VIA = {"mcon": 0.23, "via1": 0.32, "via2": 0.4, "via3": 0.4, "via4": 1.18}
+WIRE = {"locali": 0.17, "metal1": 0.32, "metal2": 0.32, "metal3": 0.4, "metal4": 0.4, "metal5": 1.6}
 
 
 def um(value):
@@ -170,6 +170,7 @@ class Library:
             device.locali = merge(layers.get("locali", []))
             device.metal4 = merge(layers.get("metal4", []))
             device.metal3 = merge(layers.get("metal3", []))
+            device.metal5 = merge(layers.get("metal5", []))
 
 
 class Instance:
@@ -183,6 +184,7 @@ class Instance:
         self.locali = [rect.moved(dx, dy) for rect in device.locali]
         self.metal3 = [rect.moved(dx, dy) for rect in getattr(device, "metal3", [])]
         self.metal4 = [rect.moved(dx, dy) for rect in getattr(device, "metal4", [])]
+        self.metal5 = [rect.moved(dx, dy) for rect in getattr(device, "metal5", [])]
         self.box = device.bbox.moved(dx, dy)
 
     def stripes(self):
@@ -1146,6 +1148,8 @@ TRIM_PITCH = 7.2
 # rails and lines as offsets from a band's centre line
 TRIM_RAIL = 1.125
 TRIM_LINES = {"vdd": 2.6, "trim": -2.6, "vss": -3.6, "vref": -4.6}
+# the power-up line of each band, between vdd and select_n
+TRIM_UP = 1.85
 
 
 def draw_trim(lib):
@@ -1257,28 +1261,28 @@ def _draw_trim(units):
     y_vss = centres[3] + TRIM_LINES["vss"]
     drop(x_spine, guard_metal(rows[0][0]).cy, y_vss)
 
-    # pin stages beside the tree, one band per pin
+    # pin stages beside the tree, one band per pin, and the power-up level in a fifth band
     np_gap = 1.8
     x_right = None
+    y_up = centres[0] + TRIM_UP
     for pin, yc in enumerate(centres):
         lines = {net: yc + offset for net, offset in TRIM_LINES.items() if net != "vref"}
-        pulls = units["plong"] if pin == 3 else units["nlong"]
         x = x_end + 1.5
         xn = centred(units["n1"], x, yc)
         xin = centred(units["n1"], xn.box.x2 + 0.8, yc)
         xp = centred(units["p1"], xin.box.x2 + np_gap, yc)
         xip = centred(units["plong"], xp.box.x2 + 0.8, yc)
-        pull_b = centred(pulls, xip.box.x2 + np_gap, yc)
-        pull_a = centred(pulls, pull_b.box.x2 + 0.8, yc)
-        x_right = pull_a.box.x2 + 1.0
-        if pin == 3:
-            # one well under MIP3 and the PMOS pull, which share vdd
-            cell.paint("nwell", xip.box.x1 - 0.475, yc - 1.695, pull_a.box.x2 + 0.475, yc + 1.695)
+        pull = centred(units["nlong"], xip.box.x2 + np_gap, yc)
+        keeper = centred(units["nlong"], pull.box.x2 + 0.8, yc)
+        x_right = keeper.box.x2 + 1.0
         y_sn, y_s = yc + TRIM_RAIL, yc - TRIM_RAIL
+        y_powerup = yc + TRIM_UP
 
-        # select_n and select lines on metal3 from the tree rails
-        cell.wire("metal3", x_end + 0.7, y_sn, xip.stripes()[0].cx, y_sn)
-        cell.wire("metal3", x_end + 0.7, y_s, xp.stripes()[0].cx, y_s)
+        # select_n and select lines on metal3 from the tree rails, on to the keeper's gate
+        keeper_gate = y_s if pin == 3 else y_sn
+        cell.wire("metal3", x_end + 0.7, y_sn, keeper.box.cx if pin < 3 else xip.stripes()[0].cx, y_sn)
+        cell.wire("metal3", x_end + 0.7, y_s, keeper.box.cx if pin == 3 else xp.stripes()[0].cx, y_s)
+        cell.label(f"select{pin}", "metal3", x_end + 1.2, y_s, port=False)
 
         def tie(inst, stripe, net):
             """A supply stripe and the ring under it on one metal2 line to the supply line."""
@@ -1326,22 +1330,27 @@ def _draw_trim(units):
         rise(left, y_sn)
         tie(xip, right, "vdd")
 
-        # series pull: pin, link, supply of the pull's own type
-        supply, gate_net = ("vdd", "vss") if pin == 3 else ("vss", "vdd")
-        b_left, b_right = pull_b.stripes()
-        a_left, a_right = pull_a.stripes()
-        tie(pull_b, b_left, supply)
-        cell.paint("metal1", b_right.x1, b_right.cy - 0.115, a_left.x2, b_right.cy + 0.115)
-        rise(a_right, lines["trim"])
-        bars = guard_metal(pull_b), guard_metal(pull_a)
-        cell.paint("metal1", bars[0].x1, bars[0].y1, bars[1].x2, bars[0].y2)
-        for inst in (pull_b, pull_a):
-            pad = gate_pad(inst, "bottom" if gate_net == "vss" else "top")
+        # power-up pull and keeper, NMOS both, so the pin meets only n+: the left stripe on
+        # the supply of the pin's open level, the right one on the pin, rings on vss
+        supply = "vdd" if pin == 3 else "vss"
+        for inst, y_gate in ((pull, y_powerup), (keeper, keeper_gate)):
+            left, right = inst.stripes()
+            rise(left, lines[supply])
+            rise(right, lines["trim"])
+            side = "bottom" if y_gate < yc else "top"
+            pad = gate_pad(inst, side)
             tap(cell, inst.box.cx, pad.cy)
-            drop(inst.box.cx, pad.cy, lines[gate_net])
+            drop(inst.box.cx, pad.cy, y_gate)
+        bars = guard_metal(pull), guard_metal(keeper)
+        cell.paint("metal1", bars[0].x1, bars[0].y1, bars[1].x2, bars[0].y2)
+        x_ring = (pull.box.x2 + keeper.box.x1) / 2
+        tap(cell, x_ring, bars[0].cy)
+        drop(x_ring, bars[0].cy, lines["vss"])
+        cell.wire("metal3", pull.box.cx, y_powerup, x_right + 2.0, y_powerup)
+        cell.via("via2", x_right + 2.0, y_powerup)
 
         # band lines to the supply spines on the right
-        trim_end = a_right.cx
+        trim_end = keeper.stripes()[1].cx
         cell.wire("metal3", x_edge, lines["trim"], trim_end, lines["trim"])
         cell.wire("metal3", x_end + 1.0 if pin < 3 else x_edge, lines["vss"], x_right + 1.0, lines["vss"])
         cell.via("via2", x_right + 1.0, lines["vss"])
@@ -1349,9 +1358,75 @@ def _draw_trim(units):
         cell.via("via2", x_right, lines["vdd"])
         cell.label(f"trim{pin}", "metal3", x_edge + 0.3, lines["trim"])
 
-    # supply spines
-    cell.wire("metal2", x_right, centres[0] + TRIM_LINES["vdd"], x_right, centres[3] + TRIM_LINES["vdd"])
-    cell.wire("metal2", x_right + 1.0, centres[0] + TRIM_LINES["vss"], x_right + 1.0, y_vss)
+    # power-up level: MB pulls powerup_n down while pup is high against two long PMOS,
+    # and an inverter gives powerup
+    yc = centres[3] - TRIM_PITCH
+    lines = {net: yc + offset for net, offset in TRIM_LINES.items() if net in ("vdd", "vss")}
+    y_n, y_p, y_pup = yc + TRIM_RAIL, yc - TRIM_RAIL, yc + TRIM_UP
+    mb = centred(units["n1"], x_end + 1.5, yc)
+    bn = centred(units["n1"], mb.box.x2 + 0.8, yc)
+    bp = centred(units["p1"], bn.box.x2 + np_gap, yc)
+    load_b = centred(units["plong"], bp.box.x2 + 0.8, yc)
+    load_a = centred(units["plong"], load_b.box.x2 + 0.8, yc)
+    cell.paint("nwell", load_b.box.x1 - 0.475, yc - 1.695, load_a.box.x2 + 0.475, yc + 1.695)
+
+    def tie_up(inst, stripe, net):
+        bar = guard_metal(inst)
+        tap(cell, stripe.cx, stripe.cy)
+        tap(cell, stripe.cx, bar.cy)
+        ys = (bar.cy, stripe.cy, lines[net])
+        cell.wire("metal2", stripe.cx, min(ys), stripe.cx, max(ys))
+        cell.via("via2", stripe.cx, lines[net])
+
+    # MB: gate pup, drain powerup_n, source vss
+    pad = mb.gate_pads("top")[0]
+    tap(cell, pad.cx, pad.cy)
+    drop(pad.cx, pad.cy, y_pup)
+    left, right = mb.stripes()
+    tap(cell, left.cx, left.cy)
+    drop(left.cx, left.cy, y_n)
+    tie_up(mb, right, "vss")
+    cell.wire("metal3", x_end + 0.5, y_pup, pad.cx, y_pup)
+    cell.label("pup", "metal3", x_end + 0.8, y_pup)
+
+    # inverter: gates on powerup_n, drains on powerup
+    for inst, net in ((bn, "vss"), (bp, "vdd")):
+        pad = inst.gate_pads("top")[0]
+        tap(cell, pad.cx, pad.cy)
+        drop(pad.cx, pad.cy, y_n)
+        left, right = inst.stripes()
+        tap(cell, left.cx, left.cy)
+        drop(left.cx, left.cy, y_p)
+        tie_up(inst, right, net)
+
+    # load: two long PMOS in series from vdd to powerup_n, gates on vss
+    b_left, b_right = load_b.stripes()
+    a_left, a_right = load_a.stripes()
+    tie_up(load_b, b_left, "vdd")
+    cell.paint("metal1", b_right.x1, b_right.cy - 0.115, a_left.x2, b_right.cy + 0.115)
+    tap(cell, a_right.cx, a_right.cy)
+    drop(a_right.cx, a_right.cy, y_n)
+    bars = guard_metal(load_b), guard_metal(load_a)
+    cell.paint("metal1", bars[0].x1, bars[0].y1, bars[1].x2, bars[0].y2)
+    for inst in (load_b, load_a):
+        pad = gate_pad(inst, "bottom")
+        tap(cell, inst.box.cx, pad.cy)
+        drop(inst.box.cx, pad.cy, lines["vss"])
+
+    # band lines: powerup_n between the stages, powerup out to its spine
+    cell.wire("metal3", mb.stripes()[0].cx, y_n, a_right.cx, y_n)
+    cell.wire("metal3", bn.stripes()[0].cx, y_p, x_right + 2.0, y_p)
+    cell.via("via2", x_right + 2.0, y_p)
+    cell.label("powerup", "metal3", x_right + 1.6, y_p, port=False)
+    cell.wire("metal3", x_end + 1.0, lines["vss"], x_right + 1.0, lines["vss"])
+    cell.via("via2", x_right + 1.0, lines["vss"])
+    cell.wire("metal3", x_end + 1.0, lines["vdd"], x_right, lines["vdd"])
+    cell.via("via2", x_right, lines["vdd"])
+
+    # supply spines and the powerup spine
+    cell.wire("metal2", x_right, centres[0] + TRIM_LINES["vdd"], x_right, lines["vdd"])
+    cell.wire("metal2", x_right + 1.0, centres[0] + TRIM_LINES["vss"], x_right + 1.0, lines["vss"])
+    cell.wire("metal2", x_right + 2.0, y_up, x_right + 2.0, y_p)
 
     # labels on the left edge
     cell.label("vdd", "metal3", x_edge + 0.3, centres[0] + TRIM_LINES["vdd"])
@@ -1576,8 +1651,9 @@ def draw_ptat(lib):
         "pair": lib.device(NFET, w=14, l=14, **metal),
         "shift": lib.device(NFET, w=60, l=20, **metal),
         "mirror": lib.device(PFET, w=40, l=20, **metal),
+        "diode": lib.device(PFET, w=20, l=5, **metal),
         "cascode": lib.device(PFET, w=40, l=4, **metal),
-        "mim": lib.device(MIM, w=30, l=30, nx=4, ny=2, bconnect=1, tconnect=1),
+        "mim": lib.device(MIM, w=30, l=30, nx=4, ny=4, bconnect=1, tconnect=1),
     }
     return lambda: _draw_ptat(units)
 
@@ -1585,6 +1661,7 @@ def draw_ptat(lib):
 def _draw_ptat(units):
     cell = Cell("bgr_ptat")
     pair, shift, mirror, cascode = units["pair"], units["shift"], units["mirror"], units["cascode"]
+    mirror_units = [units["diode"] if role == "3" else mirror for role in MIRROR_ORDER]
 
     def stack(x, y):
         tap(cell, x, y)
@@ -1598,8 +1675,10 @@ def _draw_ptat(units):
     pairs = place_row(cell, [pair] * len(PAIR_ORDER), 0, y_pair)
     cascodes = place_row(cell, [cascode] * len(CASCODE_ROW), 0, y_band)
     shifts = place_row(cell, [shift, shift], cascodes[-1].box.x2 + 4.0, y_band)
-    lower = place_row(cell, [mirror] * len(MIRROR_ORDER), 0, y_lower)
-    upper = place_row(cell, [mirror] * len(MIRROR_ORDER), 0, y_upper)
+    # MP3 keeps a mirror unit's slot, so the columns stay on one pitch
+    slots = [k * (mirror.width + ROW_GAP) for k in range(len(MIRROR_ORDER))]
+    lower = [cell.place(device, x, y_lower) for device, x in zip(mirror_units, slots)]
+    upper = [cell.place(device, x, y_upper) for device, x in zip(mirror_units, slots)]
     cell.paint("nwell", -0.6, y_lower - 0.6, upper[-1].box.x2 + 0.6, y_upper + mirror.height + 0.6)
 
     # left channel: inner nets at 1 um, lines that reach the bottom edge at 2 um
@@ -1634,10 +1713,12 @@ def _draw_ptat(units):
             tap(cell, right.cx, y0 + tracks[drain])
             pad = top_pads(inst)[0]
             tap(cell, pad.cx, pad.cy)
+            # the shorter MP3 reaches up to the row's gate track
+            if pad.cy < gate_y - 0.5:
+                cell.wire("metal2", pad.cx, pad.cy, pad.cx, gate_y)
         y_guard = join_guards(cell, row, lines["vdd"])
         stack(lines["vdd"], y_guard)
         joins["vdd"].append(y_guard)
-    gate_lower = top_pads(lower[0])[0].cy
 
     # cascode row: sources from the lower mirror row, drains a, ng, pg and iptat
     cascode_tracks = {"p1c": 3.0, "p2c": 5.0, "p3c": 7.0, "p4c": 9.0, "a": 12.0, "ng": 14.0, "pg": 16.0, "iptat": 18.0}
@@ -1717,25 +1798,43 @@ def _draw_ptat(units):
         cell.via("via2", x, y)
         cell.wire("metal3", x, 0.0, x, y)
 
-    # Miller capacitor over the mirror rows: bottom plates joined into one metal3 sheet on pg,
-    # top plates joined on metal4 above the array and brought down to node a on metal3
+    # Capacitor from node a to vss over the cascode and mirror rows, clear of MN3's e3 line.
+    # It is the kit's second MIM, between metal4 and metal5, so that metal3 under it is free
+    # for a sheet on vdd: the mirror gates and the pg tracks below then couple to the supply
+    # they follow and not to ground, which would hold pg back from vdd at frequency. The
+    # bottom plates form one metal4 sheet on vss; the top plates are joined on metal5 above
+    # the array and brought down to node a on metal3. Both sheets reach the channel's vdd
+    # and vss lines above the spines.
     mim = units["mim"]
-    centre_y = (y_lower + y_upper + mirror.height) / 2
     probe = Instance(mim, 0, 0)
-    plates = merge(probe.metal3)
+    plates = merge(probe.metal4)
     span = Rect(min(r.x1 for r in plates), min(r.y1 for r in plates), max(r.x2 for r in plates), max(r.y2 for r in plates))
-    capacitor = cell.place(mim, 2.0 - span.x1, centre_y - span.cy)
-    plates = merge(capacitor.metal3)
+    capacitor = cell.place(mim, 2.0 - span.x1, y_e3 + 3.5 - span.y1)
+    plates = merge(capacitor.metal4)
     sheet = Rect(min(r.x1 for r in plates), min(r.y1 for r in plates), max(r.x2 for r in plates), max(r.y2 for r in plates))
-    cell.paint("metal3", sheet.x1, sheet.y1, sheet.x2, sheet.y2)
-    cell.paint("metal3", sheet.x1 - 2.0, gate_lower - 0.4, sheet.x1 + 0.1, gate_lower + 0.4)
-    cell.via("via2", sheet.x1 - 1.5, gate_lower)
-    tops = [r for r in merge(capacitor.metal4) if r.x2 - r.x1 > 20.0]
-    y_bar = sheet.y2 + 2.0
+    cell.paint("metal4", sheet.x1, sheet.y1, sheet.x2, sheet.y2)
+    # the vdd sheet stops short of node a's line, over the right dummy column
+    if x_a < sheet.x1 + 100.0:
+        raise ValueError(f"bgr_ptat: node a's line at {x_a} would cut the vdd sheet {sheet}")
+    cell.paint("metal3", sheet.x1, sheet.y1, min(sheet.x2, x_a - 0.9), sheet.y2)
+    top_of_rows = max(max(joins[net]) for net in joins if joins[net])
+    if sheet.y2 - 1.0 < top_of_rows + 1.0:
+        raise ValueError("bgr_ptat: the sheets' straps would cross the channel's spines")
+    y_strap = sheet.y2 - 1.0
+    cell.wire("metal3", lines["vdd"], y_strap, sheet.x1, y_strap, 1.0)
+    cell.wire("metal3", lines["vdd"], 0.0, lines["vdd"], y_strap)
+    cell.wire("metal4", lines["vss"], y_strap, sheet.x1, y_strap, 1.0)
+    cell.wire("metal3", lines["vss"], 0.0, lines["vss"], y_strap)
+    cell.via("via3", lines["vss"], y_strap)
+    tops = [r for r in merge(capacitor.metal5) if r.x2 - r.x1 > 20.0]
+    y_bar = sheet.y2 + 3.0
+    row_top = max(r.y2 for r in tops)
     for plate in tops:
-        if plate.y2 > sheet.cy:
-            cell.paint("metal4", plate.cx - 1.0, plate.y2 - 2.0, plate.cx + 1.0, y_bar + 0.5)
-    cell.wire("metal4", min(r.cx for r in tops) - 1.0, y_bar, x_a, y_bar, 1.0)
+        if plate.y2 > row_top - 1.0:
+            cell.paint("metal5", plate.cx - 1.0, plate.y2 - 2.0, plate.cx + 1.0, y_bar + 0.8)
+    cell.wire("metal5", min(r.cx for r in tops) - 1.0, y_bar, x_a, y_bar)
+    cell.via("via4", x_a, y_bar)
+    cell.paint("metal4", x_a - 0.8, y_bar - 0.8, x_a + 0.8, y_bar + 0.8)
     cell.via("via3", x_a, y_bar)
     cell.wire("metal3", x_a, 0.0, x_a, y_bar)
     cell.via("via2", x_a, y_band + cascode_tracks["a"])
@@ -1765,14 +1864,13 @@ STARTUP_ROWS = [
     [("mip", "inj", "pg", "s", "vss"), ("mib", "inj", "pcas", "s", "vss"), ("miq", "inj", "q", "s", "vss"),
      ("mic", "injc", "pgc", "sc", "vss"), ("msdp", "n4", "s", "s", "vss"), ("minvp", "n4", "sbp", "s", "vss"),
      ("mpdp", "pull", "s", "dp", "vss"), ("mdp", "n8", "dp", "dp", "vss"), ("mdc", "n8", "dc", "dc", "vss"),
-     ("mpdc", "pull", "sc", "dc", "vss"), ("minvc", "n4", "sbc", "sc", "vss"), ("msdc", "n4", "sc", "sc", "vss"),
-     ("mz", "n1", "z", "z", "vss"), ("mza", "n4", "a", "z", "vss")],
+     ("mpdc", "pull", "sc", "dc", "vss"), ("minvc", "n4", "sbc", "sc", "vss"), ("msdc", "n4", "sc", "sc", "vss")],
     [("mr", "p4l8", "r", "r", "vdd"), ("mblp", "p4l8", "s", "r", "vdd"), ("minpp", "p2l8", "sbp", "r", "vdd"),
      ("mhp1", "p16l8", "hp", "r", "vdd"), ("mhp2", "p4l1", "s", "sbp", "hp"), ("mblc", "p4l8", "sc", "r", "vdd"),
      ("minpc", "p2l8", "sbc", "r", "vdd"), ("mhc1", "p16l8", "hc", "r", "vdd"), ("mhc2", "p4l1", "sc", "sbc", "hc"),
-     ("mq", "p4l4", "q", "q", "vdd"), ("mia", "p2l4", "a", "q", "vdd")],
+     ("mq", "p4l4", "q", "q", "vdd"), ("mia", "p12l4", "a", "q", "vdd")],
     [("msp1", "sensep", "sp1", "pg", "vdd"), ("msp2", "sensep", "sp2", "pg", "sp1"),
-     ("msp3", "cascp", "dp", "pcas", "sp2"), ("mcx", "gatecap", "vdd", "z", "vdd")],
+     ("msp3", "cascp", "dp", "pcas", "sp2")],
     [("msc1", "sensec", "sc1", "pgc", "vdd"), ("msc2", "sensec", "sc2", "pgc", "sc1"),
      ("msc3", "cascc", "dc", "pcas", "sc2")],
 ]
@@ -1785,7 +1883,6 @@ def draw_startup(lib):
     units = {
         "inj": lib.device(NFET, w=0.664, l=4, nf=1, **metal),
         "injc": lib.device(NFET, w=2, l=4, nf=1, **metal),
-        "n1": lib.device(NFET, w=1, l=4, nf=1, **metal),
         "n4": lib.device(NFET, w=4, l=4, nf=1, **metal),
         "n8": lib.device(NFET, w=8, l=4, nf=1, **metal),
         "pull": lib.device(NFET, w=16, l=4, nf=4, **metal),
@@ -1794,12 +1891,11 @@ def draw_startup(lib):
         "p16l8": lib.device(PFET, w=16, l=8, nf=1, **metal),
         "p4l1": lib.device(PFET, w=4, l=1, nf=1, **metal),
         "p4l4": lib.device(PFET, w=4, l=4, nf=1, **metal),
-        "p2l4": lib.device(PFET, w=2, l=4, nf=1, **metal),
-        "sensep": lib.device(PFET, w=40, l=20, nf=1, **metal),
+        "p12l4": lib.device(PFET, w=12, l=4, nf=1, **metal),
+        "sensep": lib.device(PFET, w=10, l=5, nf=1, **metal),
         "cascp": lib.device(PFET, w=40, l=4, nf=1, **metal),
-        "sensec": lib.device(PFET, w=50, l=20, nf=1, **metal),
+        "sensec": lib.device(PFET, w=15, l=6, nf=1, **metal),
         "cascc": lib.device(PFET, w=50, l=4, nf=1, **metal),
-        "gatecap": lib.device(PFET, w=20, l=20, nf=1, **metal),
         "res": lib.device(RES, w=1.41, l=200, nx=STARTUP_UNITS, m=1, guard=1, full_metal=1, vias=1),
     }
     return lambda: _draw_startup(units)
