@@ -13,10 +13,14 @@ XMN1b a ng e1 vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14 ad=7 as=7 pd=29 ps=29
 XMN1c a ng e1 vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14 ad=7 as=7 pd=29 ps=29
 XMN1d a ng e1 vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=14 ad=7 as=7 pd=29 ps=29
 
-* level shift onto Q3 at the density of Q1 and MN1, so MN1 sees the VDS of MN2
-* (its gate is a port of its own, ag, so a testbench can break the loop there)
-XMN3a pg ag e3 vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=20 ad=30 as=30 pd=121 ps=121
-XMN3b pg ag e3 vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=20 ad=30 as=30 pd=121 ps=121
+* level shift onto Q3 (its gate is a port of its own, ag, so a testbench can break the loop
+* there). Its match only moves node a and MN1's VDS, so it is small: at W/L 1 a unit its
+* gate-drain overlap and drain junction, which tie pg to node a and to ground at 100 kHz,
+* are an eighth of those of the former 60/20 units, and its lower gm (20 uS a unit at
+* 1.5 uA, ss, -40 C) lifts the PTAT phase margin; node a sits 40 mV higher and MC1 keeps
+* 0.46 V source to drain at ss, 3.0 V, -40 C
+XMN3a pg ag e3 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17
+XMN3b pg ag e3 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17
 
 * core mirror, series pairs at W/L 1 for gm/ID near 6 and 1600 um2 each
 XMP1t p1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
@@ -44,7 +48,7 @@ XMC4b iptat pcas p4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81
 * dominant pole on node a, sixteen 30 x 30 um MIM units to vss (29 pF at 2 fF/um2) over
 * the core: a capacitor to ground leaves MN3 a current source at frequency, so pg follows
 * vdd, where a Miller capacitor from a to pg made MN3 a diode and tied pg to ground.
-* Twelve units leave 54 deg at ff, -40 C. The kit's metal4-metal5 MIM leaves metal3 free
+* With MN3 at 8/8 the sixteen units leave 63.7 deg at ff, -40 C (extracted). The kit's metal4-metal5 MIM leaves metal3 free
 * under it for a sheet on vdd over the mirror, so the mirror gates couple to the supply and
 * not to ground; its metal4 bottom plate (c1) goes on vss.
 XCA1 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30

@@ -232,6 +232,28 @@ of two whole references and converged at ss_cold on a state with Vref at
 0.913 V, which a transient leaves. It now compares both at the end of a
 300 us power-up.
 
+Those pulls still conducted whenever their pin was strapped to the other
+rail: at code 7 the supply current was 41.5 uA at tt on the extracted leaves,
+over the specification's 40 uA, and the trim3 pull-up put a p+ drain on the
+pin in an n-well on vdd, so with vdd at 0 V and the pins at 1.8 V through
+1 kOhm 336 to 432 uA flowed from the pins into vdd, a latch-up trigger. The
+pulls are now gated by a power-up level that ``bgr_trim`` makes from the
+start-up's injector gate (port ``pup``, high while the core starts, under
+20 mV once it runs), so they conduct only during power-up and after a dip.
+After it, a keeper gated by the pin's own decoded level holds an open pin at
+code 8 and is off at either rail. A keeper alone has two stable states: an
+open pin that couples up through the input PMOS's gate during the supply
+ramp could latch the wrong code, which is why the strong pull comes from the
+start-up's state. trim3's pull-up and keeper are NMOS followers (vdd less a
+threshold), so no pin has a p+ diffusion. With every leaf extracted
+(``signoff sim signoff/abecurve.toml iq_pins pin_unpowered open_code --corner
+tt,ss_cold,ff_hot``): the supply current is the same at all sixteen
+strapped patterns, 35.66 uA at tt (29.22 uA at ss_cold, 46.89 uA at ff_hot,
+where the specification sets no limit); the four pins at 1.8 V with vdd at
+0 V draw at most 6.3e-5 uA; and open pins read code 8 at the end of a
+power-up from zero and after the dip, at both ramps and both temperature
+ends of the three corners.
+
 DC sweeps on the extracted arrays
 ---------------------------------
 
@@ -289,28 +311,57 @@ three corners (schematic):
    A slew sink of 8x holds every overshoot to 1.063 but takes 138 us at
    ss_cold, 125 C, 1 us ramp, because node a starts too low.
 
-The fourth circuit is the one in ``cells/bgr_startup.spice``. The injectors
-turn off at every corner and at the crossing of ``signoff/crossings.toml``,
-where the pull-downs now hold each gate against four bleeders
-(``pulldown_margin``). Row ``startup_overshoot`` (limit 1.10) is still missed
-by the slow ramps and stays in ``signoff/pending`` with its best figure. A
-sink that is limited at large currents, or enabled only once the injector
-gate has released, is the next step.
+The fourth circuit turned off its injectors at every corner and at the
+crossing of ``signoff/crossings.toml``, where the pull-downs hold each gate
+against four bleeders (``pulldown_margin``), but row ``startup_overshoot``
+(limit 1.10) stayed at 1.136 on the slow ramps.
 
-A supply dip to 1.5 V for 10 us after regulation is recovered in 12.4 to
-18.0 us at the three corners with every leaf extracted (row
-``dip_recovery``, bench ``dip``, the CI run behind README.md).
+With the dominant capacitor moved from a-to-pg to a-to-vss (see the supply
+rejection note below), a rising supply no longer pushes current into node a,
+and the slew sink had nothing left to cancel: it was taken out, with the
+senses shortened to the mirror's W/L (MSP 10/5, MSC 15/6) so that their gate
+area does not load pg and pgc. Node a's 29 pF to ground must then be charged
+by the node-a injector MIA until MN3 takes over. Its width against settling
+at ss_cold, -40 C, 1 us ramp and the worst overshoot (``signoff sim
+signoff/abecurve.toml startup``, extracted leaves): W = 2 um, 180 us; 8 um,
+87 us; 12 um, 62 us; 16 um, overshoot 1.0745 at ff, -40 C; 32 um, 1.82. It
+is 12 um.
 
-Settling stays inside the specification's 100 us at every corner, ramp and
-temperature end. The design target of half of it, 50 us, which leaves room
-for extraction and mismatch, is missed at ss_cold, -40 C, 1 us ramp: 55.0 us
-on the extracted leaves, and 61.3 us for the slowest of 20 mismatch samples
-(row ``startup_samples``).
+Each device that stays has a row that shows its job: the injectors MIP, MIB
+and MIC and the node-a injector MIQ/MQ/MIA start the loops (``startup``,
+``startup_samples``; with MIP's drain on pgc Vref overshoots, see the
+planted fault below), the senses and pull-downs turn the injectors off
+(``injector_off``, ``injector_gate``, ``pulldown_margin``) and the bleeder
+string and hysteresis set where they release and re-engage (``dip_recovery``,
+``pulldown_margin``). The leaf is 38 462 um2 (``signoff run
+signoff/bgr_startup.toml``), down from 41 171 um2; most of it is the
+28-unit bleeder string.
 
-The planted fault that wires the PTAT injector to pgc is no longer caught,
-because the pcas and node-a injectors start the PTAT loop on their own. It
-stays in ``signoff/abecurve.toml`` as a listed miss, and a second fault (R1
-typed as 17 units in ``tools/gen_res.py``) is caught by ``vref_corners``.
+With MN3 at 8/8 and every leaf extracted (``signoff sim
+signoff/abecurve.toml startup dip --corner tt,ss_cold,ff_hot``): settling
+3.3 to 61.7 us (ss_cold, -40 C, 1 us ramp the slowest), overshoot at most
+1.0022 (ff_hot, -40 C, 1 us ramp), dip recovery 11.0 to 31.9 us, and over 20
+fixed-seed mismatch samples at each of the three corners (1 us ramp, -40 C)
+at most 69.8 us (ss_cold). The schematic gives at most 59.3 us and 1.0028.
+
+The planted start-up fault
+--------------------------
+
+``tests/faults/startup_injector_on_pgc.patch`` wires the PTAT injector MIP's
+drain to pgc, as a copied CTAT line would be. The start-up is drawn, so the
+patch changes both the schematic and its row in the layout script's
+``STARTUP_ROWS``; LVS of the patched leaf still matches, and the fault's
+build step redraws it, so the extracted start-up carries the slip. The
+pcas and node-a injectors still start the PTAT loop, pgc gets a second
+injector, and Vref overshoots (which loop carries the overshoot was not
+traced): on the schematic (``signoff sim ... op startup
+dip pulldown --schematic --samples 0`` at the three corners) row
+``startup_overshoot`` reads 1.168 to 1.826 at all twelve ramp and
+temperature points, while ``startup``, ``dip_recovery``, ``injector_off``,
+``injector_gate``, ``pulldown_margin`` and ``vref_corners`` stay met (the
+clean schematic gives at most 1.0028). The fault's row is
+``startup_overshoot``; with the patched leaf redrawn and extracted (its LVS
+matches) the row reads 1.184 to 1.836.
 
 Crossings
 ---------
@@ -470,17 +521,92 @@ excess was not traced further. The specification's 8 mV row is met, and the
 plan's 5 mV aim is met on the schematic only, where 100 samples gave
 3.99 mV.
 
-Supply rejection above 100 Hz
------------------------------
+Supply rejection over frequency
+-------------------------------
 
-Row ``psrr_dc`` holds the rejection at 1 Hz, where it is -75 to -87 dB. The
-psrr bench now sweeps to 10 MHz (``doc/img/psrr.png``): the gain from the
-supply to vref rises at 20 dB a decade, crosses -45 dB near 200 Hz and peaks
-at +8 to +9 dB near 90 kHz at all three corners, before the 5 pF load rolls
-it off. The likely path, which no run has confirmed, is that above the PTAT
-loop's bandwidth the Miller capacitor holds pg to node a and not to vdd, so
-supply ripple appears across every PMOS mirror's gate and source and its
-current reaches the string. No row of the
-specification covers supply rejection above DC, so the circuit is unchanged;
-a user who feeds an LDO from vref should filter the supply or vref above
-100 Hz. The datasheet shows the curve.
+Row ``psrr_dc`` held -75 to -87 dB at 1 Hz, but with a Miller capacitor from
+node a to pg the gain from the supply to vref rose at 20 dB a decade and
+reached +8.5 dB at 100 kHz (schematic, tt): above the PTAT loop's bandwidth
+the capacitor makes MN3 a diode, which ties pg to ground through 1/gm3, so
+the mirrors' gate-source voltages carry the ripple (v(pg) - v(vdd) was 1.1%,
+11% and 103% of the ripple at 1 kHz, 10 kHz and 100 kHz). pgc followed vdd
+to 0.01% at 1 kHz, so the CTAT mirror was not the path. Rows ``psrr_10k``,
+``psrr_100k`` and ``psrr_peak`` (bench ``psrr_ac``: the whole reference, no
+filter capacitor, trim3 strapped to the supply pin through 1 kOhm so that it
+carries the ripple) now hold it at every corner, and the same bench runs on
+the flat extraction of the top cell in ``signoff/abecurve_top.toml``.
+
+The dominant pole moved to node a, with a capacitor to ground: MN3 then stays
+a current source at frequency, and pg sits on MP3's diode (about 31 kOhm)
+with its mirror gates' capacitance to the supply, so it follows vdd except for
+the current that capacitance to nodes that do not follow vdd pushes into it.
+Trials, each with ``signoff sim signoff/abecurve.toml stab_ptat psrr_ac``:
+
+#. The capacitor from pg into MC1's source p1c (a cascode-split Miller path):
+   the loop was unstable (the Tian probe gave -123 and -254 degrees).
+#. Node a to vss with 8, 16 and 24 MIM units in the first trials: 23 to 25,
+   41 to 44 and 52 to 55 degrees. The circuit that followed, with 16 units
+   and MP3 at 20/5, gave 58.4 to 65.9 degrees (extracted leaves).
+#. The kit's metal3-metal4 MIM over the core with a vss sheet under it cost
+   about 6 dB of ``psrr_100k``: 0.2 pF of pg wiring to that sheet, which is
+   a path to ground. The capacitor is now the metal4-metal5 MIM, with a
+   metal3 sheet on vdd under it over the mirror.
+#. That circuit, extracted, gave ``psrr_100k`` of -30.49, -29.94 and -30.15
+   dB at tt, ss_cold and ff_hot, a miss at ss_cold. On the extracted ss_cold
+   deck, probe runs outside CI that add elements to the top cell (one thread
+   each) showed: with pg held to vdd by 1 uF the gain at 100 kHz is -41.4 dB,
+   and with pgc, pcas or ncas held instead it moves by less than 0.25 dB, so
+   pg is the path still; the schematic gives -33.7 dB and the extraction
+   without the PTAT leaf's wiring -33.2 dB. A real capacitor from pg to vdd
+   pushes pg's pole down: 20 and 40 pF gave -32.0 and -35.7 dB but 45.4 and
+   37.8 degrees at ff_hot, -40 C. On the deck without wiring, taking 40 fF
+   off pg to node a gave 3.4 dB and 60 fF off pg to ground 2.4 dB: MN3's
+   gate-drain overlap and drain junction, two units of 60/20.
+#. MN3 at two units of 8/8: its match only sets node a and MN1's VDS, Vref
+   moved by under 0.1 mV, and MC1 keeps 0.46 V at ss, 3.0 V, -40 C. On the
+   old wiring it gave -33.4 dB (12/8 gave -32.8 dB, 6/2 -32.1 dB), and its
+   lower gm raised the margin at ff_hot to 63.8 and 66.7 degrees.
+
+The fifth is the circuit in ``cells/bgr_ptat.spice``, redrawn with MN3 above
+node a's cascode-row track (and with the core's wiring changes of the top-level
+list below). With every leaf extracted (``signoff sim signoff/abecurve.toml
+psrr_ac stab_ptat psrr ... --corner tt,ss_cold,ff_hot``): ``psrr_100k``
+-35.50, -35.32 and -34.80 dB at tt, ss_cold and ff_hot, ``psrr_10k`` -54.2,
+-53.1 and -53.0 dB, ``psrr_peak`` -33.9, -33.9 and -33.4 dB (near 200 kHz),
+and ``pm_ptat`` 66.2/68.8, 68.4/70.8 and 63.7/66.7 degrees at -40/125 C,
+with unity gain at 38 to 69 kHz; ``signoff/crossings.toml`` gives 68.3 and
+66.7 degrees at its two pm_ptat crossings. The loop's gain break is that of
+bench ``stab_ptat`` (Tian's probe between node a and MN3's gate): a single
+dominant pole at node a, and pg's pole (MP3's 1/gm, about 31 kOhm at
+ss_cold, against some 12 pF of mirror gate: near 400 kHz by a hand estimate)
+above the crossover. The reference paper reports -72 dB at 10 Hz and
+-50 dB at 100 kHz for its core without a filter capacitor; row ``psrr_dc``
+gives -75 to -91 dB here, and at 100 kHz this core is about 15 dB short of
+the paper. Probe runs on the new ss_cold extraction put the rest on pg still
+(held to vdd: -41.4 dB) and on node a (held to ground: -37.2 dB), whose
+ripple MN3 carries into pg.
+
+On the flat extraction of the whole drawn top cell (``signoff run
+signoff/abecurve_top.toml``, bench ``psrr_ac``) the same leaves first gave
+-28.2 to -28.4 dB at 100 kHz: the top cell's channel tracks couple the nets
+that follow the supply (vdd, pg, pgc, pcas) into the output string and pg to
+ground. A first-order ranking of every extracted capacitor by its share of
+vref's ripple at 100 kHz (one AC run with the supply ripple and one with a
+unit current into each net, on the ss_cold deck, outside CI) put 7.3 mV of
+the 27.3 mV on the 86 fF from pg to vss, then pg to tap14, iptat to vdd and
+node a to vdd. Changes, each followed by the top run (three corners):
+
+#. bgr_exp moved beside the core, so that pg spans four leaves: -27.7 to
+   -27.9 dB (pg's neighbours in the channel got worse).
+#. In each channel the supply-following tracks first, then vss, then the
+   rest: -29.9 to -30.2 dB; with a 4 um gap before vss and the rest, and
+   the bridges ordered the same way: -31.1 to -31.4 dB.
+#. A metal2 sheet on vdd under the supply-following tracks: -31.3 to
+   -31.6 dB. vdd as the last track before the gap, iptat's line in the
+   core's channel beside vss and not vdd, and the core's vdd sheet 3 um
+   from node a's line: -31.4 to -31.7 dB.
+#. pg dropped into the lower channel from every leaf, so that it needs no
+   upper track and no bridge: -32.2 to -32.5 dB.
+#. The core's mirror well extended under the pg track above the cascode row
+   and under the channel's pg and pcas lines (the core's pg-to-vss wiring
+   from 37.7 to 27.9 fF): -32.4 to -32.7 dB, the figure of the top rows.

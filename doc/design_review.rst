@@ -180,7 +180,8 @@ extracted layout, unless the table says otherwise.
        of well diode on node a, coupled the substrate into it, and changed
        with the supply.
      - serious
-     - Eight kit MIM units (14.6 pF) with the bottom plate on pg.
+     - Kit MIM units, first eight (14.6 pF) from pg to node a, now sixteen
+       (29 pF) from node a to vss (finding S12).
      - Row ``pm_ptat`` (every corner, both temperature ends), rows
        ``pm_ptat_ss_high_v`` and ``pm_ptat_ff_low_v`` of
        ``signoff/crossings.toml``.
@@ -197,8 +198,9 @@ extracted layout, unless the table says otherwise.
      - Review of the first circuit: an open trim pin half-turns both sides
        of a tree level, and a high below about 2.4 V leaves vref floating.
      - serious
-     - Long pulls to code 8 and a low-threshold input stage with a
-       full-swing buffer on every pin.
+     - Pulls to code 8 and a low-threshold input stage with a full-swing
+       buffer on every pin; the pulls now act only during power-up and
+       keepers hold open pins after it (findings S14 and S15).
      - Rows ``trim_open`` and ``trim_low_high`` (every corner).
    * - S9
      - Review of the first circuit: 13 to 17 uA of PNP collector current
@@ -232,3 +234,63 @@ extracted layout, unless the table says otherwise.
        after a 1 us ramp, is part of row ``startup``.
      - Rows ``startup``, ``startup_samples``, ``dip_recovery``,
        ``injector_off``, ``injector_gate`` and ``pulldown_margin``.
+   * - S12
+     - Review of the drawn reference: the supply-to-vref gain was -49.8 dB at
+       100 Hz and +8.5 dB at 100 kHz (schematic, tt), because the Miller
+       capacitor from node a to pg made MN3 a diode at frequency and tied pg
+       to ground; v(pg) - v(vdd) was 103% of the ripple at 100 kHz.
+     - serious
+     - The dominant capacitor goes from node a to vss (16 MIM units, a
+       metal3 sheet on vdd under them over the mirror), and MN3 is two 8/8
+       units, whose small overlap and drain junction no longer tie pg to
+       node a and ground; the top cell's channels keep the supply-following
+       tracks apart from the rest. Extracted leaves: -34.8 to -35.5 dB at
+       100 kHz and 63.7 to 70.8 degrees; flat top extraction: -32.4 to
+       -32.7 dB (design notes, supply rejection over frequency).
+     - Rows ``psrr_10k``, ``psrr_100k`` and ``psrr_peak`` (bench
+       ``psrr_ac``, every corner) in ``signoff/abecurve.toml`` and on the
+       flat top extraction in ``signoff/abecurve_top.toml``; ``pm_ptat``.
+   * - S13
+     - Review of the drawn reference: Vref peaked at 1.136 times its final
+       value (ss_cold, 125 C, 100 us ramp), because the Miller capacitor
+       pushed current into node a while vdd rose.
+     - serious
+     - With node a's capacitor to ground nothing couples the supply slew
+       into node a; the supply-slew sink was taken out and a node-a
+       injector (MIA, 12 um) charges the capacitor. Extracted: at most
+       1.0022, settling at most 61.7 us.
+     - Rows ``startup_overshoot`` (every corner, both ramps, both
+       temperature ends), ``startup``, ``startup_samples`` and
+       ``dip_recovery``.
+   * - S14
+     - Review of the drawn reference: the pulls on trim2 to trim0 (gate at
+       vdd) and on trim3 conducted whenever their pin sat at the other rail;
+       at code 7 with strapped pins the supply current was 41.5 uA at tt
+       against the specification's 40 uA, and row ``iq`` ran at code 8 only.
+     - serious
+     - The pulls are gated by a power-up level from the start-up's injector
+       gate, so they conduct only while the core starts; afterwards a keeper
+       gated by the pin's own decoded level holds an open pin and is off at
+       either rail.
+     - Rows ``iq_pins`` (worst of the sixteen patterns, tt) and
+       ``open_code`` (open pins after a power-up from zero and after the
+       dip, both ramps, both temperature ends).
+   * - S15
+     - Review of the drawn reference: the trim3 pull-up put a p+ drain on
+       the pin in an n-well on vdd; with vdd at 0 V and the pins at 1.8 V
+       through 1 kOhm, 336 to 432 uA flowed from the pins into vdd.
+     - serious
+     - No p+ diffusion on any pin: trim3's pull-up and keeper are NMOS
+       followers, and the input stages see the pin on gates only.
+     - Row ``pin_unpowered`` (every corner; the bench also prints the
+       current at 3.6 V).
+   * - S16
+     - Review of the drawn reference: the planted start-up fault patched the
+       schematic of ``bgr_startup``, which the runs no longer simulate once
+       the leaf is drawn, so it reached no simulation.
+     - serious
+     - The patch plants the slip in the schematic and in the layout script's
+       row of the start-up alike, and the fault's build step redraws the
+       leaf, so the extracted start-up carries it.
+     - ``[[fault]]`` of ``signoff/abecurve.toml``: row
+       ``startup_overshoot`` (1.168 to 1.826 with the slip, schematic).

@@ -1438,7 +1438,14 @@ def _draw_trim(units):
 # ---------------------------------------------------------------------------------------------
 # Top cell (abecurve): the leaves in one row between two wiring channels
 
-TOP_ORDER = ["bgr_startup", "bgr_bias", "bgr_ptat", "bgr_pnp", "bgr_res", "bgr_trim", "bgr_vgs", "bgr_ctat", "bgr_exp"]
+# bgr_exp sits beside the core so that pg, the PTAT mirror's gate line, which it shares with
+# the start-up, the bias lines and the IE mirror, spans four leaves and not the whole row:
+# pg's track couples to ground and to its neighbours, which holds pg back from the supply
+# nets that follow the supply at frequency: the mirror gates and the PMOS cascode bias; in the
+# channels they keep SHIELD_GAP from every other track
+SUPPLY_NETS = ("vdd", "pg", "pgc", "pcas")
+SHIELD_GAP = 4.0
+TOP_ORDER = ["bgr_startup", "bgr_bias", "bgr_ptat", "bgr_exp", "bgr_pnp", "bgr_res", "bgr_trim", "bgr_vgs", "bgr_ctat"]
 TOP_GAP = 6.0
 TRACK = 1.0
 # a drop is a metal4 line from a port straight down or up into a channel
@@ -1551,7 +1558,10 @@ def _draw_top(folder):
             for vx, vy in points:
                 if any(near(shapes.get(upper, []), vx, vy, 0.6) for upper in ABOVE[layer][:-1]):
                     continue
-                for direction in sorted(("down", "up"), key=lambda d: abs(vy - (bottom if d == "down" else top))):
+                # a port drops into its nearer channel; pg drops down wherever it can, so that
+                # it needs no track in the upper channel and no bridge
+                for direction in sorted(("down", "up"), key=lambda d: (net == "pg" and d == "up",
+                                                                        abs(vy - (bottom if d == "down" else top)))):
                     end_y = bottom if direction == "down" else top
                     low, high = min(vy, end_y), max(vy, end_y)
                     if any(r.x1 - DROP_CLEAR < vx < r.x2 + DROP_CLEAR and r.y1 < high and low < r.y2
@@ -1590,13 +1600,27 @@ def _draw_top(folder):
     for net, vx, _, _, direction, _ in drops:
         channels[direction].setdefault(net, [])
         channels[direction][net].append(vx)
+    # In each channel the nets that follow the supply come first, then a gap, vss where the
+    # channel has it, and the rest, the output string among them, so that little supply
+    # ripple couples into the string; the bridges are ordered the same way.
+    def side(net):
+        return 0 if net in SUPPLY_NETS else 1 if net == "vss" else 2
+
+    # vdd itself is the supply group's last track, next to the gap
+    def order(net, x):
+        return (side(net), net == "vdd", x)
+
+    def place(index, net):
+        return index * TRACK + (SHIELD_GAP if side(net) else 0.0)
+
     track_y = {}
     for direction, nets in channels.items():
-        for index, net in enumerate(sorted(nets, key=lambda n: min(nets[n]))):
-            track_y[direction, net] = bottom - index * TRACK if direction == "down" else top + index * TRACK
+        for index, net in enumerate(sorted(nets, key=lambda n: order(n, min(nets[n])))):
+            track_y[direction, net] = bottom - place(index, net) if direction == "down" else top + place(index, net)
     left = min(box.x1 for box, _, _ in leaves.values()) - 3.0
     both = [net for net in channels["down"] if net in channels["up"]]
-    bridge_x = {net: left - index * TRACK for index, net in enumerate(sorted(both))}
+    bridge_x = {net: left - place(index, net) for index, net in enumerate(sorted(both, key=lambda n: order(n, n)))}
+    pin_x = left - len(both) * TRACK - SHIELD_GAP - 1.0
     for net, bx in bridge_x.items():
         channels["down"][net].append(bx)
         channels["up"][net].append(bx)
@@ -1607,11 +1631,27 @@ def _draw_top(folder):
         cell.paint("metal4", bx - 0.25, track_y["up", net] - 0.25, bx + 0.25, track_y["up", net] + 0.25)
 
     # top pins with no drop in a channel still get a track start
+    spans = {}
     for direction, nets in channels.items():
         for net, xs in nets.items():
-            start = min(xs + [left - len(both) * TRACK - 1.0]) if net in pins else min(xs)
+            start = min(xs + [pin_x]) if net in pins else min(xs)
             stop = max(max(xs), start + 1.0)
             cell.wire("metal3", start, track_y[direction, net], stop, track_y[direction, net])
+            spans[direction, net] = (start, stop)
+
+    # a metal2 sheet on vdd under each channel's supply-following tracks, so that their
+    # capacitance goes to the supply they follow and not to the substrate
+    for direction, nets in channels.items():
+        group = [net for net in nets if side(net) == 0]
+        if "vdd" not in group:
+            raise ValueError(f"abecurve: the {direction} channel has supply-following tracks but no vdd")
+        ys = [track_y[direction, net] for net in group]
+        x1 = min(spans[direction, net][0] for net in group)
+        x2 = max(spans[direction, net][1] for net in group)
+        cell.paint("metal2", x1, min(ys) - 0.7, x2, max(ys) + 0.7)
+        start, stop = spans[direction, "vdd"]
+        for k in range(int((stop - start) // 40.0) + 1):
+            cell.via("via2", min(start + 0.5 + 40.0 * k, stop - 0.5), track_y[direction, "vdd"])
 
     # stacked and landing vias get 0.5 um pads to meet the metals' minimum area
     def pad(layers, x, y):
@@ -1627,7 +1667,6 @@ def _draw_top(folder):
         pad(["metal4"], vx, track_y[direction, net])
 
     # pins on the left ends of their tracks
-    pin_x = left - len(both) * TRACK - 1.0
     for net in pins:
         direction = "down" if net in channels["down"] else "up"
         if net not in channels[direction]:
@@ -1649,7 +1688,7 @@ def draw_ptat(lib):
     metal = dict(nf=1, full_metal=1, viagb=100, viagt=0)
     units = {
         "pair": lib.device(NFET, w=14, l=14, **metal),
-        "shift": lib.device(NFET, w=60, l=20, **metal),
+        "shift": lib.device(NFET, w=8, l=8, **metal),
         "mirror": lib.device(PFET, w=40, l=20, **metal),
         "diode": lib.device(PFET, w=20, l=5, **metal),
         "cascode": lib.device(PFET, w=40, l=4, **metal),
@@ -1667,24 +1706,32 @@ def _draw_ptat(units):
         tap(cell, x, y)
         cell.via("via2", x, y)
 
-    # pair row at the bottom, cascode row and MN3 above it, mirror rows on top
+    # pair row at the bottom, cascode row and MN3 above it, mirror rows on top; MN3's drains
+    # reach up to a pg track above the cascode row
     y_pair = 4.0
     y_band = y_pair + pair.height + 5.0
-    y_lower = y_band + shift.height + 4.0
+    y_pg = y_band + max(cascode.height, 16.0 + shift.height) + 6.0
+    y_lower = y_pg + 6.0
     y_upper = y_lower + mirror.height + ROW_GAP
     pairs = place_row(cell, [pair] * len(PAIR_ORDER), 0, y_pair)
     cascodes = place_row(cell, [cascode] * len(CASCODE_ROW), 0, y_band)
-    shifts = place_row(cell, [shift, shift], cascodes[-1].box.x2 + 4.0, y_band)
+    # MN3 sits above node a's cascode-row track, which runs on past it to a's line
+    y_shift = y_band + 16.0
+    shifts = place_row(cell, [shift, shift], cascodes[-1].box.x2 + 4.0, y_shift)
     # MP3 keeps a mirror unit's slot, so the columns stay on one pitch
     slots = [k * (mirror.width + ROW_GAP) for k in range(len(MIRROR_ORDER))]
     lower = [cell.place(device, x, y_lower) for device, x in zip(mirror_units, slots)]
     upper = [cell.place(device, x, y_upper) for device, x in zip(mirror_units, slots)]
-    cell.paint("nwell", -0.6, y_lower - 0.6, upper[-1].box.x2 + 0.6, y_upper + mirror.height + 0.6)
+    # the mirror rows' well reaches down under the pg track above the cascode row and left under
+    # the pg and pcas lines of the channel, so that they couple to the supply and not to the
+    # substrate
+    cell.paint("nwell", -14.5, y_pg - 1.5, upper[-1].box.x2 + 0.6, y_upper + mirror.height + 0.6)
 
     # left channel: inner nets at 1 um, lines that reach the bottom edge at 2 um
     inner = ["p1", "p2", "p3", "p4", "p1c", "p2c", "p3c", "p4c", "ng"]
     lines = {net: -1.5 - k for k, net in enumerate(inner)}
-    for k, net in enumerate(["pg", "pcas", "iptat", "vdd", "vss"]):
+    # iptat, which feeds the output string, keeps vss between it and the supply's lines
+    for k, net in enumerate(["pg", "pcas", "vdd", "vss", "iptat"]):
         lines[net] = -11.5 - 2.0 * k
     joins = {net: [] for net in lines}
     x_a = upper[-1].box.x2 - 16.0
@@ -1743,24 +1790,28 @@ def _draw_ptat(units):
     stack(lines["vdd"], y_guard)
     joins["vdd"].append(y_guard)
 
-    # MN3: drains on pg above the cascode row, sources on e3, gates on ag along the bottom pads
-    y_e3, y_pg = y_band + 30.0, y_band + cascode.height + 6.0
+    # MN3: sources on e3 low on the stripes, drains up to the pg track above the cascode row,
+    # gates on ag along the bottom pads
+    stripe = shifts[0].stripes()[0]
+    y_e3, y_drain = stripe.y1 + 0.3 * (stripe.y2 - stripe.y1), stripe.y1 + 0.7 * (stripe.y2 - stripe.y1)
     track("pg", y_pg, shifts[-1].box.x2)
     cell.wire("metal2", shifts[0].box.x1, y_e3, shifts[-1].box.x2, y_e3)
     for inst in shifts:
         left, right = inst.stripes()
         tap(cell, left.cx, y_e3)
-        tap(cell, right.cx, y_pg)
+        tap(cell, right.cx, y_drain)
+        cell.wire("metal2", right.cx, y_drain, right.cx, y_pg)
     ag_pads = [gate_pad(inst, "bottom") for inst in shifts]
     for pad in ag_pads:
         tap(cell, pad.cx, pad.cy)
     y_ag = ag_pads[0].cy
     cell.wire("metal2", ag_pads[0].cx, y_ag, ag_pads[-1].cx, y_ag)
     y_guard = join_guards(cell, shifts)
+    # the guard ring down to the vss track on metal1, under node a's metal2 track
     x_sink = shifts[0].box.x1 + 1.0
-    tap(cell, x_sink, y_guard)
     y_vss = y_band - 2.0
-    cell.wire("metal2", x_sink, y_guard, x_sink, y_vss)
+    cell.wire("metal1", x_sink, y_guard, x_sink, y_vss)
+    tap(cell, x_sink, y_vss)
     track("vss", y_vss, x_sink)
     x_e3, x_ag = shifts[0].box.cx, shifts[1].box.cx
     cell.via("via2", x_e3, y_e3)
@@ -1809,14 +1860,15 @@ def _draw_ptat(units):
     probe = Instance(mim, 0, 0)
     plates = merge(probe.metal4)
     span = Rect(min(r.x1 for r in plates), min(r.y1 for r in plates), max(r.x2 for r in plates), max(r.y2 for r in plates))
-    capacitor = cell.place(mim, 2.0 - span.x1, y_e3 + 3.5 - span.y1)
+    capacitor = cell.place(mim, 2.0 - span.x1, y_band + 33.5 - span.y1)
     plates = merge(capacitor.metal4)
     sheet = Rect(min(r.x1 for r in plates), min(r.y1 for r in plates), max(r.x2 for r in plates), max(r.y2 for r in plates))
     cell.paint("metal4", sheet.x1, sheet.y1, sheet.x2, sheet.y2)
-    # the vdd sheet stops short of node a's line, over the right dummy column
+    # the vdd sheet stops 3 um short of node a's line, over the right dummy column, so that
+    # little of the supply couples into node a
     if x_a < sheet.x1 + 100.0:
         raise ValueError(f"bgr_ptat: node a's line at {x_a} would cut the vdd sheet {sheet}")
-    cell.paint("metal3", sheet.x1, sheet.y1, min(sheet.x2, x_a - 0.9), sheet.y2)
+    cell.paint("metal3", sheet.x1, sheet.y1, min(sheet.x2, x_a - 3.0), sheet.y2)
     top_of_rows = max(max(joins[net]) for net in joins if joins[net])
     if sheet.y2 - 1.0 < top_of_rows + 1.0:
         raise ValueError("bgr_ptat: the sheets' straps would cross the channel's spines")

@@ -20,9 +20,10 @@ PLOTS = [
     ("line.png", "Vref against supply",
      "Vref change at mid code over the 3.0 to 3.6 V range of the supply source, from the line bench."),
     ("psrr.png", "Supply rejection against frequency",
-     "Gain from the supply source to vref with the 5 pF load and no filter capacitor, from the psrr bench. Row psrr_dc reads it at 1 Hz. "
-     "No row covers rejection above DC: the gain crosses -45 dB in the low hundreds of hertz and peaks above 0 dB near 100 kHz, "
-     "so a load that needs a quiet reference there should filter the supply or vref."),
+     "Gain from the supply source to vref with the 5 pF load, no filter capacitor and trim3 strapped to the supply, from the psrr_ac bench "
+     "on the leaves as configured. Rows psrr_10k, psrr_100k and psrr_peak read it at 10 kHz, at 100 kHz and at its largest, and row psrr_dc "
+     "reads the psrr bench at 1 Hz; the same rows on the flat extraction of the whole drawn reference are in signoff/abecurve_top.toml. "
+     "The dots are the reference paper's figures for the same core without a filter capacitor (-72 dB at 10 Hz, -50 dB at 100 kHz)."),
     ("noise.png", "Output noise",
      "Output noise density at mid code from .noise, from the noise bench. The dashed line is the stretch row's 500 nV/rtHz at 1 kHz."),
     ("model.png", "Error-budget model against the transistors",
@@ -40,13 +41,15 @@ PINS = [
     "| vdd | supply | 3.0 to 3.6 V |",
     "| vss | ground | substrate and PNP collectors |",
     "| vref | output | reference, unbuffered, 5 pF load; its output impedance is in rows zout_code0, zout_code8 and zout_code15 |",
-    "| trim3 ... trim0 | input | static TC trim code; a high is 1.8 V up to vdd, a low is 0 V; open pins give code 8 (1000) |",
+    "| trim3 ... trim0 | input | static TC trim code; a high is 1.8 V up to vdd, a low is 0 V; open pins give code 8 (1000); no pin draws current at either rail, and no pin has a p+ diffusion, so a pin may sit at up to 3.6 V while vdd is 0 V |",
 ]
 
 NOTES = [
-    "The trim pins have weak pulls (trim3 up, trim2 to trim0 down), so undriven pins give code 8 (row trim_open). "
-    "A 1.8 V high gives the same code as a high at vdd (row trim_low_high) and draws 0.17 to 0.50 uA per pin from vdd at the three corners (figure input_ua_1v8 of bench trim_levels); "
-    "pins driven to the rails draw no current.",
+    "The trim pins are pulled to code 8 (trim3 up, trim2 to trim0 down) only while the core starts, from the start-up's state, "
+    "and keepers gated by each pin's decoded level hold open pins afterwards, so undriven pins give code 8 after a power-up and after a supply dip "
+    "(rows trim_open and open_code). Strapped to the supply and ground, the pins draw no current at any of the sixteen patterns (row iq_pins), "
+    "and with vdd at 0 V the four pins at 1.8 V draw under 1 uA (row pin_unpowered). "
+    "A 1.8 V high gives the same code as a high at vdd (row trim_low_high) and draws a fraction of a microampere per pin from vdd (figure input_ua_1v8 of bench trim_levels).",
     "The kit's combined models, which every run loads, draw an IS and a BF spread for each pnp_05v5 unit, "
     "so the sigma rows include the PNPs. The runs tie the XTI spread to the IS spread and leave out the larger XTI spread "
     "that the commented-out statements of the device's own model file state; the model adds it (section Error-budget model).",
@@ -356,6 +359,49 @@ def row_table(rows, corners, values, statuses):
     return lines
 
 
+README_BEGIN = "<!-- results table: written by tools/datasheet.py --readme from the run named above -->"
+README_END = "<!-- end of results table -->"
+
+
+def readme_table(rows, corners, values, statuses, pending):
+    """README's results table: each row's worst figure at each corner, blank where it is not judged."""
+    names = [corner["name"] for corner in corners]
+    lines = ["| Row | Limit | " + " | ".join(names) + " | Status |", "|" + "---|" * (len(names) + 3)]
+    for row in rows:
+        found = values.get(row["name"], [])
+        figures = []
+        for corner in names:
+            at_corner = [value for where, value, _ in found if corner_of(where, names) == corner]
+            figures.append(number(worst(at_corner, row)) if at_corner else "")
+        status = status_text(row, statuses) if found else "not measured"
+        if row.get("stretch"):
+            status += " (stretch)"
+        if row["name"] in pending:
+            status += ", pending"
+        unit = f" ({row['unit']})" if row.get("unit") else ""
+        lines.append(f"| {row['name']}: {row.get('about', '')}{unit} | {limit_text(row)} | " + " | ".join(figures) + f" | {status} |")
+    return lines
+
+
+def write_readme(args):
+    """Replace the results table of README between its markers."""
+    name, corners, rows = load_config(args.config)
+    build = args.build or os.path.join("build", "signoff", name)
+    values = read_values(os.path.join(build, "spec", "values.csv"))
+    statuses = read_statuses(os.path.join(build, "spec", "table.md"))
+    pending = read_pending(args.pending, name)
+    with open(args.readme) as handle:
+        text = handle.read()
+    if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
+        raise DatasheetError(f"{args.readme}: needs one line {README_BEGIN!r} and one {README_END!r}")
+    head, rest = text.split(README_BEGIN)
+    _, tail = rest.split(README_END)
+    table = "\n".join(readme_table(rows, corners, values, statuses, pending))
+    with open(args.readme, "w") as handle:
+        handle.write(f"{head}{README_BEGIN}\n\n{table}\n\n{README_END}{tail}")
+    print(f"wrote the results table of {args.readme}: {len(rows)} rows from {build}")
+
+
 def write_datasheet(args):
     name, corners, rows = load_config(args.config)
     if not corners:
@@ -467,10 +513,13 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/datasheet.md", help="datasheet to write (default %(default)s)")
     parser.add_argument("--areas", help="report.json of the top cell's run, for each cell's area")
     parser.add_argument("--run", help="words that name the run, for the header (default: the configuration and its folder)")
+    parser.add_argument("--readme", help="also rewrite the results table of this README between its markers")
     args = parser.parse_args(argv)
 
     try:
         write_datasheet(args)
+        if args.readme:
+            write_readme(args)
     except (DatasheetError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

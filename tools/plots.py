@@ -55,7 +55,7 @@ def bench_path(build, bench, corner, name):
 def expected_files(build):
     paths = [os.path.join(build, "spec", "values.csv")]
     paths += [bench_path(build, bench, corner, name) for corner in TC_CORNERS
-              for bench, name in (("line", "line.dat"), ("psrr", "psrr.dat"), ("noise", "noise.dat"), ("model", "model.json"))]
+              for bench, name in (("line", "line.dat"), ("psrr_ac", "psrr_ac.dat"), ("noise", "noise.dat"), ("model", "model.json"))]
     paths += [tc_path(build, corner, code, suffix) for corner in TC_CORNERS for code in range(CODES) for suffix in ("", "_cold")]
     paths += [startup_path(build, corner, ramp, temp) for corner in STARTUP_CORNERS for ramp in RAMPS for temp in STARTUP_TEMPS]
     return paths
@@ -257,15 +257,35 @@ def plot_line(build, label, out):
                  "Vref change from 3.0 V (uV)", curves)
 
 
+# the reference paper's supply rejection for the same core without a filter capacitor
+# (its section III): -72 dB at 10 Hz and -50 dB at 100 kHz
+PAPER_PSRR = ((10.0, -72.0), (1e5, -50.0))
+# the project's rows psrr_10k and psrr_100k
+PSRR_ROWS = ((1e4, -40.0), (1e5, -30.0))
+
+
 def plot_psrr(build, label, out):
-    curves = {}
-    for corner in TC_CORNERS:
-        freq, vref = read_curve(bench_path(build, "psrr", corner, "psrr.dat"), "v(vref)")
-        gain = 20 * np.log10(np.abs(vref))
-        curves[corner] = (np.real(freq), gain, f"{corner}, {gain[0]:.1f} dB at {np.real(freq)[0]:g} Hz")
-        print(f"{corner}: supply gain {gain[0]:.1f} dB at {np.real(freq)[0]:g} Hz, {gain.max():.1f} dB at worst")
-    plot_corners(out, "psrr.png", "Supply to vref gain, 5 pF load, no filter capacitor", label, "frequency (Hz)",
-                 "gain (dB)", curves, log_x=True, limit=(-45, "DC limit, -45 dB"))
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    figure.suptitle(f"Supply to vref gain, 5 pF load, no filter capacitor, trim3 strapped high\n{label}", fontsize=10)
+    for index, corner in enumerate(TC_CORNERS):
+        freq, vref = read_curve(bench_path(build, "psrr_ac", corner, "psrr_ac.dat"), "v(vref)")
+        freq, gain = np.real(freq), 20 * np.log10(np.abs(vref))
+        at_100k = float(np.interp(5.0, np.log10(freq), gain))
+        axes.plot(freq, gain, color=f"C{index}", linewidth=1.5,
+                  label=f"{corner}, {at_100k:.1f} dB at 100 kHz, {gain.max():.1f} dB at worst")
+        print(f"{corner}: supply gain {gain[0]:.1f} dB at {freq[0]:g} Hz, {at_100k:.1f} dB at 100 kHz, {gain.max():.1f} dB at worst")
+    axes.plot(*zip(*PAPER_PSRR), linestyle="none", marker="o", color="0.2", label="reference paper, same core")
+    axes.plot(*zip(*PSRR_ROWS), linestyle="none", marker="v", color="C3", label="rows psrr_10k and psrr_100k (at most)")
+    axes.axhline(-45, color="0.3", linestyle="--", linewidth=1, label="DC limit, -45 dB")
+    axes.axhline(-20, color="0.6", linestyle=":", linewidth=1, label="row psrr_peak, -20 dB")
+    axes.set_xscale("log")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.grid(True, which="both", linewidth=0.4)
+    axes.tick_params(labelsize=8)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    save(figure, out, "psrr.png")
 
 
 def plot_noise(build, label, out):
@@ -354,7 +374,7 @@ def main(argv=None):
         plot_trim(curves, run_label(args.build, "tc_trimmed"), args.out)
         plot_startup(args.build, run_label(args.build, "startup"), args.out)
         plot_line(args.build, run_label(args.build, "line"), args.out)
-        plot_psrr(args.build, run_label(args.build, "psrr_dc"), args.out)
+        plot_psrr(args.build, run_label(args.build, "psrr_100k"), args.out)
         plot_noise(args.build, run_label(args.build, "noise_1k"), args.out)
         records = read_model(args.build)
         model_label = f"model, {run_label(args.build, 'model_vref')}"
