@@ -521,6 +521,13 @@ excess was not traced further. The specification's 8 mV row is met, and the
 plan's 5 mV aim is met on the schematic only, where 100 samples gave
 3.99 mV.
 
+These figures are from the run of commit d17eb60. In the CI run of commit
+e71b7f1, after the PTAT core's changes (MP3 at 20/5, MN3 at 8/8, node a's
+capacitor to ground), row ``vref_sigma`` reads 4.76 mV, and the samples'
+block runs give the model the same 4.76 mV (4.62 mV in the PTAT term)
+against 4.25 mV from its sensitivities. Which change removed most of the
+excess was not traced.
+
 Supply rejection over frequency
 -------------------------------
 

@@ -47,54 +47,60 @@ The kit's combined models, which every run loads, draw an IS spread (0.22%) and 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit d17eb60, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). Later commits change only documents and their generators. The top cell's own run, `signoff run signoff/abecurve_top.toml`, gives Vref on the flat extraction of the whole drawn reference: 1.2433 V at tt, 1.2449 V at ss_cold and 1.2424 V at ff_hot. Rows model_vref, model_code and model_code_samples compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
+Every figure below comes from one clean-clone run of `.ci/run` on commit e71b7f1, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). Later commits change only documents and their generators. The top cell's own run in the same CI run, `signoff run signoff/abecurve_top.toml`, gives on the flat extraction of the whole drawn reference Vref of 1.2432 V at tt, 1.2449 V at ss_cold and 1.2419 V at ff_hot, and a supply-to-vref gain of -51.7, -50.7 and -50.9 dB at 10 kHz, -32.7, -32.5 and -32.4 dB at 100 kHz, and -30.8, -30.6 and -30.7 dB at its largest (rows psrr_10k, psrr_100k and psrr_peak). Rows model_vref, model_code and model_code_samples compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
 
 <!-- results table: written by tools/datasheet.py --readme from the run named above -->
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| tc_trimmed: Box-method TC over -40 to 125 C at the best of the sixteen trim codes (ppm/C) | at most 40 | 2.527 | 7.449 | 7.15 | met |
-| vref_sigma: Untrimmed Vref sigma at mid code, 27 C, 20 fixed-seed mismatch samples (mV) | at most 8 | 6.5 |  |  | met |
-| line: Vref change over a 3.0 to 3.6 V supply at mid code (mV) | at most 4 | 0.03635 | 0.01485 | 0.1102 | met |
-| psrr_dc: Supply rejection at DC with no filter capacitor (dB) | at most -45 | -83.17 | -86.7 | -74.64 | met |
-| startup: Vref within 1% of its final value after the supply reaches 3.0 V (us) | at most 100 | 30.26 | 54.99 | 27.41 | met |
-| pm_ptat: Phase margin of the PTAT core's local loop (deg) | at least 45 | 55.84 | 57.88 | 53.96 | met |
-| pm_ctat: Phase margin of the threshold-current generator's local loop (deg) | at least 45 | 83.74 | 83.61 | 83.77 | met |
-| pm_exp: Phase margin of the loop that holds the subthreshold drain (deg) | at least 45 | 69.75 | 66.48 | 72.79 | met |
-| iq: Supply current at typical, 3.3 V, 27 C (uA) | at most 40 | 33.31 |  |  | met |
+| tc_trimmed: Box-method TC over -40 to 125 C at the best of the sixteen trim codes (ppm/C) | at most 40 | 4.312 | 9.669 | 4.179 | met |
+| vref_sigma: Untrimmed Vref sigma at mid code, 27 C, 20 fixed-seed mismatch samples (mV) | at most 8 | 4.762 |  |  | met |
+| line: Vref change over a 3.0 to 3.6 V supply at mid code (mV) | at most 4 | 0.0382 | 0.01618 | 0.1133 | met |
+| psrr_dc: Supply rejection at DC with no filter capacitor (dB) | at most -45 | -83.97 | -91.08 | -74.6 | met |
+| startup: Vref within 1% of its final value after the supply reaches 3.0 V (us) | at most 100 | 35.72 | 61.71 | 21.3 | met |
+| pm_ptat: Phase margin of the PTAT core's local loop (deg) | at least 45 | 66.18 | 68.37 | 63.72 | met |
+| pm_ctat: Phase margin of the threshold-current generator's local loop (deg) | at least 45 | 83.81 | 83.75 | 83.8 | met |
+| pm_exp: Phase margin of the loop that holds the subthreshold drain (deg) | at least 45 | 69.75 | 66.5 | 72.79 | met |
+| iq: Supply current at typical, 3.3 V, 27 C (uA) | at most 40 | 35.66 |  |  | met |
 | vref_typ: Vref at typical, 3.3 V, 27 C, mid code, 5 pF load (V) | 1.18 to 1.28 | 1.243 |  |  | met |
 | vref_corners: Vref at mid code with a 5 pF load at every corner (V) | 1.16 to 1.3 | 1.243 | 1.245 | 1.242 | met |
-| model_vref: Largest difference between model and transistors over the temperature points (mV) | at most 1.5 | 0.5172 | 0.4748 | 0.6431 | met |
+| model_vref: Largest difference between model and transistors over the temperature points (mV) | at most 1.5 | 0.5177 | 0.4665 | 0.6436 | met |
 | model_code: Distance from the model's trim code to the transistors' best code (codes) | at most 1 | 0 | 0 | 0 | met |
-| tc_untrimmed: Box-method TC over -40 to 125 C at mid code, untrimmed (ppm/C) | at most 12 | 2.527 |  |  | met (stretch) |
+| tc_untrimmed: Box-method TC over -40 to 125 C at mid code, untrimmed (ppm/C) | at most 12 | 4.312 |  |  | met (stretch) |
 | noise_1k: Output noise density at 1 kHz, estimated from .noise (nV/rtHz) | at most 500 | 1243 | 1243 | 1221 | missed (stretch) |
-| branch_floor: Lowest branch current at 125 C over every branch, the start-up bleeder and sense copies included (uA) | at least 1 | 1.437 | 1.092 | 1.755 | met |
-| startup_overshoot: Peak of Vref over its final value during a supply ramp, since Vref feeds the LDOs (of final) | at most 1.1 | 1.127 | 1.136 | 1.117 | missed, pending |
-| dip_recovery: Settling of Vref after the supply source dips to 1.5 V for 10 us, from its return through 3.0 V (us) | at most 100 | 13.96 | 17.99 | 12.41 | met |
-| startup_samples: Settling after a 1 us ramp at -40 C for 20 fixed-seed mismatch samples (us) | at most 100 |  | 61.33 |  | met |
-| tc_trimmed_samples: Box TC of each of 20 fixed-seed mismatch samples at its own best code, from the whole reference's temperature sweep in the model bench (ppm/C) | at most 40 | 10.8 |  |  | met |
+| branch_floor: Lowest branch current at 125 C over every branch, the start-up bleeder and sense copies included (uA) | at least 1 | 1.437 | 1.092 | 1.753 | met |
+| startup_overshoot: Peak of Vref over its final value during a supply ramp, since Vref feeds the LDOs (of final) | at most 1.1 | 1 | 1 | 1.002 | met |
+| dip_recovery: Settling of Vref after the supply source dips to 1.5 V for 10 us, from its return through 3.0 V (us) | at most 100 | 18.98 | 31.74 | 12.48 | met |
+| startup_samples: Settling after a 1 us ramp at -40 C for 20 fixed-seed mismatch samples (us) | at most 100 |  | 69.71 |  | met |
+| tc_trimmed_samples: Box TC of each of 20 fixed-seed mismatch samples at its own best code, from the whole reference's temperature sweep in the model bench (ppm/C) | at most 40 | 11.11 |  |  | met |
 | model_code_samples: Share of 20 fixed-seed mismatch samples in which the model's code misses the transistors' best by more than one code (of samples) | at most 0.1 | 0 |  |  | met (stretch) |
-| saturation: Smallest VDS - VDSAT over every stack at ss, -40 C, 3.0 V (mV) | at least 100 |  | 111.7 |  | met |
+| saturation: Smallest VDS - VDSAT over every stack at ss, -40 C, 3.0 V (mV) | at least 100 |  | 106 |  | met |
 | mn10_weak_inversion: MN10's gm/ID at 125 C against the weak-inversion peak of the same device (of 1/(n VT)) | at least 0.8 | 0.9526 | 0.9503 | 0.9555 | met |
 | trim_monotonic: Every step of Vref over code at 27 C has the same sign (flag) | at least 1 | 1 | 1 | 1 | met |
-| trim_step: Smallest Vref step between neighbouring codes at 27 C (mV) | at least 4 | 8.067 | 8.069 | 8.066 | met |
-| injector_off: Start-up injector current after power-up (nA) | at most 1 | 0.009362 | 0.008622 | 0.0139 | met |
-| injector_gate: Injector gate after power-up, held low by the series pull-downs (mV) | at most 200 | 7.527 | 5.985 | 11.67 | met |
-| pulldown_margin: Injector gate with three more bleeders pulling it up, so the series pull-downs sink at least four bleeders (mV) | at most 200 | 34.07 | 27.65 | 54.66 | met |
+| trim_step: Smallest Vref step between neighbouring codes at 27 C (mV) | at least 4 | 8.06 | 8.062 | 8.058 | met |
+| injector_off: Start-up injector current after power-up (nA) | at most 1 | 0.03988 | 0.02908 | 0.06527 | met |
+| injector_gate: Injector gate after power-up, held low by the series pull-downs (mV) | at most 200 | 7.263 | 5.676 | 11.47 | met |
+| pulldown_margin: Injector gate with three more bleeders pulling it up, so the series pull-downs sink at least four bleeders (mV) | at most 200 | 32.59 | 25.44 | 53.36 | met |
 | trim_open: Vref with the four trim pins left open against Vref at code 8 driven, one trim step allowed (mV) | at most 4 | 0 | 0 | 0 | met |
-| trim_low_high: Largest Vref change over the sixteen codes when the highs are driven at 1.8 V instead of vdd (mV) | at most 1 | 1.5e-09 | 2.4e-09 | 9.3e-09 | met |
+| trim_low_high: Largest Vref change over the sixteen codes when the highs are driven at 1.8 V instead of vdd (mV) | at most 1 | 7.5e-10 | 2.8e-10 | 6.9e-09 | met |
 | zout_code0: Output impedance of vref at 1 kHz, code 0, printed for the load it can drive (kOhm) | at most 1000 | 127 | 141.4 | 116.9 | met (stretch) |
 | zout_code8: Output impedance of vref at 1 kHz, code 8, printed for the load it can drive (kOhm) | at most 1000 | 144.2 | 161.1 | 132.4 | met (stretch) |
 | zout_code15: Output impedance of vref at 1 kHz, code 15, printed for the load it can drive (kOhm) | at most 1000 | 159.3 | 178.7 | 146 | met (stretch) |
 | dveb_ln8: dVEB of the core against VT ln 8 at the corner's own temperature (-40 C at ss_cold, 27 C at tt, 125 C at ff_hot) (%) | at most 2 | 1.232 | 1.187 | 1.499 | met (stretch) |
-| mn1_weak_inversion: Inversion coefficient of MN1 at the corner's own temperature, from its gm/ID against the weak-inversion peak (IC) | at most 1 | 0.3481 | 0.2305 | 0.5983 | met |
-| mn2_weak_inversion: Inversion coefficient of MN2 at the corner's own temperature, from its gm/ID against the weak-inversion peak (IC) | at most 1 | 0.348 | 0.2304 | 0.5982 | met |
-| vref_sigma_cold: Untrimmed Vref sigma at mid code at ss_cold, 20 fixed-seed mismatch samples (mV) | at most 8 |  | 6.495 |  | met |
-| vref_sigma_hot: Untrimmed Vref sigma at mid code at ff_hot, 20 fixed-seed mismatch samples (mV) | at most 8 |  |  | 6.644 | met |
+| mn1_weak_inversion: Inversion coefficient of MN1 at the corner's own temperature, from its gm/ID against the weak-inversion peak (IC) | at most 1 | 0.3471 | 0.2299 | 0.5964 | met |
+| mn2_weak_inversion: Inversion coefficient of MN2 at the corner's own temperature, from its gm/ID against the weak-inversion peak (IC) | at most 1 | 0.3476 | 0.2302 | 0.5972 | met |
+| vref_sigma_cold: Untrimmed Vref sigma at mid code at ss_cold, 20 fixed-seed mismatch samples (mV) | at most 8 |  | 4.697 |  | met |
+| vref_sigma_hot: Untrimmed Vref sigma at mid code at ff_hot, 20 fixed-seed mismatch samples (mV) | at most 8 |  |  | 4.99 | met |
+| psrr_10k: Supply-to-Vref gain at 10 kHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -40 | -54.18 | -53.1 | -53.03 | met |
+| psrr_100k: Supply-to-Vref gain at 100 kHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -30 | -35.5 | -35.32 | -34.8 | met |
+| psrr_peak: Largest supply-to-Vref gain from 1 Hz to 10 MHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -20 | -33.95 | -33.85 | -33.39 | met |
+| iq_pins: Supply current at the worst of the sixteen trim pin patterns, with the pins strapped to the supply and ground, at the end of a power-up from zero (uA) | at most 40 | 35.66 |  |  | met |
+| pin_unpowered: Current into the four trim pins held at 1.8 V through 1 kOhm with vdd at 0 V (uA) | at most 1 | 1.9e-05 | 1.5e-05 | 6.3e-05 | met |
+| open_code: Code read from the selector's decoded selects with the four trim pins left open, after a power-up from zero and again after the supply dips to 1.5 V for 10 us (code) | 8 to 8 | 8 | 8 | 8 | met |
 
 <!-- end of results table -->
 
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C, low R and C). Rows with a temperature of their own (start-up, phase margins, trim, branch floor) run at it at each corner's process and supply; where a row runs at several conditions at one corner, the worst is given. The 20-sample sigma leaves out the PNPs (see above). Over 100 fixed-seed samples at tt, run once outside CI on the schematic before the layout, the sigma was 3.99 mV with a one-sided 95% upper bound of 4.52 mV; on the extracted leaves the 20-sample figure is higher, and the 5 mV aim is not met there.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C, low R and C). Rows with a temperature of their own (start-up, phase margins, trim, branch floor) run at it at each corner's process and supply; where a row runs at several conditions at one corner, the worst is given. The 20-sample sigma includes the PNPs' IS and BF spreads (see above). Over 100 fixed-seed samples at tt, run once outside CI on the schematic before the layout, the sigma was 3.99 mV with a one-sided 95% upper bound of 4.52 mV; on the extracted leaves the 20-sample figure is 4.76 mV (6.50 mV in the run of commit d17eb60, before the PTAT core's changes; which change moved it was not traced), inside the 5 mV aim but without a 100-sample bound.
 
 ## Error-budget model
 
@@ -108,9 +114,9 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and f
 
 The vertex is the minimum of M3 VGS6 / R4 + M4 IE. The principal branch of Lambert W gives the maximum of that current (near 4900 C at tt), so the model evaluates both real branches and keeps the minimum, on branch W(-1) at every corner. Each code is picked by the box TC of the predicted curve.
 
-The block deck instantiates the leaves in the top cell's order, so each mismatch sample draws the same device values in its block run as in its whole-reference run. Over the 20 fixed-seed samples at tt (row `tc_trimmed_samples`), the worst sample trimmed to its own best code has a box TC of 10.8 ppm/C, the model's code misses the transistors' best by more than one code in none of them (row `model_code_samples`) and by one code in one, and the model follows each sample within 0.53 mV.
+The block deck instantiates the leaves in the top cell's order, so each mismatch sample draws the same device values in its block run as in its whole-reference run. Over the 20 fixed-seed samples at tt (row `tc_trimmed_samples`), the worst sample trimmed to its own best code has a box TC of 11.1 ppm/C, the model's code misses the transistors' best by more than one code in none of them (row `model_code_samples`) and by one code in one, and the model follows each sample within 0.54 mV.
 
-The untrimmed sigma at mid code from the model's sensitivities is 4.20 mV for MOS and resistor mismatch, 4.25 mV with the PNP spreads that the runs draw, and 4.42 mV with the XTI spread that the kit's commented-out statements state, against 6.50 mV on the transistors (row `vref_sigma`). The analytic budget misses about a third of the spread: the samples' own block runs, read at 25 C by a one-off script that is not part of the project, give the core's loop offset a sigma of 0.49 mV against 0.41 mV from the kit's coefficient for MN1 and MN2, and M1 a sigma of 0.24% against 0.12%. The stated XTI spread is small at 27 C, near the PNP model's 30 C reference, but would raise the sigma to 15.8 mV at -40 C and 27.4 mV at 125 C.
+The untrimmed sigma at mid code from the model's sensitivities is 4.20 mV for MOS and resistor mismatch, 4.25 mV with the PNP spreads that the runs draw, and 4.42 mV with the XTI spread that the kit's commented-out statements state, against 4.76 mV on the transistors (row `vref_sigma`), where the samples' own block runs give the model the same 4.76 mV, 4.62 mV of it in the PTAT term. In the run of commit d17eb60, before the PTAT core's changes, the transistors gave 6.50 mV and the analytic budget missed about a third of it (design notes); that gap is now 0.5 mV and was not traced further. The stated XTI spread is small at 27 C, near the PNP model's 30 C reference, but would raise the sigma to 15.8 mV at -40 C and 27.4 mV at 125 C.
 
 The model's noise at 1 kHz, summed from the block runs' .noise densities, is 1241 nV/rtHz at tt against 1243 nV/rtHz from the noise bench. The three largest terms are the flicker noise of Q1 (898 nV/rtHz) and of the eight Q2 units (684 nV/rtHz), both through the PTAT gain, and MN1 (273 nV/rtHz). The stretch row `noise_1k` (500 nV/rtHz) is missed by a factor of 2.5.
 
@@ -155,7 +161,7 @@ Run the tests the way CI does (measurement tests, then every configuration in `s
 make check
 ```
 
-On 8 cores the whole of `.ci/run` took 57 minutes in a fresh-clone run, with another sign-off run sharing the machine at the lowest priority, and about 50 minutes of it was the run of `signoff/abecurve.toml`. That is well over the 30 minutes CI aims at. Most of it is bench `model`: each of its 23 runs (three corners and 20 mismatch samples) takes about 9 minutes for two temperature sweeps of the whole extracted reference, because ngspice solves each 5 C point through gmin stepping, and the planted model fault runs it three times more. Expect three to four times as long on 2 cores.
+On 8 cores the whole of `.ci/run` took 32.5 minutes (1948 s) in a fresh-clone run of commit e71b7f1 with the machine to itself, and about 30 minutes of it was the run of `signoff/abecurve.toml` (its spec rows 1270 s, its three planted faults 488 s). That is over the 30 minutes CI aims at. Most of it is bench `model`: each of its 23 runs (three corners and 20 mismatch samples) takes about 9 minutes for two temperature sweeps of the whole extracted reference, because ngspice solves each 5 C point through gmin stepping, and the planted model fault runs it three times more. Expect three to four times as long on 2 cores.
 
 | Target | What it does |
 |---|---|
