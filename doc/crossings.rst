@@ -60,64 +60,64 @@ Whole reference
      - Overshoot
    * - ss_cold_3v0
      - 1.2449
-     - 27.4
-     - 0.0086
-     - 6.0, 3.9
-     - 55.0
-     - 1.003
+     - 29.2
+     - 0.029
+     - 5.7, 3.8
+     - 61.7
+     - 1.000
    * - ff_hot_3v0
-     - 1.2423
-     - 42.3
-     - 0.013
-     - 7.1, 8.8
-     - 18.7
-     - 1.007
+     - 1.2418
+     - 45.5
+     - 0.063
+     - 6.9, 8.7
+     - 27.8
+     - 1.001
    * - ff_high_r_cold
      - 1.2416
-     - 26.2
-     - 0.0080
-     - 6.4, 4.3
-     - 39.6
-     - 1.003
+     - 28.1
+     - 0.029
+     - 5.9, 4.2
+     - 50.8
+     - 1.000
    * - ff_high_r_hot
-     - 1.2436
-     - 31.9
-     - 0.013
-     - 6.6, 8.5
-     - 19.5
-     - 1.001
+     - 1.2432
+     - 34.4
+     - 0.065
+     - 6.4, 8.3
+     - 47.9
+     - 1.000
    * - ss_low_r_cold
-     - 1.2444
-     - 36.4
-     - 0.0083
-     - 6.4, 4.1
-     - 40.2
-     - 1.005
+     - 1.2443
+     - 38.7
+     - 0.027
+     - 6.1, 4.1
+     - 34.7
+     - 1.001
    * - ss_low_r_hot
-     - 1.2424
-     - 43.3
-     - 0.013
-     - 6.8, 7.8
-     - 25.0
-     - 1.008
+     - 1.2420
+     - 46.4
+     - 0.061
+     - 6.7, 7.7
+     - 31.3
+     - 1.001
    * - sf_cold
      - 1.2386
-     - 25.6
-     - 0.0083
-     - 5.9, 4.2
-     - 43.2
-     - 1.003
+     - 27.4
+     - 0.028
+     - 5.6, 4.1
+     - 51.9
+     - 1.000
    * - fs_cold
-     - 1.2464
-     - 28.0
-     - 0.0083
-     - 6.4, 4.0
-     - 49.9
-     - 1.003
+     - 1.2465
+     - 29.9
+     - 0.03
+     - 6.0, 3.9
+     - 60.2
+     - 1.000
 
 Every figure is inside its limit (Vref 1.16 to 1.30 V, injectors below 1 nA,
 settling below 100 us). The supply-current limit of 40 uA applies at typical
-only; at ss and ff with low resistors and 125 C the reference draws 43 uA.
+only; at ss and ff with low resistors and 125 C the reference draws 45 to 46 uA.
 
 Blocks
 ------
@@ -203,9 +203,12 @@ The CTAT current of the ``ctat_block`` bench leaves the block's own bounds of
 bounds were set for the three sign-off corners. The current is VGS6 / R4 by
 design, so it follows R4 across the resistor corners, and the whole
 reference at the same crossings regulates with Vref within 1.2386 to
-1.2464 V and every branch above its floor. No block stopped working, so no
+1.2465 V and every branch above its floor. No block stopped working, so no
 crossing was added as a row beyond those already in ``signoff/crossings.toml``.
 
 An earlier run of the same target, with the first start-up and before the
 PTAT core, start-up and trim selector were drawn, settled in 103 us at
-ff_high_r_hot, which the present start-up brings to 19.5 us.
+ff_high_r_hot, which the present start-up brings to 47.9 us (the previous
+record of this table, before the PTAT core and start-up changes of commits
+d3a3f36 and e71b7f1, gave 19.5 us; the slowest crossing is now ss_cold_3v0
+at 61.7 us).
