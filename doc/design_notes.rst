@@ -371,7 +371,7 @@ reference's ``op`` and ``startup`` at the crossings that the three corners do
 not pair (``sweeps/crossings.toml``). Its record is in ``doc/crossings.rst``.
 
 Operating points that stop in the start-up's low-current state
--------------------------------------------------------------
+--------------------------------------------------------------
 
 With every leaf extracted, a DC operating point taken afresh at some codes,
 corners or temperatures fell back to a transient operating point, which

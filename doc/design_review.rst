@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the
-specification. The table keeps each finding, its failing case, how serious it
+specification (F rows), the first circuits by simulation (S rows), and the
+drawn reference and the plan of its repair once more (R and P rows). The
+table keeps each finding, its failing case, how serious it
 was, the fix now in the circuit, and the run or test of this project that
 covers it. Runs named here are rows of ``signoff run signoff/abecurve.toml``
 (or ``signoff/crossings.toml``), which simulate every leaf from its
@@ -181,7 +183,7 @@ extracted layout, unless the table says otherwise.
        with the supply.
      - serious
      - Kit MIM units, first eight (14.6 pF) from pg to node a, now sixteen
-       (29 pF) from node a to vss (finding S12).
+       (29 pF) from node a to vss (finding R1).
      - Row ``pm_ptat`` (every corner, both temperature ends), rows
        ``pm_ptat_ss_high_v`` and ``pm_ptat_ff_low_v`` of
        ``signoff/crossings.toml``.
@@ -200,7 +202,7 @@ extracted layout, unless the table says otherwise.
      - serious
      - Pulls to code 8 and a low-threshold input stage with a full-swing
        buffer on every pin; the pulls now act only during power-up and
-       keepers hold open pins after it (findings S14 and S15).
+       keepers hold open pins after it (findings R2, R3 and P1).
      - Rows ``trim_open`` and ``trim_low_high`` (every corner).
    * - S9
      - Review of the first circuit: 13 to 17 uA of PNP collector current
@@ -234,7 +236,7 @@ extracted layout, unless the table says otherwise.
        after a 1 us ramp, is part of row ``startup``.
      - Rows ``startup``, ``startup_samples``, ``dip_recovery``,
        ``injector_off``, ``injector_gate`` and ``pulldown_margin``.
-   * - S12
+   * - R1
      - Review of the drawn reference: the supply-to-vref gain was -49.8 dB at
        100 Hz and +8.5 dB at 100 kHz (schematic, tt), because the Miller
        capacitor from node a to pg made MN3 a diode at frequency and tied pg
@@ -250,7 +252,7 @@ extracted layout, unless the table says otherwise.
      - Rows ``psrr_10k``, ``psrr_100k`` and ``psrr_peak`` (bench
        ``psrr_ac``, every corner) in ``signoff/abecurve.toml`` and on the
        flat top extraction in ``signoff/abecurve_top.toml``; ``pm_ptat``.
-   * - S13
+   * - S12
      - Review of the drawn reference: Vref peaked at 1.136 times its final
        value (ss_cold, 125 C, 100 us ramp), because the Miller capacitor
        pushed current into node a while vdd rose.
@@ -262,7 +264,7 @@ extracted layout, unless the table says otherwise.
      - Rows ``startup_overshoot`` (every corner, both ramps, both
        temperature ends), ``startup``, ``startup_samples`` and
        ``dip_recovery``.
-   * - S14
+   * - R2
      - Review of the drawn reference: the pulls on trim2 to trim0 (gate at
        vdd) and on trim3 conducted whenever their pin sat at the other rail;
        at code 7 with strapped pins the supply current was 41.5 uA at tt
@@ -275,7 +277,25 @@ extracted layout, unless the table says otherwise.
      - Rows ``iq_pins`` (worst of the sixteen patterns, tt) and
        ``open_code`` (open pins after a power-up from zero and after the
        dip, both ramps, both temperature ends).
-   * - S15
+   * - P1
+     - Review of the repair plan: a keeper gated by the pin's own decoded
+       level has two stable states, and an open pin coupled up during the
+       supply ramp could latch the wrong code; a DC point puts every open
+       pin at 0 V and cannot show it.
+     - serious
+     - The strong pulls act only during power-up, from the start-up's
+       state, and the keepers only hold what they set.
+     - Row ``open_code``: the code read at the end of transient power-ups
+       from zero (1 and 100 us ramps, -40 and 125 C) and after the dip.
+   * - P2
+     - Review of the repair plan: inverting bit 3 inside the selector would
+       make pins 1000 give code 0 and move Vref by about 65 mV.
+     - serious
+     - The pin map is unchanged: pins 1000 give code 8; only the pulls
+       changed.
+     - Rows ``trim_open``, ``trim_step``, ``trim_monotonic`` and
+       ``model_code`` (every bench drives pins 1000 for code 8).
+   * - R3
      - Review of the drawn reference: the trim3 pull-up put a p+ drain on
        the pin in an n-well on vdd; with vdd at 0 V and the pins at 1.8 V
        through 1 kOhm, 336 to 432 uA flowed from the pins into vdd.
@@ -284,7 +304,39 @@ extracted layout, unless the table says otherwise.
        followers, and the input stages see the pin on gates only.
      - Row ``pin_unpowered`` (every corner; the bench also prints the
        current at 3.6 V).
-   * - S16
+   * - R4
+     - Review of the drawn reference: the untrimmed sigma over 20 samples at
+       tt was 6.50 mV extracted against 3.99 mV over 100 schematic samples,
+       with a 95% upper bound of 8.9 mV, and M1's spread was twice what
+       MP4:MP2 should give.
+     - serious
+     - Open. The extracted devices have not been compared with the
+       schematic and no 100-sample extracted run has been made. After the
+       PTAT core's changes the CI run of e71b7f1 reads 4.76 mV over the 20
+       samples; which change moved it was not traced.
+     - Rows ``vref_sigma``, ``vref_sigma_cold`` and ``vref_sigma_hot`` (20
+       samples each); no run yet gives the 100-sample bound.
+   * - R5
+     - Review of the drawn reference: the kit's commented-out XTI spread of
+       0.3 a unit would give 15.8 mV at -40 C and 27.4 mV at 125 C of
+       opposite sign, about nine codes at one sigma; the combined models do
+       not draw it.
+     - moderate
+     - Stated in the datasheet with the model's figures (finding S4); the
+       specification fixes the 1:8 ratio and the trim span.
+     - Bench ``model`` figures ``sigma_pnp_stated_mv`` and the datasheet's
+       sigma table.
+   * - R6
+     - Review of the drawn reference: crossings outside the project's set
+       showed an unconverged tc sweep at a skew corner at -40 C, 3.0 V, and a
+       stack of ``bgr_exp`` out of saturation at ss with low resistors,
+       -40 C, 3.0 V; ``make crossings`` runs neither tc nor points.
+     - serious
+     - Open: the sweeps do not yet fail on an unconverged point, and the
+       crossing run does not yet cover tc and points.
+     - Not covered yet; ``doc/crossings.rst`` records the benches that the
+       crossing run does cover.
+   * - P3
      - Review of the drawn reference: the planted start-up fault patched the
        schematic of ``bgr_startup``, which the runs no longer simulate once
        the leaf is drawn, so it reached no simulation.
