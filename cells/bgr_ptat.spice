@@ -48,9 +48,10 @@ XMC4b iptat pcas p4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81
 * dominant pole on node a, sixteen 30 x 30 um MIM units to vss (29 pF at 2 fF/um2) over
 * the core: a capacitor to ground leaves MN3 a current source at frequency, so pg follows
 * vdd, where a Miller capacitor from a to pg made MN3 a diode and tied pg to ground.
-* With MN3 at 8/8 the sixteen units leave 63.7 deg at ff, -40 C (extracted). The kit's metal4-metal5 MIM leaves metal3 free
-* under it for a sheet on vdd over the mirror, so the mirror gates couple to the supply and
-* not to ground; its metal4 bottom plate (c1) goes on vss.
+* With MN3 at 8/8 the sixteen units leave 63.7 deg at ff, -40 C (extracted). The kit's
+* metal4-metal5 MIM leaves metal3 free under it for a sheet on vdd over the mirror, so the
+* mirror gates couple to the supply and not to ground; its metal4 bottom plate (c1) goes
+* on vss.
 XCA1 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 XCA2 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 XCA3 a vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30

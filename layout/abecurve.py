@@ -1378,26 +1378,25 @@ def _draw_trim(units):
         cell.wire("metal2", stripe.cx, min(ys), stripe.cx, max(ys))
         cell.via("via2", stripe.cx, lines[net])
 
+    def hook(inst, y_gate, y_drain, source):
+        """Gate pad down to its line, left stripe (drain) down to its line, right stripe to the source."""
+        pad = inst.gate_pads("top")[0]
+        tap(cell, pad.cx, pad.cy)
+        drop(pad.cx, pad.cy, y_gate)
+        left, right = inst.stripes()
+        tap(cell, left.cx, left.cy)
+        drop(left.cx, left.cy, y_drain)
+        tie_up(inst, right, source)
+        return pad
+
     # MB: gate pup, drain powerup_n, source vss
-    pad = mb.gate_pads("top")[0]
-    tap(cell, pad.cx, pad.cy)
-    drop(pad.cx, pad.cy, y_pup)
-    left, right = mb.stripes()
-    tap(cell, left.cx, left.cy)
-    drop(left.cx, left.cy, y_n)
-    tie_up(mb, right, "vss")
+    pad = hook(mb, y_pup, y_n, "vss")
     cell.wire("metal3", x_end + 0.5, y_pup, pad.cx, y_pup)
     cell.label("pup", "metal3", x_end + 0.8, y_pup)
 
     # inverter: gates on powerup_n, drains on powerup
     for inst, net in ((bn, "vss"), (bp, "vdd")):
-        pad = inst.gate_pads("top")[0]
-        tap(cell, pad.cx, pad.cy)
-        drop(pad.cx, pad.cy, y_n)
-        left, right = inst.stripes()
-        tap(cell, left.cx, left.cy)
-        drop(left.cx, left.cy, y_p)
-        tie_up(inst, right, net)
+        hook(inst, y_n, y_p, net)
 
     # load: two long PMOS in series from vdd to powerup_n, gates on vss
     b_left, b_right = load_b.stripes()

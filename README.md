@@ -47,7 +47,7 @@ The kit's combined models, which every run loads, draw an IS spread (0.22%) and 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit e71b7f1, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). Later commits change only documents and their generators. The top cell's own run in the same CI run, `signoff run signoff/abecurve_top.toml`, gives on the flat extraction of the whole drawn reference Vref of 1.2432 V at tt, 1.2449 V at ss_cold and 1.2419 V at ff_hot, and a supply-to-vref gain of -51.7, -50.7 and -50.9 dB at 10 kHz, -32.7, -32.5 and -32.4 dB at 100 kHz, and -30.8, -30.6 and -30.7 dB at its largest (rows psrr_10k, psrr_100k and psrr_peak). Rows model_vref, model_code and model_code_samples compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
+Every figure below comes from one clean-clone run of `.ci/run` on commit e71b7f1, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). Later commits change only documents and their generators, comments, one layout-script helper that writes the same GDS for `bgr_trim` (compared with KLayout's LayoutDiff), and the `open_code` bench, which now prints the code after power-up and after the dip separately and reports the one farther from 8 (re-run at tt: 8 at all four conditions). The top cell's own run in the same CI run, `signoff run signoff/abecurve_top.toml`, gives on the flat extraction of the whole drawn reference Vref of 1.2432 V at tt, 1.2449 V at ss_cold and 1.2419 V at ff_hot, and a supply-to-vref gain of -51.7, -50.7 and -50.9 dB at 10 kHz, -32.7, -32.5 and -32.4 dB at 100 kHz, and -30.8, -30.6 and -30.7 dB at its largest (rows psrr_10k, psrr_100k and psrr_peak). Rows model_vref, model_code and model_code_samples compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
 
 <!-- results table: written by tools/datasheet.py --readme from the run named above -->
 
