@@ -164,6 +164,29 @@ def _increasing(array, what):
         raise MeasureError(f"{what} is not strictly increasing")
 
 
+# sweeps solved point by point
+
+def sweep_break(sweep, values, tolerance):
+    """First point of a sweep, in the order it was solved, that leaves the curve of the points before it.
+
+    The third point is checked against the line through the first two, and every later point
+    against the quadratic through the three before it. Returns the sweep value of that point,
+    or None when every point lies within tolerance.
+    """
+    sweep = _real_array(sweep, "sweep", minimum=1)
+    values = _real_array(values, "values", minimum=1)
+    _same_length(sweep=sweep, values=values)
+    if not tolerance > 0:
+        raise MeasureError("the tolerance must be positive")
+    for index in range(2, sweep.size):
+        before = slice(max(0, index - 3), index)
+        order = min(2, index - 1)
+        guess = np.polyval(np.polyfit(sweep[before], values[before], order), sweep[index])
+        if abs(values[index] - guess) > tolerance:
+            return float(sweep[index])
+    return None
+
+
 # temperature coefficient
 
 def box_tc_ppm(temp, vref):

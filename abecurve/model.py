@@ -112,15 +112,6 @@ def read_op_figures(path):
     return figures
 
 
-class OffStateError(ModelError):
-    """Block-run points off the running state; temps lists where."""
-
-    def __init__(self, message, temps, corner_temp):
-        super().__init__(message)
-        self.temps = sorted(temps)
-        self.corner_temp = corner_temp
-
-
 class Blocks:
     """Parameters of the model at one corner, each against temperature."""
 
@@ -184,7 +175,7 @@ class Blocks:
             message = "block run off the running state: " + ", ".join(
                 [f"loop offset {v * 1e3:.2f} mV at {t:g} C" for t, v in offset] + [f"M1 {m:.3f} at {t:g} C" for t, m in ratio]
                 + [f"{label} off its curve at {t:g} C" for t, label in rough])
-            raise OffStateError(message, {float(t) for t, _ in offset + ratio + rough}, self.op["corner_temp"])
+            raise ModelError(message)
         if not 0 < self.n4 < 2:
             raise ModelError(f"Q4 slope factor {self.n4:.3f} is out of range")
 
@@ -258,22 +249,9 @@ def off_curve(temp, values, tolerance, start):
     return found
 
 
-def load_blocks(folder, patches=()):
-    """Model parameters from the block run.
-
-    patches lists (file, temperature) pairs of points solved again, each of which takes the
-    place of the block run's point at that temperature.
-    """
+def load_blocks(folder):
+    """Model parameters from the block run."""
     temp, columns = block_table(folder)
-    for path, wanted in patches:
-        patch = read_wrdata(path)
-        patch_temp = np.round(np.real(vector(patch, "v(tempsense)", path)), 6)
-        for row, value in enumerate(patch_temp):
-            where = np.flatnonzero(temp == value)
-            if value != round(wanted, 6) or len(where) != 1:
-                continue
-            for name in columns:
-                columns[name][where[0]] = float(np.real(vector(patch, name, path))[row])
     op = read_op_figures(os.path.join(folder, BLOCK_LOG))
     return Blocks(temp, columns, op)
 

@@ -10,15 +10,12 @@ import numpy as np
 
 from abecurve import model
 from abecurve.measure import MeasureError, best_code, box_tc_ppm
-from abecurve.post import tc_curve
+from abecurve.post import check_tc_sweeps, tc_curve
 from abecurve.probe import ROOT, TOP, ProbeError, block_instances, build_deck, parse_subckts, schematic_label
 
 BLOCK_DECK = ROOT / "benches" / "model_blocks.sp"
 WHOLE_DECK = ROOT / "benches" / "tc.sp"
 TIMEOUT = 1800
-RETRIES = 2
-GRID_STEP = 5.0
-WHOLE_TOLERANCE = 0.5e-3
 
 
 def run_ngspice(deck, name, folder, header, netlist):
@@ -34,74 +31,20 @@ def run_ngspice(deck, name, folder, header, netlist):
         raise model.ModelError(f"ngspice failed on {path.name}: {errors[:3]}")
 
 
-def retry_deck(folder, name, start, stop, step):
-    """The block deck cut down to one sweep under the sparse solver."""
-    head, _, rest = BLOCK_DECK.read_text().partition(".control")
-    lines = [line.strip() for line in rest.partition(".endc")[0].splitlines()]
-    save = next(line for line in lines if line.startswith("save "))
-    lets = list(dict.fromkeys(line for line in lines if line.startswith("let vth_")))
-    write = next(line for line in lines if line.startswith("wrdata blocks.dat"))
-    control = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "option sparse", save,
-               f"dc temp {start:g} {stop:g} {step:g}", *lets, write.replace("blocks.dat", f"{name}.dat"), ".endc", ".end", ""]
-    path = folder / f"{name}_template.sp"
-    path.write_text(head + "\n".join(control))
-    return path
-
-
-def sparse_deck(folder, deck, name):
-    """A deck with the sparse solver chosen before its first analysis."""
-    head, _, rest = deck.read_text().partition(".control")
-    path = folder / f"{name}_template.sp"
-    path.write_text(head + ".control\noption sparse" + rest)
-    return path
-
-
 def solve_blocks(folder, header, netlist):
-    """Run the block deck, and sweep a side again past any point off the running state."""
+    """Run the block deck and load the model's parameters; a point off the running state fails, named."""
     run_ngspice(BLOCK_DECK, "blocks", folder, header, netlist)
-    patches = []
-    for attempt in range(RETRIES + 1):
-        try:
-            return model.load_blocks(folder, patches)
-        except model.OffStateError as error:
-            if attempt == RETRIES:
-                raise
-            print(f"model: {error}", flush=True)
-            temp, _ = model.block_table(folder)
-            start = float(temp[int(np.argmin(np.abs(temp - error.corner_temp)))])
-            # With KLU and the 1 TOhm shunts a point can fail every stepping method and
-            # still be written, so the side is swept again from the corner under the sparse
-            # solver, in finer steps on the second attempt.
-            step = GRID_STEP / (attempt + 1)
-            for side in (1, -1):
-                bad = [value for value in error.temps if side * (value - start) > 0]
-                if not bad:
-                    continue
-                first = min(bad, key=lambda value: abs(value - start))
-                end = float(temp.max() if side > 0 else temp.min())
-                name = f"retry{attempt}_{'up' if side > 0 else 'down'}"
-                deck = retry_deck(folder, name, start, end, side * step)
-                run_ngspice(deck, name, folder, header, netlist)
-                segment = [float(value) for value in temp if side * (value - first) >= 0]
-                patches = [(path, value) for path, value in patches if value not in segment]
-                patches += [(folder / f"{name}.dat", value) for value in segment]
+    return model.load_blocks(folder)
 
 
-def solve_whole(folder, header, netlist, corner_temp):
-    """Run the whole reference's sweep, and once more under the sparse solver if a point is off its curve."""
+def solve_whole(folder, header, netlist):
+    """Run the whole reference's sweep; a point off its curve fails, named."""
     run_ngspice(WHOLE_DECK, "whole", folder, header, netlist)
-    for attempt in range(2):
-        rough = []
-        for code in range(model.CODES):
-            temp, vref = tc_curve(str(folder), code)
-            start = float(temp[int(np.argmin(np.abs(temp - corner_temp)))])
-            rough += model.off_curve(temp, vref, WHOLE_TOLERANCE, start)
-        if not rough:
-            return
-        if attempt:
-            raise model.ModelError(f"the whole reference's sweep leaves its curve at {', '.join(f'{t:g} C' for t in sorted(set(rough)))}")
-        print(f"model: the whole reference's sweep leaves its curve at {', '.join(f'{t:g} C' for t in sorted(set(rough)))}", flush=True)
-        run_ngspice(sparse_deck(folder, WHOLE_DECK, "whole_sparse"), "whole_sparse", folder, header, netlist)
+    for code in range(model.CODES):
+        try:
+            check_tc_sweeps(str(folder), code)
+        except MeasureError as error:
+            raise model.ModelError(f"the whole reference's sweep, {error}") from None
 
 
 def resistor_chains(subckt):
@@ -269,7 +212,7 @@ def main(argv=None):
     folder = Path(folder)
     try:
         blocks = solve_blocks(folder, header, netlist)
-        solve_whole(folder, header, netlist, blocks.op["corner_temp"])
+        solve_whole(folder, header, netlist)
         record = evaluate(folder, blocks, Path(netlist).read_text())
     except (model.ModelError, MeasureError, ProbeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)

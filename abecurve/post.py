@@ -5,6 +5,7 @@ Files read from $SIGNOFF_DIR, each written by wrdata with wr_vecnames and wr_sin
 | KIND | File | Columns |
 |---|---|---|
 | tc | tc_00.dat to tc_15.dat | temp-sweep, v(vref) |
+| line | line.dat | v-sweep, v(vref) |
 | trim | trim.dat | code, vref in V (one row per code, first column is the scale) |
 | startup | startup.dat | time, v(vsrc), v(vref) |
 | dip | dip.dat | time, v(vsrc), v(vref) |
@@ -28,6 +29,7 @@ from abecurve.measure import (
     recover_time,
     scale,
     settle_time,
+    sweep_break,
     tian_columns,
     trim_steps,
     vector,
@@ -36,31 +38,50 @@ from abecurve.measure import (
 CODES = 16
 MID_CODE = 8
 STARTUP_THRESHOLD = 3.0
+# a point farther than this from the curve of the points solved before it is another state
+SWEEP_TOLERANCE = 0.2e-3
 
 
 def _figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def tc_curve(folder, code):
-    """Vref against temperature at one code, from the sweeps up and down from 25 C."""
+def tc_sweeps(folder, code):
+    """Vref against temperature at one code, one (temp, vref) pair a sweep, each in the order it was solved."""
     # code 8 is the selected path itself, every other code its tap
     name = "v(vref)" if code == MID_CODE else f"v(xdut.tap{code})"
-    temps, values = [], []
+    sweeps = []
     for suffix in ("", "_cold"):
         path = os.path.join(folder, f"tc_{code:02d}{suffix}.dat")
         data = read_wrdata(path)
-        temps.append(np.real(scale(data)))
-        values.append(np.real(vector(data, name, path)))
-    temp, vref = np.concatenate(temps), np.concatenate(values)
+        sweeps.append((np.real(scale(data)), np.real(vector(data, name, path))))
+    return sweeps
+
+
+def tc_curve(folder, code):
+    """Vref against temperature at one code, from the sweeps up and down from the corner."""
+    sweeps = tc_sweeps(folder, code)
+    temp = np.concatenate([sweep for sweep, _ in sweeps])
+    vref = np.concatenate([values for _, values in sweeps])
     temp, index = np.unique(temp, return_index=True)
     return temp, vref[index]
+
+
+def check_tc_sweeps(folder, code):
+    """Fail on the first point of either sweep that leaves the curve, naming its temperature."""
+    for temp, vref in tc_sweeps(folder, code):
+        bad = sweep_break(temp, vref, SWEEP_TOLERANCE)
+        if bad is not None:
+            raise MeasureError(f"code {code}: the point at {bad:g} C leaves the curve of the points before it "
+                               f"by more than {SWEEP_TOLERANCE * 1e3:g} mV, so the sweep did not converge there "
+                               "or found another state")
 
 
 def tc(folder):
     tc_by_code = {}
     curves = {}
     for code in range(CODES):
+        check_tc_sweeps(folder, code)
         temp, vref = tc_curve(folder, code)
         tc_by_code[code] = box_tc_ppm(temp, vref)
         curves[code] = vref
@@ -71,6 +92,17 @@ def tc(folder):
     _figure("best_code", code)
     _figure("tc_mid_ppm", tc_by_code[MID_CODE])
     _figure("vref_spread_best_mv", spread * 1e3)
+
+
+def line(folder):
+    path = os.path.join(folder, "line.dat")
+    data = read_wrdata(path)
+    supply, vref = np.real(scale(data)), np.real(vector(data, "v(vref)", path))
+    bad = sweep_break(supply, vref, SWEEP_TOLERANCE)
+    if bad is not None:
+        raise MeasureError(f"the point at {bad:g} V leaves the curve of the points before it by more than "
+                           f"{SWEEP_TOLERANCE * 1e3:g} mV, so the sweep did not converge there or found another state")
+    _figure("dvref_mv", (vref.max() - vref.min()) * 1e3)
 
 
 def trim(folder):
@@ -170,7 +202,7 @@ def noise(folder, at_hz=1e3, shown=6):
         print(f"  {block}: {np.sqrt(power) * 1e9:.1f} nV/rtHz ({100 * power / total ** 2:.1f}% of the power)")
 
 
-KINDS = {"tc": tc, "trim": trim, "startup": startup, "dip": dip, "stab": stab, "noise": noise}
+KINDS = {"tc": tc, "line": line, "trim": trim, "startup": startup, "dip": dip, "stab": stab, "noise": noise}
 
 
 def main(argv=None):

@@ -16,16 +16,27 @@ Rtrim0 drive0 trim0 1k
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 abecurve
 Cload vref 0 5p
 
+* Under the kit's HSPICE compatibility mode ngspice solves every point of a dc sweep from
+* scratch unless the circuit holds an event-driven instance. This bridge on ground draws
+* no current and makes each point start from the one before it.
+atick [0] [tick] tick_bridge
+.model tick_bridge adc_bridge
+
+* a point's vref independent of the path that reached it, within a microvolt
+.option reltol=1e-5
+
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 save v(vref)
 
 * sweep the supply over its range at mid code
 dc vsupply 3.0 3.6 0.05
-let dvref_mv = 1000*(vecmax(v(vref)) - vecmin(v(vref)))
-echo "dvref_mv = $&dvref_mv"
-set wr_vecnames
-set wr_singlescale
+let points = length(v(vref))
+if points < 13
+  echo "Error: the supply sweep stopped after $&points of 13 points"
+end
 wrdata line.dat v(vref)
 .endc
 .end

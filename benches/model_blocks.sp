@@ -52,12 +52,16 @@ Vse se 0 dc 0
 * the run's temperature, read by the sweep plan below
 Btempsense tempsense 0 v = temper
 
-* A point of a temperature sweep is solved afresh and can land in the start-up's
+* The operating point and the first point of each sweep are solved afresh and can land in the start-up's
 * low-current state, so the loop nodes are seeded on the running state.
 .nodeset v(pg)={vdd - 1.37} v(pgc)={vdd - 1.37} v(a)=1.79
 
-* See the temperature bench for the shunt, the iteration limits and KLU.
-.option rshunt=1e12 klu itl1=500 itl2=500
+* Each point of a temperature sweep starts from the one before it, as in the temperature
+* bench: an event-driven bridge on ground, and a reltol at which the solution does not
+* depend on the path that reached it.
+atick [0] [tick] tick_bridge
+.model tick_bridge adc_bridge
+.option reltol=1e-5
 
 .control
 set num_threads=1
@@ -117,9 +121,7 @@ else
 end
 
 * Output current noise at 1 kHz with each device's share
-* ngspice runs no noise analysis under KLU, so the solver changes first.
-* The sweep's save list would also hide the device contributions.
-option sparse
+* The sweep's save list would hide the device contributions.
 save all
 op
 let noise_temp = v(tempsense)

@@ -22,6 +22,7 @@ from abecurve.measure import (
     read_wrdata,
     scale,
     settle_time,
+    sweep_break,
     tian_columns,
     trim_steps,
     vector,
@@ -171,6 +172,39 @@ def test_box_tc_bad_input(temp, vref):
 )
 def test_best_code(tc_by_code, expected):
     assert best_code(tc_by_code) == expected
+
+
+def test_sweep_break_smooth_curve_passes():
+    temp = np.arange(25.0, 126.0, 5.0)
+    vref = 1.24 - 2e-6 * (temp - 25) + 3e-8 * (temp - 25) ** 2
+    assert sweep_break(temp, vref, 0.2e-3) is None
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_sweep_break_names_the_first_point_off_the_curve(direction):
+    # a sweep run up or down from 25 C, with a second state from the sixth point on
+    temp = 25.0 + direction * np.arange(0.0, 70.0, 5.0)
+    vref = 1.24 + 1e-5 * (temp - 25)
+    vref[5:] -= 0.3e-3
+    assert sweep_break(temp, vref, 0.2e-3) == temp[5]
+    assert sweep_break(temp, vref, 1e-3) is None
+
+
+def test_sweep_break_checks_the_third_point():
+    temp = np.array([25.0, 30.0, 35.0, 40.0])
+    vref = np.array([1.24, 1.2401, 0.86, 1.2403])
+    assert sweep_break(temp, vref, 0.2e-3) == 35.0
+
+
+@pytest.mark.parametrize("temp, vref, tolerance", [
+    ([25.0, 30.0], [1.24], 1e-4),
+    ([25.0, 30.0, 35.0], [1.24, float("nan"), 1.24], 1e-4),
+    ([25.0, 30.0, 35.0], [1.24, 1.24, 1.24], 0.0),
+    ("abc", [1.24], 1e-4),
+])
+def test_sweep_break_bad_input(temp, vref, tolerance):
+    with pytest.raises(MeasureError):
+        sweep_break(temp, vref, tolerance)
 
 
 def test_best_code_bad_input():
@@ -467,11 +501,42 @@ def test_post_tc(tmp_path):
     mid = curves[8]
     assert figures["tc_mid_ppm"] == pytest.approx((mid.max() - mid.min()) / (mid.mean() * 165) * 1e6, rel=1e-5)
 
+    # a point of the cold sweep in another state fails, naming its temperature
+    broken = curves[3].copy()
+    broken[TEMPS == -15] -= 20e-3
+    write_wrdata(tmp_path / "tc_03_cold.dat", ["temp-sweep", "v(xdut.tap3)"], [TEMPS[cold][::-1], broken[cold][::-1]])
+    result, figures = run_post("tc", tmp_path)
+    assert result.returncode != 0
+    assert "code 3" in result.stderr and "-15 C" in result.stderr
+    assert not figures
+    write_wrdata(tmp_path / "tc_03_cold.dat", ["temp-sweep", "v(xdut.tap3)"], [TEMPS[cold][::-1], curves[3][cold][::-1]])
+
     os.remove(tmp_path / "tc_07_cold.dat")
     result, figures = run_post("tc", tmp_path)
     assert result.returncode != 0
     assert "tc_07_cold.dat" in result.stderr
     assert not figures
+
+
+def test_post_line(tmp_path):
+    supply = np.arange(3.0, 3.61, 0.05)
+    vref = 1.2432 + 60e-6 * (supply - 3.0)
+    write_wrdata(tmp_path / "line.dat", ["v-sweep", "v(vref)"], [supply, vref])
+    result, figures = run_post("line", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["dvref_mv"] == pytest.approx(0.036, rel=1e-4)
+
+    # a point left unconverged fails, naming its supply
+    vref[2] = 1.075
+    write_wrdata(tmp_path / "line.dat", ["v-sweep", "v(vref)"], [supply, vref])
+    result, figures = run_post("line", tmp_path)
+    assert result.returncode != 0
+    assert "3.1 V" in result.stderr
+    assert not figures
+
+    os.remove(tmp_path / "line.dat")
+    result, figures = run_post("line", tmp_path)
+    assert result.returncode != 0 and "line.dat" in result.stderr
 
 
 def test_post_trim(tmp_path):

@@ -234,25 +234,15 @@ def test_off_curve_finds_the_first_bad_point_on_each_side():
     assert model.off_curve(TEMP, np.log(glitch), 0.01, 25.0) == [110.0, -15.0]
 
 
-def test_patched_point_takes_the_place_of_its_original(tmp_path):
+def test_point_off_the_running_state_fails_named(tmp_path):
     data = columns()
     names = ["v(tempsense)"] + [name for name in data if name != "v(tempsense)"]
-
-    def write(path, rows):
-        lines = [" ".join(names)] + [" ".join(f"{data[name][row]:.12e}" for name in names) for row in rows]
-        path.write_text("\n".join(lines) + "\n")
-
     bad = int(np.flatnonzero(TEMP == -15.0)[0])
-    good = {name: values.copy() for name, values in data.items()}
     data["v(r1t)"] = data["v(r1t)"].copy()
     data["v(r1t)"][bad] -= 0.03
-    write(tmp_path / "blocks.dat", range(len(TEMP)))
+    lines = [" ".join(names)] + [" ".join(f"{data[name][row]:.12e}" for name in names) for row in range(len(TEMP))]
+    (tmp_path / "blocks.dat").write_text("\n".join(lines) + "\n")
     (tmp_path / "blocks.log").write_text("".join(f"{name} = {value}\n" for name, value in OP.items()))
-    with pytest.raises(model.OffStateError) as caught:
+    with pytest.raises(model.ModelError) as caught:
         model.load_blocks(tmp_path)
-    assert caught.value.temps == [-15.0]
-
-    data = good
-    write(tmp_path / "retry.dat", [bad])
-    blocks = model.load_blocks(tmp_path, [(tmp_path / "retry.dat", -15.0)])
-    assert abs(blocks.v_os[bad]) < 1e-9
+    assert "at -15 C" in str(caught.value)
