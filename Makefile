@@ -39,10 +39,10 @@ check: test signoff
 sim: netlists layout
 	signoff sim signoff/abecurve.toml $(BENCH) --corner $(CORNER)
 
-# each block's shortest bench at the crossings that the sign-off corners do not pair
+# every bench that a row uses, and each block's own bench, at the crossings that the sign-off corners do not pair
 # (outside CI; its record goes in doc/crossings.rst)
 crossings: netlists layout
-	signoff sim sweeps/crossings.toml op startup pnp_block res_block vgs_block bias_block ctat_block exp_block --samples 0 2>&1 | tee build/crossings.log
+	signoff run sweeps/crossings.toml 2>&1 | tee build/crossings.log
 
 # plots and datasheet from the last signoff run (needs matplotlib)
 docs:

@@ -23,10 +23,12 @@ atick [0] [tick] tick_bridge
 .model tick_bridge adc_bridge
 
 * a point's vref independent of the path that reached it, within a microvolt
-.option reltol=1e-5
+.option reltol=1e-5 itl1=500 itl2=500
 
 .control
 set num_threads=1
+* a point that fails every stepping method stops the sweep, not a 10 us transient
+optran 1 1 1 0 0 0
 set wr_vecnames
 set wr_singlescale
 save v(vref)

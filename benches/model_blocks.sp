@@ -61,10 +61,12 @@ Btempsense tempsense 0 v = temper
 * depend on the path that reached it.
 atick [0] [tick] tick_bridge
 .model tick_bridge adc_bridge
-.option reltol=1e-5
+.option reltol=1e-5 itl1=500 itl2=500
 
 .control
 set num_threads=1
+* a point that fails every stepping method stops the sweep, not a 10 us transient
+optran 1 1 1 0 0 0
 set wr_vecnames
 set wr_singlescale
 

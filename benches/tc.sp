@@ -27,11 +27,14 @@ atick [0] [tick] tick_bridge
 
 * At the default reltol of 1e-3 a point's vref depends on the path that reached it by up
 * to 0.1 mV; at 1e-5 a point solved from its neighbour and one solved from scratch agree
-* within a microvolt.
-.option reltol=1e-5
+* within a microvolt. Newton from the neighbour can take over 100 iterations at fs, -40 C,
+* so the limits are raised before a point falls back to a solution from scratch.
+.option reltol=1e-5 itl1=500 itl2=500
 
 .control
 set num_threads=1
+* a point that fails every stepping method stops the sweep, not a 10 us transient
+optran 1 1 1 0 0 0
 set wr_vecnames
 set wr_singlescale
 save v(vref) v(tempsense) v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15)
