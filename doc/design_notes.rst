@@ -81,6 +81,106 @@ The CTAT mirror pairs run at a higher current density than the PTAT pairs at
 every pair now keeps at least 139 mV at ss_cold and every cascode at least
 0.2 V at ff_hot (row ``saturation`` and bench ``points``).
 
+Saturation at ss with low resistors
+-----------------------------------
+
+A margin of -25 mV in a stack of ``bgr_exp`` was quoted for bench ``points``
+at ss MOS with low resistors and capacitors, -40 C, 3.0 V (crossing
+ss_low_r_cold), which the locked row ``saturation`` does not cover because it
+runs at ss_cold with high resistors. The runs below do not reproduce it.
+
+On commit 77e765d, ``signoff sim build/cross_points.toml points --corner
+ss_low_r_cold --samples 0`` (a scratch configuration with the library, the
+drawn leaves and bench ``points`` of ``signoff/abecurve.toml``, every leaf
+from its capacitance-only extraction) gives ``sat_margin_mv`` = 125.1 mV. The
+tightest stack is MSC2, the lower device of the start-up's CTAT sense copy
+under its cascode MSC3, not a device of ``bgr_exp``. The schematic gives the
+same figure, and so does commit d3a3f36 (125.3 mV). A scratch copy of the
+bench's saturation loop that prints every device it checks, run through
+``python3 -m abecurve.probe`` in the same way, gives these margins for
+``bgr_exp`` (VDS - VDSAT in mV, extracted leaves, all at 3.0 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ss_cold
+     - ss_low_r_cold
+     - sf_cold
+     - fs_cold
+     - ss_low_r_hot
+   * - MP9b
+     - 144
+     - 171
+     - 140
+     - 144
+     - 335
+   * - MC9
+     - 504
+     - 406
+     - 706
+     - 440
+     - 224
+   * - MN9
+     - 1959
+     - 1978
+     - 1763
+     - 2031
+     - 1639
+   * - MN8
+     - 807
+     - 782
+     - 822
+     - 909
+     - 785
+   * - MP10b, MP12b
+     - 419
+     - 483
+     - 383
+     - 423
+     - 483
+   * - MC10a
+     - 670
+     - 612
+     - 763
+     - 539
+     - 316
+   * - MC12a
+     - 1583
+     - 1514
+     - 1608
+     - 1583
+     - 1392
+   * - Whole reference
+     - 106.0 (MSC2)
+     - 125.1 (MSC2)
+     - 124.0 (MSC2)
+     - 95.4 (MSC2)
+     - 224.3 (MC9)
+
+The cold columns are at -40 C, with high resistors and capacitors at sf_cold
+and fs_cold, and ss_low_r_hot is ss with low ones at 125 C. Low resistors
+raise IP (dVEB / R1), so against ss_cold pg falls from 1.566 to 1.526 V and
+pcas, which the bias block's PMOS diode sets on 0.6 IP, from 1.261 to
+1.167 V. A lower pcas gives each mirror device under a cascode more VDS (MP9b
+rises from 144 to 171 mV) and takes it from the cascodes. MC9 loses most,
+from 504 to 406 mV, because g8 also rises by 27 mV with the larger currents
+in MN9 and MN8. The upper devices of the series pairs (MP9t, MP10t, MP12t)
+read -180, -41 and -41 mV at ss_low_r_cold. They work in triode by design as
+the top half of one long device, and the bench judges each pair at its lower
+device.
+
+No stack of ``bgr_exp`` needs a change, so the cell and its layout are as
+they were. The crossing is now row ``saturation_low_r`` of
+``signoff/crossings.toml`` (at least 100 mV at ss_low_r_cold), and
+``signoff run signoff/crossings.toml`` passes with 125.1 mV on the extracted
+leaves. You can rerun the case alone with ``signoff sim signoff/crossings.toml
+points --corner ss_low_r_cold``.
+
+At fs_cold the whole reference reads 95.4 mV, under the 100 mV of row
+``saturation``, at the start-up's MSC2 (VDS 287 mV, VDSAT 192 mV). No row
+covers that crossing, and the start-up was not changed.
+
 A half copy of IC fell below 1 uA
 ---------------------------------
 

@@ -208,7 +208,7 @@ The project needs the `signoff` command, which is installed on the machine: it s
 | Configuration | What it checks |
 |---|---|
 | `signoff/abecurve.toml` | every locked row and the project's rows, every leaf from its extraction, the planted circuit faults |
-| `signoff/crossings.toml` | the start-up pull-down and Vref at ff, -40 C, 3.6 V, high R; pm_ptat at ss, -40 C, 3.6 V and at ff, 125 C, 3.0 V |
+| `signoff/crossings.toml` | the start-up pull-down and Vref at ff, -40 C, 3.6 V, high R; pm_ptat at ss, -40 C, 3.6 V and at ff, 125 C, 3.0 V; the saturation margin at ss, -40 C, 3.0 V, low R |
 | `signoff/bgr_*.toml` | each leaf: DRC, LVS, extraction and one row; `bgr_vgs` carries the planted layout fault |
 | `signoff/abecurve_top.toml` | the top cell: DRC, LVS, Vref and the supply-rejection rows on the flat extraction of the whole drawn reference |
 
