@@ -354,14 +354,60 @@ where the specification sets no limit); the four pins at 1.8 V with vdd at
 power-up from zero and after the dip, at both ramps and both temperature
 ends of the three corners.
 
-DC sweeps on the extracted arrays
----------------------------------
+DC sweeps under the kit's compatibility mode
+--------------------------------------------
 
-Every point of a temperature sweep fell back to gmin stepping, and the tc
-bench took over 12 minutes a corner once the arrays were extracted. The
-switch-tree nodes off the selected path are held only by leakage. The tc and
-points benches now set ``rshunt = 1e12`` (1 TOhm from every node, which moves
-vref by well under a microvolt) and the tc bench solves with KLU.
+Every point of a temperature sweep fell back to gmin stepping, and once the
+arrays were extracted the tc bench took minutes a corner and bench
+``model`` about 9 minutes a run. signoff runs the kit's decks with
+``ngbehavior=hsa``, and in HSPICE compatibility mode ngspice's dc analysis
+solves every point from scratch, through its whole operating-point ladder
+(Newton from initial junction voltages, gmin stepping, source stepping and
+last a 10 us transient), instead of starting Newton from the point before.
+The exception in ngspice's dc analysis is a circuit that holds an
+event-driven instance, for which each point tries Newton from the one
+before first. The sweep benches (``tc``, ``line`` and the model's block
+deck) therefore carry one ``adc_bridge`` from ground to an unused digital
+node, which draws no current.
+
+On the tc deck at tt, extracted leaves, one core, 27 to 67 C in 5 C steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Solves through gmin stepping
+     - Time (s)
+   * - every point from scratch (hsa as before)
+     - 10 of 10
+     - 57
+   * - each point from the one before
+     - 4 of 10
+     - 9
+
+At the default reltol of 1e-3 the two ways reached vref values 0.107 mV
+apart from 42 C on, both inside Newton's tolerance, so a sweep read a
+0.1 mV step wherever a point fell back to a solve from scratch. At reltol
+1e-5 the two agree within 0.12 uV, and the benches use it. The 1 TOhm node
+shunt that the tc bench carried is gone: it moved vref by 10.7 uV at tt,
+not by well under a microvolt as this note said before, and it slowed the
+sparse solver fourfold. KLU is gone too.
+
+At fs, high R, -40 C, 3.0 V, Newton from the neighbour needed more than the
+default 100 iterations at some points, the solve from scratch then failed
+every stepping method at -30 C, and the transient step wrote 0.82 V there,
+after which the sweep alternated between values of 0.9 to 2.3 V. These
+were never DC solutions. With Newton's limits at 500 the same sweep holds
+the running state from -40 to 125 C (5.1 ppm/C at code 9, 18.9 ppm/C at
+code 8, ``signoff sim sweeps/crossings.toml tc --corner fs_cold``). The
+transient step is switched off in every sweep (``optran 1 1 1 0 0 0``), so a
+point that fails every stepping method stops the sweep and signoff voids the
+run on ngspice's error, and the deck names how far it got. A point that
+converges to another state fails the bench's post-processing, which checks
+each point against the curve of the points before it in the order they were
+solved (0.2 mV) and names its temperature or supply. No sweep at the
+sign-off corners or the eight crossings found another state, so no circuit
+was changed for this.
 
 Probes on extracted netlists
 ----------------------------
@@ -466,9 +512,10 @@ matches) the row reads 1.184 to 1.836.
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench and the whole
-reference's ``op`` and ``startup`` at the crossings that the three corners do
-not pair (``sweeps/crossings.toml``). Its record is in ``doc/crossings.rst``.
+``make crossings`` runs ``signoff run sweeps/crossings.toml``: every bench
+that a row uses, tc and points included, and each block's own bench, at the
+eight crossings that the three corners do not pair. Its record is in
+``doc/crossings.rst``.
 
 Operating points that stop in the start-up's low-current state
 --------------------------------------------------------------
@@ -529,13 +576,13 @@ sim signoff/abecurve.toml model --corner tt --samples 2``), the point at
 -15 C then failed every stepping method under KLU with the 1 TOhm shunts,
 and ngspice wrote it anyway (IP 0.24 uA). The same operating point
 converges under the sparse solver, without the shunts, or with gmin at
-1e-11. The bench therefore checks every point (the loop offset between Q1
-and R1, M1, and each current and voltage against a quadratic through the
-three points before it on its side) and sweeps a failing side again from
-the corner under the sparse solver, with finer steps on a second attempt.
-The whole reference's sweep is checked the same way and run again under the
-sparse solver if a point leaves its curve. With this, sample 2 agrees with
-its transistors to 0.51 mV at the same code.
+1e-11. The bench checks every point (the loop offset between Q1 and R1, M1,
+and each current and voltage against a quadratic through the three points
+before it on its side), and the whole reference's sweep the same way as the
+tc bench. It used to sweep a failing side again under the sparse solver;
+since each point now starts from the one before it (see the note on DC
+sweeps above), a failing point fails the bench with its temperature named.
+With this, sample 2 agrees with its transistors to 0.51 mV at the same code.
 
 The same sims gave these agreements (extracted leaves, 5 C points over -40 to
 125 C, largest difference at mid code and at the model's code):

@@ -332,10 +332,32 @@ extracted layout, unless the table says otherwise.
        stack of ``bgr_exp`` out of saturation at ss with low resistors,
        -40 C, 3.0 V; ``make crossings`` runs neither tc nor points.
      - serious
-     - Open: the sweeps do not yet fail on an unconverged point, and the
-       crossing run does not yet cover tc and points.
-     - Not covered yet; ``doc/crossings.rst`` records the benches that the
-       crossing run does cover.
+     - Under the kit's compatibility mode ngspice solves every point of a dc
+       sweep from scratch. The tc, line and block sweeps now hold an
+       event-driven bridge on ground, so each point starts from the one
+       before it, at reltol 1e-5 with Newton limits of 500 and the transient
+       operating point off. A point that fails stops the sweep, and a point
+       off the curve of the points before it fails the bench with its
+       temperature or supply named. At fs, -40 C, 3.0 V the sweep now holds
+       the running state (5.1 ppm/C at code 9). ``bgr_exp`` keeps 171 mV or
+       more at ss with low resistors, -40 C, 3.0 V on the present circuit,
+       so it is unchanged. ``make crossings`` runs every bench that a row
+       uses at the eight crossings of ``sweeps/crossings.toml``.
+     - Rows ``tc_trimmed_fs_cold`` and ``saturation_low_r`` of
+       ``signoff/crossings.toml``; ``tests/test_measure.py``
+       (``test_sweep_break_*``, ``test_post_tc``, ``test_post_line``) and
+       ``tests/test_model.py`` (``test_point_off_the_running_state_fails_named``);
+       the crossing record in ``doc/crossings.rst``.
+   * - R7
+     - Review of the drawn reference: a clean-clone ``.ci/run`` took 55
+       minutes on 8 cores against the specification's 30-minute aim, most of
+       it in bench ``model``, whose whole-reference sweeps took about 9
+       minutes a run through gmin stepping at nearly every point.
+     - serious
+     - The sweep change of R6. A run of bench ``model`` (block deck and the
+       whole reference's sweep) takes about a minute of one core, and the tc
+       bench about 25 s a corner.
+     - The wall time of the clean-clone CI run given in the README.
    * - P3
      - Review of the drawn reference: the planted start-up fault patched the
        schematic of ``bgr_startup``, which the runs no longer simulate once
