@@ -8,6 +8,11 @@ import re
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from abecurve.measure import MeasureError  # noqa: E402
+from abecurve.post import CODES, MID_CODE, tc_curve  # noqa: E402
+
 NETLISTS = {"schematic": "schematic", "model": "model", "extracted": "extracted layout", "extracted layout": "extracted layout",
             "configured": "leaves as configured (each drawn leaf from its extraction)", "layout": "extracted layout"}
 PLOTS = [
@@ -111,7 +116,20 @@ def sample_lines(samples, room=25.0):
     return lines
 
 
-def model_lines(records, values, run, samples=()):
+def code_tilt_mv(build, corner="tt"):
+    """Change of Vref's tilt from -40 to 125 C that one trim code makes, from the tc bench's curves at a corner."""
+    folder = os.path.join(build, "spec", "tc", corner)
+    tilts = []
+    try:
+        for code in range(CODES):
+            _, vref = tc_curve(folder, code)
+            tilts.append((vref[-1] - vref[0]) * 1e3)
+    except MeasureError as error:
+        raise DatasheetError(f"tc curves at {corner}: {error}") from None
+    return (tilts[-1] - tilts[0]) / (CODES - 1)
+
+
+def model_lines(records, values, run, samples=(), code_tilt=None):
     """The model's section: agreement, vertex, untrimmed spread and noise budget."""
     if not records:
         raise DatasheetError("no model.json from bench model at any corner (run signoff run first)")
@@ -158,6 +176,16 @@ def model_lines(records, values, run, samples=()):
         stated = {corner: record["sigma_mv"][2] for corner, record in records.items()}
         lines += ["The stated XTI spread matters away from the model's 30 C reference: with it the model's sigma at mid code is "
                   + ", ".join(f"{value:.1f} mV at {corner}" for corner, value in stated.items()) + ".", ""]
+        if code_tilt and len(records) > 1:
+            cold = min(records.values(), key=lambda record: record["sigma_temp"])
+            hot = max(records.values(), key=lambda record: record["sigma_temp"])
+            tilt = cold["sigma_mv"][2] + hot["sigma_mv"][2]
+            lines += [f"The XTI term changes sign at that reference, so a part one sigma out tilts Vref by about {tilt:.0f} mV "
+                      f"between {cold['sigma_temp']:g} and {hot['sigma_temp']:g} C. One trim code changes the tilt by "
+                      f"{abs(code_tilt):.1f} mV (bench tc at tt), so such a part would need about {tilt / abs(code_tilt):.0f} codes, "
+                      f"against the {MID_CODE} below and {CODES - 1 - MID_CODE} above code {MID_CODE} that the trim reaches. "
+                      "This follows from the statements that the kit's model file leaves commented out, which no run draws; "
+                      "it is not a row.", ""]
 
         # noise budget
         top = typical["noise_nv"][:3]
@@ -477,7 +505,7 @@ def write_datasheet(args):
     if limited:
         lines += ["A cell reading n/a is a corner that the row is not judged at:", "", *limited, ""]
 
-    lines += model_lines(read_model(build, corners), values, run, read_samples(build))
+    lines += model_lines(read_model(build, corners), values, run, read_samples(build), code_tilt_mv(build))
 
     # list the rows with no figure
     unmeasured = [row for row in rows if not values.get(row["name"])]
