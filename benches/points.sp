@@ -61,7 +61,7 @@ foreach device xptat.xmn1a xptat.xmn2a xptat.xmn3a xbias.xmb2 xbias.xmb3 xctat.x
     set tightest = $device
   end
 end
-foreach device xptat.xmp1b xptat.xmp2b xptat.xmp3b xptat.xmp4ba xptat.xmc1 xptat.xmc2 xptat.xmc3 xptat.xmc4a xbias.xmb1b xbias.xmb4 xctat.xmp5ba xctat.xmc5a xctat.xmp6ba xctat.xmp7ba xctat.xmc7a xctat.xmp8ba xctat.xmc8a xexp.xmp9b xexp.xmc9 xexp.xmp10b xexp.xmc10a xexp.xmp12b xexp.xmc12a xstartup.xmsp2 xstartup.xmsp3 xstartup.xmsc2 xstartup.xmsc3
+foreach device xptat.xmp1b xptat.xmp2b xptat.xmp3b xptat.xmp4ba xptat.xmc1 xptat.xmc2 xptat.xmc3 xptat.xmc4a xbias.xmb1b xbias.xmb4 xctat.xmp5ba xctat.xmc5a xctat.xmp6ba xctat.xmp7ba xctat.xmc7a xctat.xmp8ba xctat.xmc8a xexp.xmp9b xexp.xmc9 xexp.xmp10b xexp.xmc10a xexp.xmp12b xexp.xmc12a xstartup.xmsp2 xstartup.xmsp3 xstartup.xmsc2 xstartup.xmsc3a
   let m = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   if m lt margin
     let margin = m

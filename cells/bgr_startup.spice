@@ -65,7 +65,10 @@ XMDP dp dp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 * CTAT sense, a full copy of IC with its cascode, short at the mirror's W/L
 XMSC1 sc1 pgc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=7.5 as=7.5 pd=31 ps=31
 XMSC2 sc2 pgc sc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=6 ad=7.5 as=7.5 pd=31 ps=31
-XMSC3 dc pcas sc2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=25 as=25 pd=101 ps=101
+* cascode at W/L 25 like the core's MC5 to MC8, so MSC2 keeps the core pairs' headroom
+* (one 50/4 unit left MSC2 95 mV at fs, -40 C, 3.0 V); two units keep the row's height
+XMSC3a dc pcas sc2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=25 as=25 pd=101 ps=101
+XMSC3b dc pcas sc2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=25 as=25 pd=101 ps=101
 XMDC dc dc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 
 * injectors at 1/6 of the gate diode, 0.7 uA into pg and pcas at ss, -40 C, about

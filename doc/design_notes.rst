@@ -81,6 +81,85 @@ The CTAT mirror pairs run at a higher current density than the PTAT pairs at
 every pair now keeps at least 139 mV at ss_cold and every cascode at least
 0.2 V at ff_hot (row ``saturation`` and bench ``points``).
 
+The start-up's CTAT sense copy at fs, -40 C, 3.0 V
+--------------------------------------------------
+
+Row ``saturation`` is judged at ss_cold only. Bench ``points`` on the
+extracted leaves at fs
+(fast NMOS, slow PMOS), high resistors and capacitors, -40 C, 3.0 V gave
+95.4 mV, under the 100 mV that every stack must keep. The tightest device was
+MSC2, the lower PMOS of the start-up's CTAT sense copy, with VDS of 287 mV
+against VDSAT of 192 mV. The figures come from ``signoff sim
+build/cross_points.toml points --corner ...``, a scratch configuration
+outside CI that lists the same extracted leaves and bench as
+``signoff/abecurve.toml`` at five cold 3.0 V corners, together with a copy
+of the bench that prints every stack's margin.
+
+MSC2 and MSC1 copy the core's CTAT pair (W/L 1.25 at IC), but the sense
+cascode MSC3 was a single 50/4 unit, half the W/L of the core's cascodes MC5
+to MC8 at the same current. Its larger VSG held sc2, MSC2's drain, further
+above pcas than the core pairs' drains, so MSC2 kept about 35 mV less margin
+than those pairs (95.4 against 130.0 mV at fs, 106.0 against 139.5 mV at
+ss_cold). MSC2's VDS was 10 mV lower at fs than at ss_cold, so fs was
+the worst corner. What lowers it there was not traced.
+
+MSC3 is now two 50/4 units in parallel (``XMSC3a``, ``XMSC3b``), at the
+core's cascode density. The sense is still a full copy of IC behind a cascode
+from pcas. The second unit sits beside the first in the CTAT sense row of
+``bgr_startup``, and the leaf's outline (38 462 um2) and ports are unchanged.
+MSC2's margin on the extracted leaves, before and after:
+
+=====================================  ========  ========
+Corner (-40 C, 3.0 V)                  Before    After
+=====================================  ========  ========
+fs, high R and C                       95.4 mV   124.6 mV
+ss, high R and C (ss_cold)             106.0 mV  135.2 mV
+sf, high R and C                       124.0 mV  152.3 mV
+ff, high R and C                       112.6 mV  141.0 mV
+ss, low R and C                        125.1 mV  156.7 mV
+=====================================  ========  ========
+
+The PTAT sense's lower device MSP2 keeps 156 to 195 mV at the same corners
+and was left as it is. The figure ``points.sat_margin_mv`` over every stack
+is now 124.6 mV at fs (MSC2), 124.8 mV at ff, 129.2 mV at sf and 133.1 mV at
+ss_cold (the core's MP3 at all three), and 156.7 mV at ss with low R and C
+(MSC2). At sf the bench's first operating point converged by source
+stepping, but after the change its later fresh operating points (after
+MN1's replica sweep and at 125 C) fell back to transient ones, and MN2's
+gm/ID read 45.1 against a peak of 25.6 (an inversion coefficient of -0.25,
+which is not a valid reading). Before the change the same run read 0.22.
+sf is not one of the signed corners, and this was not traced further (see
+the note on operating points that stop in the start-up's low-current state).
+
+The following rows were run with every leaf extracted, and each is met:
+
+==========================================================  ======================  ==================================
+Run                                                         Corner                  Result
+==========================================================  ======================  ==================================
+``signoff sim signoff/abecurve.toml points``                ss_cold                 ``saturation`` 133.1 mV, ``branch_floor`` 1.09 uA
+``signoff sim signoff/abecurve.toml startup``               ss_cold                 settling 61.7 us, overshoot at most 1.0001, 20 samples at most 75.6 us
+``signoff sim signoff/abecurve.toml startup``               ff_hot                  settling 21.2 us, overshoot at most 1.0025
+``signoff sim signoff/abecurve.toml startup``               tt                      settling 35.8 us, overshoot at most 1.0004
+``signoff sim signoff/abecurve.toml op``                    tt                      Iq 35.66 uA, Vref 1.2432 V, injector 0.040 nA, gate 7.3 mV
+``signoff sim signoff/abecurve.toml pulldown``              tt                      32.6 mV
+``signoff sim signoff/abecurve.toml dip``                   ss_cold                 31.8 us
+``signoff sim signoff/crossings.toml pulldown``             ff_cold_high_r          40.2 mV
+``signoff run signoff/bgr_startup.toml``                    tt, ss_cold, ff_hot     DRC clean, LVS match, ``sgate`` at most 16.1 mV
+``signoff run signoff/abecurve_top.toml --only drc,lvs``    (none)                  DRC clean, LVS match
+==========================================================  ======================  ==================================
+
+The worst of the 20 start-up samples moved from 69.7 us (the CI run of
+e71b7f1 behind README.md) to 75.6 us, and ``vref_sigma`` at tt (``op``) from
+4.76 to 4.97 mV. The start-up is the top cell's first leaf, and the added
+device is expected to shift the mismatch draw of every device after it, so
+these are likely not the same samples as before. This was not traced further.
+
+With the planted start-up fault applied to a copy of the project and the
+leaf redrawn (``python3 layout/abecurve.py bgr_startup``, LVS still matches),
+``signoff sim signoff/abecurve.toml startup --corner tt`` gives overshoots of
+1.207 to 1.584 at the four ramp and temperature points, so row
+``startup_overshoot`` still catches it.
+
 A half copy of IC fell below 1 uA
 ---------------------------------
 

@@ -1923,7 +1923,7 @@ STARTUP_ROWS = [
     [("msp1", "sensep", "sp1", "pg", "vdd"), ("msp2", "sensep", "sp2", "pg", "sp1"),
      ("msp3", "cascp", "dp", "pcas", "sp2")],
     [("msc1", "sensec", "sc1", "pgc", "vdd"), ("msc2", "sensec", "sc2", "pgc", "sc1"),
-     ("msc3", "cascc", "dc", "pcas", "sc2")],
+     ("msc3a", "cascc", "dc", "pcas", "sc2"), ("msc3b", "cascc", "dc", "pcas", "sc2")],
 ]
 STARTUP_PORTS = ["vdd", "vss", "pg", "pgc", "pcas", "a", "s"]
 STARTUP_UNITS = 28
