@@ -1,9 +1,9 @@
 Abecurve branch currents, saturation margins and dVEB
 
-* supply and trim pins through their source resistance
-Vsupply supply 0 dc {vdd}
+* supply and trim pins through their source resistance, ramped for the power-ups
+Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 10
-Vtrim3 drive3 0 dc {vdd}
+Vtrim3 drive3 0 dc {vdd} pwl(0 0 10u {vdd})
 Rtrim3 drive3 trim3 1k
 Vtrim2 drive2 0 dc 0
 Rtrim2 drive2 trim2 1k
@@ -29,8 +29,8 @@ Vgspair gpair spair dc 0.5
 Vdspair dpair spair dc 1.0
 
 * Each point of a replica sweep would re-solve the whole reference, so the reference's
-* supply is switched off while a replica is swept, and a 1 TOhm node shunt lets the
-* operating points converge without gmin stepping.
+* supply is switched off while a replica is swept, and a 1 TOhm node shunt lets those
+* points converge without gmin stepping.
 .option rshunt=1e12
 
 * the run's temperature, for VT ln 8
@@ -38,21 +38,26 @@ Btempsense tempsense 0 v = temper
 
 .control
 set num_threads=1
+* an operating point that fails every stepping method stops the bench, not a 10 us transient
+optran 1 1 1 0 0 0
 
-* saturation margin of every stack at the corner's own temperature
-* A series pair of mirror devices is judged at its lower device, because the upper one
-* works in triode by design as part of one long device.
-op
-let supply_level = v(supply)
-set supply_value = "$&supply_level"
+* Every reading of the reference is taken at the end of a power-up from zero, because a
+* fresh operating point of the whole reference can fail every stepping method at sf and
+* fs, -40 C, and the device values read below are those of the last time point.
+save v(xdut.e1) v(xdut.e2) v(xdut.r1t) v(xdut.xptat.ng) v(tempsense) i(vdspair) i(vdreplica)
+tran 0.5u 200u
 
 * dVEB of the core against VT ln 8 at the corner's own temperature
-let dveb_mv = 1000*(v(xdut.e1) - v(xdut.e2))
-let vtln8_mv = 1000*1.380649e-23*(v(tempsense) + 273.15)/1.602176634e-19*ln(8)
+let last = length(time) - 1
+let dveb_mv = 1000*(v(xdut.e1)[last] - v(xdut.e2)[last])
+let vtln8_mv = 1000*1.380649e-23*(v(tempsense)[last] + 273.15)/1.602176634e-19*ln(8)
 let dveb_error_pct = 100*(dveb_mv/vtln8_mv - 1)
 echo "dveb_mv = $&dveb_mv"
 echo "vtln8_mv = $&vtln8_mv"
 echo "dveb_error_pct = $&dveb_error_pct"
+* saturation margin of every stack at the corner's own temperature
+* A series pair of mirror devices is judged at its lower device, because the upper one
+* works in triode by design as part of one long device.
 let margin = 10
 foreach device xptat.xmn1a xptat.xmn2a xptat.xmn3a xbias.xmb2 xbias.xmb3 xctat.xmn5 xvgs.xmn6 xexp.xmn8 xexp.xmn9 xvgs.xmn10_1
   let m = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
@@ -79,25 +84,30 @@ echo "sat_margin_mv = $&sat_margin_mv"
 foreach pair xptat.xmn1a:e1:xmn1a xptat.xmn2a:r1t:xmn2a
   set device = `echo $pair | cut -d: -f1`
   set source = `echo $pair | cut -d: -f2`
-  let pair_gmid = @m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[id]
-  let pair_vds = @m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]
-  let pair_vs = v(xdut.{$source})
-  let sweep_start = v(xdut.xptat.ng) - pair_vs - 0.3
-  let sweep_stop = v(xdut.xptat.ng) - pair_vs + 0.1
   set short = `echo $pair | cut -d: -f3`
+  let pair_gmid = @m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[id]
   echo "{$short}_gmid = $&pair_gmid"
-  set gmid_value = "$&pair_gmid"
+  let {$short}_gmid = pair_gmid
+  let {$short}_vds = @m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]
+  let {$short}_vs = v(xdut.{$source})[last]
+  let {$short}_vgs = v(xdut.xptat.ng)[last] - v(xdut.{$source})[last]
+end
+
+* sweep each replica with the reference's supply off
+alter vsupply dc = 0
+alter vtrim3 dc = 0
+foreach short xmn1a xmn2a
+  let pair_vs = tran1.{$short}_vs
+  let pair_vds = tran1.{$short}_vds
+  let sweep_start = tran1.{$short}_vgs - 0.3
+  let sweep_stop = tran1.{$short}_vgs + 0.1
   set vs_value = "$&pair_vs"
   set vds_value = "$&pair_vds"
   set start_value = "$&sweep_start"
   set stop_value = "$&sweep_stop"
   alter vspair dc = $vs_value
   alter vdspair dc = $vds_value
-  alter vsupply dc = 0
-  alter vtrim3 dc = 0
   dc vgspair $start_value $stop_value 0.02
-  alter vsupply dc = $supply_value
-  alter vtrim3 dc = $supply_value
   let gmid_pair = deriv(ln(abs(i(vdspair))))
 
   * walk down from strong inversion to the first maximum
@@ -111,20 +121,16 @@ foreach pair xptat.xmn1a:e1:xmn1a xptat.xmn2a:r1t:xmn2a
     let index = index - 1
   end
   let pair_peak = gmid_pair[index]
-  let pair_ratio = $gmid_value/pair_peak
+  let pair_ratio = tran1.{$short}_gmid/pair_peak
   let pair_ic = ((2/pair_ratio - 1)^2 - 1)/4
   echo "{$short}_peak = $&pair_peak"
   echo "{$short}_wi_ratio = $&pair_ratio"
   echo "{$short}_ic = $&pair_ic"
-
-  * back to the running reference for the next device
-  op
-  setplot op1
 end
 
 * lowest branch current at 125 C, whatever the corner's temperature
 set temp = 125
-op
+tran 0.5u 200u
 let lowest = 1
 * A branch drawn as equal parallel units is read from one unit times their count.
 foreach item xptat.xmp1b:1 xptat.xmp2b:1 xptat.xmp3b:1 xptat.xmp4ba:2 xbias.xmb1b:1 xbias.xmb4:1 xctat.xmp5ba:2 xctat.xmp6ba:2 xctat.xmp7ba:2 xctat.xmp8ba:2 xexp.xmp9b:1 xexp.xmp10b:1 xexp.xmp12b:1 xstartup.xmr:1 xstartup.xmblp:1 xstartup.xmblc:1 xstartup.xmsp2:1 xstartup.xmsc2:1
@@ -150,16 +156,11 @@ alter vdreplica dc = $vds_value
 alter vsupply dc = 0
 alter vtrim3 dc = 0
 dc vgreplica 0.2 1.2 0.005
-alter vsupply dc = $supply_value
-alter vtrim3 dc = $supply_value
 let gmid_replica = deriv(ln(abs(i(vdreplica))))
 let gmid_peak = vecmax(gmid_replica)
 let mn10_wi_ratio = $gmid_value/gmid_peak
 echo "gmid_peak = $&gmid_peak"
 echo "mn10_wi_ratio = $&mn10_wi_ratio"
-
-* back to the running reference at 125 C before the temperature steps
-op
 
 .endc
 .end
