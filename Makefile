@@ -6,7 +6,7 @@ BENCH ?= op
 CONFIGS = signoff/abecurve.toml signoff/crossings.toml $(filter-out signoff/abecurve.toml signoff/crossings.toml signoff/%.limits.toml,$(sort $(wildcard signoff/*.toml)))
 CORNER ?= tt
 
-.PHONY: all netlists layout gmid test signoff check sim crossings docs clean
+.PHONY: all netlists layout gmid test signoff check sim crossings spread docs clean
 
 all: netlists layout
 
@@ -43,6 +43,19 @@ sim: netlists layout
 # (outside CI; its record goes in doc/crossings.rst)
 crossings: netlists layout
 	signoff sim sweeps/crossings.toml op startup pnp_block res_block vgs_block bias_block ctat_block exp_block --samples 0 2>&1 | tee build/crossings.log
+
+# untrimmed Vref spread over 100 fixed-seed samples of bench op at tt on the extracted
+# leaves (outside CI; record in doc/design_notes.rst): the sample sigma of vref_mv from the
+# run's values.csv and its one-sided 95% upper bound sigma sqrt((n - 1) / chi2_0.05(n - 1)),
+# the chi-square quantile by Wilson and Hilferty (77.05 at 99 degrees). JOBS=3 limits the cores.
+SPREAD_OUT = build/signoff/spread
+spread: netlists layout
+	signoff sim signoff/abecurve.toml op --corner tt --samples 100 --out $(SPREAD_OUT) $(if $(JOBS),-j $(JOBS))
+	@$(PYTHON) -c 'import csv, re, statistics; \
+	row = [r for r in csv.DictReader(open("$(SPREAD_OUT)/spec/values.csv")) if r["row"] == "vref_sigma"][0]; \
+	n = int(re.search(r"sigma of (\d+) samples", row["where"]).group(1)); sigma = float(row["value"]); net = row["netlist"]; \
+	z = statistics.NormalDist().inv_cdf(0.05); k = n - 1; chi2 = k * (1 - 2 / (9 * k) + z * (2 / (9 * k)) ** 0.5) ** 3; \
+	print(f"vref_mv over {n} samples ({net}): sigma {sigma:.3f} mV, one-sided 95% upper bound {sigma * (k / chi2) ** 0.5:.3f} mV (chi2_0.05({k}) = {chi2:.2f})")'
 
 # plots and datasheet from the last signoff run (needs matplotlib)
 docs:

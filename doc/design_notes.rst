@@ -527,6 +527,135 @@ capacitor to ground), row ``vref_sigma`` reads 4.76 mV, and the samples'
 block runs give the model the same 4.76 mV (4.62 mV in the PTAT term)
 against 4.25 mV from its sensitivities. Which change removed most of the
 excess was not traced.
+The next note traces the excess: the two netlists draw the same mismatch.
+
+Extracted against schematic spread
+----------------------------------
+
+Both netlists of each leaf were compared device by device (``signoff extract
+signoff/bgr_ptat.toml bgr_ptat``, the same for ``bgr_pnp``, and the other
+leaves as simulated in bench ``op``), with the kit's threshold draw for each
+device, sw_mm_vth0 / sqrt(l w mult) in its delvto (8.2 mV um for the NMOS,
+12 mV um for the PMOS), and for each pnp_05v5 unit mm_is and mm_bf over
+sqrt(mult):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Schematic
+     - Extracted
+     - Draw of each device
+   * - MN1, MN2
+     - 4 + 4 x 14/14
+     - 4 + 4 x 14/14
+     - 0.586 mV
+   * - MN3
+     - 2 x 8/8
+     - 2 x 8/8
+     - 1.025 mV
+   * - MP1, MP2 (top and bottom)
+     - 2 + 2 x 40/20
+     - 2 + 2 x 40/20
+     - 0.424 mV
+   * - MP4
+     - 4 x 40/20, two at each level
+     - 4 x 40/20, two at each level
+     - 0.424 mV
+   * - MP3
+     - 2 x 20/5
+     - 2 x 20/5
+     - 1.200 mV
+   * - MC1, MC2, MC3, MC4
+     - 1, 1, 1, 2 x 40/4
+     - 1, 1, 1, 2 x 40/4
+     - 0.949 mV
+   * - Q1, Q2, Q3, Q4
+     - 1, 8, 1, 1 units
+     - 1, 8, 1, 1 units
+     - IS 0.22%, BF 2.5%
+   * - Dummies
+     - none
+     - 2 x 14/14, 4 x 40/20, 2 x 40/4, 14 PNP units
+     - tied off
+
+No device in either netlist has m, mult or nf. The junction areas and
+perimeters differ (ad = 11.6 and pd = 80.58 extracted for a 40 um PMOS,
+against 20 and 81 typed in the schematic), but the draws do not read them.
+The dummies draw too, with every terminal on one rail, and carry no current.
+The other leaves have the same devices in both netlists, except that the
+start-up draws two 64/4 NMOS as four 16/4 each (the same area) and three
+0.664 um widths as 0.66 um, and its devices are off once it has started. The
+same holds at commit d17eb60 (its tree rebuilt and extracted under
+``build/``).
+
+The draws were also read: a scratch deck outside the project with 20 copies
+each of the schematic and the extracted core, run at 20 seeds, read every
+device's delvto with ``show m : delvto``. Over the 400 draws each device's
+sigma is within 8% of the kit's figure in both netlists (XMP4ta 0.425 and
+0.430 mV against 0.424 mV), as 400 draws allow. The threshold offset behind
+M1, the mean of MP4's four against that of MP2's two, has 0.367 mV on the
+schematic and 0.359 mV extracted against 0.367 mV from the kit, and MN1
+against MN2 0.415 and 0.405 mV against 0.414 mV.
+
+Vref sigma at tt from bench ``op`` (``signoff sim signoff/abecurve.toml op
+--corner tt --samples N -j 3``, with ``--schematic`` for the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Netlist
+     - 20 samples (mV)
+     - 100 samples (mV)
+   * - d17eb60
+     - schematic
+     - 4.64
+     - 4.68
+   * - d17eb60
+     - extracted
+     - 6.50
+     - 5.11
+   * - 77e765d (this circuit)
+     - schematic
+     - 4.46
+     - 4.40
+   * - 77e765d (this circuit)
+     - extracted
+     - 4.76
+     - 4.09
+
+The excess was sampling scatter. Sample k runs at seed k in both netlists,
+but the draws fall on the devices in netlist order, so the two netlists are
+two independent sets of samples. Two sigmas from 20 samples each differ by a
+ratio of more than 1.47 one time in ten (F(19, 19) at 95% is 2.17), and the
+ratio of 6.50 to 4.64 is 1.40. The five 20-sample blocks of the d17eb60
+extraction's 100 samples give 6.50, 5.30, 4.06, 4.41 and 4.66 mV: its first
+20 are the widest, with sample 20 at 1226.0 mV. The present extraction's
+blocks give 4.76, 4.67, 3.88, 4.74 and 1.93 mV. Over 100 samples the two
+netlists differ by a factor of 1.09 at d17eb60 and 0.93 now, inside the 1.18
+that F(99, 99) allows one time in ten. The schematic's 3.99 mV above is not
+a reference for later circuits: that commit (39c3eed) gives 4.22 mV over the
+same 100 seeds today.
+
+M1's 0.24% in the note above is what the kit draws. The 0.12% expected came
+from the model's sensitivity, which takes the gm/ID of MP1's top device,
+3.37 at tt: that device is in triode (VDS 87 mV), and the saturated bottom
+device of each series pair carries twice its weight. Moving each device's
+delvto by 1 mV in the schematic at tt moves M1 by 0.19% (MP2 top), 0.40%
+(MP2 bottom), 0.097% (each MP4 top) and 0.198% (each MP4 bottom), which with
+the draws above gives 0.23%. The model's terms for the core mirror, the CTAT
+mirror and the IE mirror read the top device in the same way
+(``benches/model_blocks.sp``), so its sensitivities underrate those mirrors
+too. The model is left as it is here.
+
+Nothing was changed in the layout, the extraction or the schematics. Over
+100 fixed-seed samples at tt on the extracted leaves (``make spread
+JOBS=3``, which runs ``signoff sim signoff/abecurve.toml op --corner tt
+--samples 100 --out build/signoff/spread -j 3``, outside CI, about 10
+minutes on three cores) Vref spans 1231.3 to 1253.0 mV with a sample sigma
+of 4.09 mV. Its one-sided 95% upper bound is 4.09 x sqrt(99 / 77.05) =
+4.63 mV, under the specification's 8 mV and the plan's 5 mV aim.
 
 Supply rejection over frequency
 -------------------------------

@@ -310,12 +310,15 @@ extracted layout, unless the table says otherwise.
        with a 95% upper bound of 8.9 mV, and M1's spread was twice what
        MP4:MP2 should give.
      - serious
-     - Open. The extracted devices have not been compared with the
-       schematic and no 100-sample extracted run has been made. After the
-       PTAT core's changes the CI run of e71b7f1 reads 4.76 mV over the 20
-       samples; which change moved it was not traced.
+     - No fix needed. The extracted leaves have the schematic's devices,
+       and each draws the kit's spread in both netlists; the 6.50 mV was
+       the scatter of the first 20 samples (over 100, that commit gives
+       5.11 mV extracted and 4.68 mV on the schematic). M1's 0.24% is the
+       kit's draw, which the model's sensitivity halves by reading the
+       gm/ID of the mirror's top device, in triode (design notes).
      - Rows ``vref_sigma``, ``vref_sigma_cold`` and ``vref_sigma_hot`` (20
-       samples each); no run yet gives the 100-sample bound.
+       samples each); ``make spread`` outside CI, where 100 samples on the
+       extracted leaves give 4.09 mV, upper bound 4.63 mV.
    * - R5
      - Review of the drawn reference: the kit's commented-out XTI spread of
        0.3 a unit would give 15.8 mV at -40 C and 27.4 mV at 125 C of

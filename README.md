@@ -47,7 +47,7 @@ The kit's combined models, which every run loads, draw an IS spread (0.22%) and 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit e71b7f1, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). Later commits change only documents and their generators, comments, one layout-script helper that writes the same GDS for `bgr_trim` (compared with KLayout's LayoutDiff), and the `open_code` bench, which now prints the code after power-up and after the dip separately and reports the one farther from 8 (re-run at tt: 8 at all four conditions). The top cell's own run in the same CI run, `signoff run signoff/abecurve_top.toml`, gives on the flat extraction of the whole drawn reference Vref of 1.2432 V at tt, 1.2449 V at ss_cold and 1.2419 V at ff_hot, and a supply-to-vref gain of -51.7, -50.7 and -50.9 dB at 10 kHz, -32.7, -32.5 and -32.4 dB at 100 kHz, and -30.8, -30.6 and -30.7 dB at its largest (rows psrr_10k, psrr_100k and psrr_peak). Rows model_vref, model_code and model_code_samples compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
+Every figure below comes from one clean-clone run of `.ci/run` on commit e71b7f1, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). Later commits change only documents and their generators, comments, one layout-script helper that writes the same GDS for `bgr_trim` (compared with KLayout's LayoutDiff), the `open_code` bench, which now prints the code after power-up and after the dip separately and reports the one farther from 8 (re-run at tt: 8 at all four conditions), and the `spread` make target, which runs outside CI. The top cell's own run in the same CI run, `signoff run signoff/abecurve_top.toml`, gives on the flat extraction of the whole drawn reference Vref of 1.2432 V at tt, 1.2449 V at ss_cold and 1.2419 V at ff_hot, and a supply-to-vref gain of -51.7, -50.7 and -50.9 dB at 10 kHz, -32.7, -32.5 and -32.4 dB at 100 kHz, and -30.8, -30.6 and -30.7 dB at its largest (rows psrr_10k, psrr_100k and psrr_peak). Rows model_vref, model_code and model_code_samples compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
 
 <!-- results table: written by tools/datasheet.py --readme from the run named above -->
 
@@ -100,7 +100,7 @@ Every figure below comes from one clean-clone run of `.ci/run` on commit e71b7f1
 
 <!-- end of results table -->
 
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C, low R and C). Rows with a temperature of their own (start-up, phase margins, trim, branch floor) run at it at each corner's process and supply; where a row runs at several conditions at one corner, the worst is given. The 20-sample sigma includes the PNPs' IS and BF spreads (see above). Over 100 fixed-seed samples at tt, run once outside CI on the schematic before the layout, the sigma was 3.99 mV with a one-sided 95% upper bound of 4.52 mV; on the extracted leaves the 20-sample figure is 4.76 mV (6.50 mV in the run of commit d17eb60, before the PTAT core's changes; which change moved it was not traced), inside the 5 mV aim but without a 100-sample bound.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C, low R and C). Rows with a temperature of their own (start-up, phase margins, trim, branch floor) run at it at each corner's process and supply; where a row runs at several conditions at one corner, the worst is given. The 20-sample sigma includes the PNPs' IS and BF spreads (see above). Over 100 fixed-seed samples at tt on the extracted leaves (`make spread`, run once outside CI) the sigma is 4.09 mV with a one-sided 95% upper bound of 4.63 mV, inside the 5 mV aim; the schematic gives 4.40 mV over the same seeds. The extraction draws the same devices as the schematic, and the 6.50 mV of the 20-sample row in the run of commit d17eb60 was the scatter of its first 20 samples: over 100, that commit gives 5.11 mV extracted and 4.68 mV on the schematic (design notes, "Extracted against schematic spread").
 
 ## Error-budget model
 
@@ -116,7 +116,7 @@ The vertex is the minimum of M3 VGS6 / R4 + M4 IE. The principal branch of Lambe
 
 The block deck instantiates the leaves in the top cell's order, so each mismatch sample draws the same device values in its block run as in its whole-reference run. Over the 20 fixed-seed samples at tt (row `tc_trimmed_samples`), the worst sample trimmed to its own best code has a box TC of 11.1 ppm/C, the model's code misses the transistors' best by more than one code in none of them (row `model_code_samples`) and by one code in one, and the model follows each sample within 0.54 mV.
 
-The untrimmed sigma at mid code from the model's sensitivities is 4.20 mV for MOS and resistor mismatch, 4.25 mV with the PNP spreads that the runs draw, and 4.42 mV with the XTI spread that the kit's commented-out statements state, against 4.76 mV on the transistors (row `vref_sigma`), where the samples' own block runs give the model the same 4.76 mV, 4.62 mV of it in the PTAT term. In the run of commit d17eb60, before the PTAT core's changes, the transistors gave 6.50 mV and the analytic budget missed about a third of it (design notes); that gap is now 0.5 mV and was not traced further. The stated XTI spread is small at 27 C, near the PNP model's 30 C reference, but would raise the sigma to 15.8 mV at -40 C and 27.4 mV at 125 C.
+The untrimmed sigma at mid code from the model's sensitivities is 4.20 mV for MOS and resistor mismatch, 4.25 mV with the PNP spreads that the runs draw, and 4.42 mV with the XTI spread that the kit's commented-out statements state, against 4.76 mV on the transistors (row `vref_sigma`), where the samples' own block runs give the model the same 4.76 mV, 4.62 mV of it in the PTAT term. In the run of commit d17eb60, before the PTAT core's changes, the transistors gave 6.50 mV and the analytic budget missed about a third of it (design notes); that gap is now 0.5 mV. The 6.50 mV was the scatter of 20 samples, and the budget reads each series-pair mirror's gm/ID from its top device, which is in triode, so it gives M1 0.12% where the kit's draws give 0.23% (design notes). The stated XTI spread is small at 27 C, near the PNP model's 30 C reference, but would raise the sigma to 15.8 mV at -40 C and 27.4 mV at 125 C.
 
 The model's noise at 1 kHz, summed from the block runs' .noise densities, is 1241 nV/rtHz at tt against 1243 nV/rtHz from the noise bench. The three largest terms are the flicker noise of Q1 (898 nV/rtHz) and of the eight Q2 units (684 nV/rtHz), both through the PTAT gain, and MN1 (273 nV/rtHz). The stretch row `noise_1k` (500 nV/rtHz) is missed by a factor of 2.5.
 
@@ -173,6 +173,7 @@ On 8 cores the whole of `.ci/run` took 32.5 minutes (1948 s) in a fresh-clone ru
 | `make check` | `make test`, then `make signoff`; this is the test command CI runs |
 | `make sim BENCH=... CORNER=...` | `signoff sim` of one bench at one corner |
 | `make crossings` | each block's shortest bench at the crossings of `sweeps/crossings.toml`, outside CI (record in `doc/crossings.rst`) |
+| `make spread` | bench `op` at tt over 100 fixed-seed samples on the extracted leaves, outside CI; prints the sigma of Vref and its one-sided 95% upper bound (`JOBS=3` limits the cores; record in `doc/design_notes.rst`) |
 | `make docs` | plots, the layout picture and `doc/datasheet.md` from the last sign-off runs (needs matplotlib) |
 | `make clean` | removes `build/` |
 
