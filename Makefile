@@ -42,7 +42,7 @@ sim: netlists layout
 # every bench that a row uses, and each block's own bench, at the crossings that the sign-off corners do not pair
 # (outside CI; its record goes in doc/crossings.rst)
 crossings: netlists layout
-	signoff run sweeps/crossings.toml 2>&1 | tee build/crossings.log
+	signoff run sweeps/crossings.toml $(if $(JOBS),-j $(JOBS)) 2>&1 | tee build/crossings.log
 
 # untrimmed Vref spread over 100 fixed-seed samples of bench op at tt on the extracted
 # leaves (outside CI; record in doc/design_notes.rst): the sample sigma of vref_mv from the

@@ -226,9 +226,16 @@ ss_cold (the core's MP3 at all three), and 156.7 mV at ss with low R and C
 stepping, but after the change its later fresh operating points (after
 MN1's replica sweep and at 125 C) fell back to transient ones, and MN2's
 gm/ID read 45.1 against a peak of 25.6 (an inversion coefficient of -0.25,
-which is not a valid reading). Before the change the same run read 0.22.
-sf is not one of the signed corners, and this was not traced further (see
-the note on operating points that stop in the start-up's low-current state).
+which is not a valid reading). With the transient fallback switched off,
+the later operating point failed every stepping method instead. The bench
+now reads the reference at the end of a 200 us power-up from zero, at the
+corner's temperature and again at 125 C, reads both MN1 and MN2 before it
+sweeps their replicas, and takes no fresh operating point of the whole
+reference; at sf it gives 129.2 mV and inversion coefficients of 0.22 for
+both devices. At the three corners (``signoff sim signoff/abecurve.toml
+points``) its branch floor, MN10 ratio, dVEB error and inversion
+coefficients agree with the CI run of e71b7f1 to the third digit, and the
+saturation margin at ss_cold is 133.1 mV with the change above.
 
 The following rows were run with every leaf extracted, and each is met:
 
