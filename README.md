@@ -172,14 +172,14 @@ On 8 cores the whole of `.ci/run` took 32.5 minutes (1948 s) in a fresh-clone ru
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make check` | `make test`, then `make signoff`; this is the test command CI runs |
 | `make sim BENCH=... CORNER=...` | `signoff sim` of one bench at one corner |
-| `make crossings` | each block's shortest bench at the crossings of `sweeps/crossings.toml`, outside CI (record in `doc/crossings.rst`) |
+| `make crossings` | `signoff run sweeps/crossings.toml`: every bench that a row uses, and each block's own bench, at the eight crossings of process, resistors, supply and temperature, outside CI (`JOBS=5` limits the cores; record in `doc/crossings.rst`) |
 | `make spread` | bench `op` at tt over 100 fixed-seed samples on the extracted leaves, outside CI; prints the sigma of Vref and its one-sided 95% upper bound (`JOBS=3` limits the cores; record in `doc/design_notes.rst`) |
 | `make docs` | plots, the layout picture and `doc/datasheet.md` from the last sign-off runs (needs matplotlib) |
 | `make clean` | removes `build/` |
 
 ## Testbenches
 
-The benches in `benches/` are plain ngspice decks. Each drives vdd and the trim pins through a source resistance with real edges and loads vref with 5 pF. Where a deck cannot measure a figure itself, `python3 -m abecurve.post KIND` reads what it wrote (box TC and best code, settling time, overshoot, dip recovery, Tian's loop gain and phase margin, trim steps, the noise contributors). Benches that probe devices by name (`op`, `points`, `pulldown`) run through `python3 -m abecurve.probe`, which finds each device of a drawn leaf in the extracted netlist by its model, size and terminal nets.
+The benches in `benches/` are plain ngspice decks. Each drives vdd and the trim pins through a source resistance with real edges and loads vref with 5 pF. Where a deck cannot measure a figure itself, `python3 -m abecurve.post KIND` reads what it wrote (box TC and best code, the supply sweep's spread, settling time, overshoot, dip recovery, Tian's loop gain and phase margin, trim steps, the noise contributors). The temperature and supply sweeps (`tc`, `line` and the model's block deck) solve each point from the one before it, and a point that fails every stepping method stops the sweep; a point more than 0.2 mV off the curve of the points solved before it fails the bench with its temperature or supply named. Benches that probe devices by name (`op`, `points`, `pulldown`) run through `python3 -m abecurve.probe`, which finds each device of a drawn leaf in the extracted netlist by its model, size and terminal nets.
 
 | Bench | Figures |
 |---|---|
@@ -196,7 +196,7 @@ The benches in `benches/` are plain ngspice decks. Each drives vdd and the trim 
 | noise | vn_1k_nv from .noise, with the largest contributors and each block's share |
 | trim, trim_open, trim_levels | Vref against code at 27 C; open pins against code 8; the selector with 1.8 V highs |
 | zout | vref's output impedance at 1 kHz at codes 0, 8 and 15 |
-| points | lowest branch current at 125 C, saturation margins, MN1/MN2 inversion coefficient, MN10's weak-inversion ratio, dVEB against VT ln 8 |
+| points | lowest branch current at 125 C, saturation margins, MN1/MN2 inversion coefficient, MN10's weak-inversion ratio, dVEB against VT ln 8, each read at the end of a power-up from zero |
 | pulldown | each injector gate with three more bleeders pulling it up |
 | model | the error-budget model against the transistors: vref_err_mv, code_err, code_miss, the model's and the transistors' codes, the vertex, the untrimmed sigma from the sensitivities and the noise at 1 kHz from the block runs; it runs `benches/model_blocks.sp` and `benches/tc.sp` itself |
 | pnp_block, res_block, vgs_block, ptat_block, bias_block, ctat_block, exp_block, startup_block, trim_block | one row on each drawn leaf alone, in its own configuration |
@@ -209,7 +209,7 @@ The project needs the `signoff` command, which is installed on the machine: it s
 | Configuration | What it checks |
 |---|---|
 | `signoff/abecurve.toml` | every locked row and the project's rows, every leaf from its extraction, the planted circuit faults |
-| `signoff/crossings.toml` | the start-up pull-down and Vref at ff, -40 C, 3.6 V, high R; pm_ptat at ss, -40 C, 3.6 V and at ff, 125 C, 3.0 V; the saturation margin at ss, -40 C, 3.0 V, low R |
+| `signoff/crossings.toml` | the start-up pull-down and Vref at ff, -40 C, 3.6 V, high R; pm_ptat at ss, -40 C, 3.6 V and at ff, 125 C, 3.0 V; the saturation margin at ss, -40 C, 3.0 V, low R; the trimmed TC at fs, -40 C, 3.0 V, high R |
 | `signoff/bgr_*.toml` | each leaf: DRC, LVS, extraction and one row; `bgr_vgs` carries the planted layout fault |
 | `signoff/abecurve_top.toml` | the top cell: DRC, LVS, Vref and the supply-rejection rows on the flat extraction of the whole drawn reference |
 
