@@ -325,10 +325,14 @@ extracted layout, unless the table says otherwise.
        opposite sign, about nine codes at one sigma; the combined models do
        not draw it.
      - moderate
-     - Stated in the datasheet with the model's figures (finding S4); the
+     - Stated in the datasheet with the model's figures (finding S4): the
+       sigma at each corner with the stated spread, and the tilt it gives
+       between -40 and 125 C at one sigma in trim codes, against the eight
+       below and seven above code 8 that the trim reaches. The
        specification fixes the 1:8 ratio and the trim span.
-     - Bench ``model`` figures ``sigma_pnp_stated_mv`` and the datasheet's
-       sigma table.
+     - Bench ``model`` figures ``sigma_pnp_stated_mv``; the datasheet's
+       model section, written by ``tools/datasheet.py`` from the bench
+       ``model`` and ``tc`` runs.
    * - R6
      - Review of the drawn reference: crossings outside the project's set
        showed an unconverged tc sweep at a skew corner at -40 C, 3.0 V, and a
