@@ -848,11 +848,11 @@ Vref sigma at tt from bench ``op`` (``signoff sim signoff/abecurve.toml op
      - extracted
      - 6.50
      - 5.11
-   * - 77e765d (this circuit)
+   * - 77e765d
      - schematic
      - 4.46
      - 4.40
-   * - 77e765d (this circuit)
+   * - 77e765d
      - extracted
      - 4.76
      - 4.09
@@ -887,7 +887,16 @@ JOBS=3``, which runs ``signoff sim signoff/abecurve.toml op --corner tt
 --samples 100 --out build/signoff/spread -j 3``, outside CI, about 10
 minutes on three cores) Vref spans 1231.3 to 1253.0 mV with a sample sigma
 of 4.09 mV. Its one-sided 95% upper bound is 4.09 x sqrt(99 / 77.05) =
-4.63 mV, under the specification's 8 mV and the plan's 5 mV aim.
+4.63 mV, under the specification's 8 mV and the 5 mV design aim.
+
+The start-up's second MSC3 unit (see the note on its CTAT sense copy) adds
+a device ahead of the core in netlist order, so every later device draws
+other values under the same seeds. On that circuit the same ``make spread``
+run gives Vref from 1231.7 to 1253.6 mV with a sigma of 4.57 mV and a
+one-sided 95% upper bound of 5.18 mV, under the 8 mV and just over the
+5 mV aim. The two 100-sample figures differ by 1.12, inside the 1.18 that
+F(99, 99) allows one time in ten, and this is the record for the released
+circuit.
 
 Supply rejection over frequency
 -------------------------------

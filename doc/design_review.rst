@@ -318,7 +318,7 @@ extracted layout, unless the table says otherwise.
        gm/ID of the mirror's top device, in triode (design notes).
      - Rows ``vref_sigma``, ``vref_sigma_cold`` and ``vref_sigma_hot`` (20
        samples each); ``make spread`` outside CI, where 100 samples on the
-       extracted leaves give 4.09 mV, upper bound 4.63 mV.
+       extracted leaves give 4.57 mV, upper bound 5.18 mV.
    * - R5
      - Review of the drawn reference: the kit's commented-out XTI spread of
        0.3 a unit would give 15.8 mV at -40 C and 27.4 mV at 125 C of

@@ -100,7 +100,7 @@ Every figure below comes from one clean-clone run of `.ci/run` on commit e71b7f1
 
 <!-- end of results table -->
 
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C, low R and C). Rows with a temperature of their own (start-up, phase margins, trim, branch floor) run at it at each corner's process and supply; where a row runs at several conditions at one corner, the worst is given. The 20-sample sigma includes the PNPs' IS and BF spreads (see above). Over 100 fixed-seed samples at tt on the extracted leaves (`make spread`, run once outside CI) the sigma is 4.09 mV with a one-sided 95% upper bound of 4.63 mV, inside the 5 mV aim; the schematic gives 4.40 mV over the same seeds. The extraction draws the same devices as the schematic, and the 6.50 mV of the 20-sample row in the run of commit d17eb60 was the scatter of its first 20 samples: over 100, that commit gives 5.11 mV extracted and 4.68 mV on the schematic (design notes, "Extracted against schematic spread").
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C, low R and C). Rows with a temperature of their own (start-up, phase margins, trim, branch floor) run at it at each corner's process and supply; where a row runs at several conditions at one corner, the worst is given. The 20-sample sigma includes the PNPs' IS and BF spreads (see above). Over 100 fixed-seed samples at tt on the extracted leaves (`make spread`, run once outside CI on this circuit) the sigma is 4.57 mV with a one-sided 95% upper bound of 5.18 mV, under the specification's 8 mV and just over the 5 mV aim; before the start-up's second MSC3 unit, which moves every later device's draw, the same run gave 4.09 mV, and the schematic 4.40 mV. The extraction draws the same devices as the schematic, and the 6.50 mV of the 20-sample row in the run of commit d17eb60 was the scatter of its first 20 samples: over 100, that commit gives 5.11 mV extracted and 4.68 mV on the schematic (design notes, "Extracted against schematic spread").
 
 ## Error-budget model
 
