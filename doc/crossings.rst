@@ -3,26 +3,31 @@ Crossings
 
 The three sign-off corners pair slow MOS with high resistors at 3.0 V and
 -40 C, and fast MOS with low resistors at 3.6 V and 125 C. The crossings
-below take the other pairings that the specification's ranges allow. Each
-block's shortest bench ran once at each of them, with the whole reference's
-``op`` (300 us power-up) and ``startup`` (1 us ramp, the crossing's own
-temperature), outside CI.
+below take the other pairings that the specification's ranges allow, all at
+the bottom of the supply. Every bench that a row of
+``signoff/abecurve.toml`` or its locked limits uses, tc and points
+included, ran at each of them, with the rows that hold at every corner and
+the same limits, and so did each block's own bench.
 
 Run
 ---
 
-``make crossings`` on 2026-12-25, which is
-``signoff sim sweeps/crossings.toml op startup pnp_block res_block vgs_block
-bias_block ctat_block exp_block --samples 0``. Every leaf was simulated from
-its capacitance-only extraction (``Configured netlists``), with the circuit
-of this commit. All crossings are at 3.0 V.
+``make crossings JOBS=5`` on commit 7168420, which is ``signoff run
+sweeps/crossings.toml -j 5``, outside CI. Every leaf was simulated from its
+capacitance-only extraction. The run ended ``SIGNOFF PASS crossing_sweep``
+with 29 of 29 items passed in 803 s of wall time on five cores. Rows that
+need mismatch samples (``vref_sigma``, ``startup_samples``,
+``tc_trimmed_samples``, ``model_code_samples``) and rows held at typical
+only (``iq``, ``iq_pins``, ``vref_typ``, ``tc_untrimmed``) were not run at
+the crossings. Row ``saturation`` was run at the four crossings with a slow
+device type at -40 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Process
-     - Resistors
+     - Resistors and capacitors
      - Temperature (C)
    * - ss_cold_3v0
      - ss
@@ -48,167 +53,135 @@ of this commit. All crossings are at 3.0 V.
 Whole reference
 ---------------
 
+Rows with temperatures of their own (start-up, dip, phase margins, trim)
+run at those temperatures with each crossing's process and supply, so the
+cold and hot crossings of one process share them. The worst value is
+given.
+
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Vref (V)
-     - Supply current (uA)
-     - Injector current (nA)
-     - Injector gates (mV)
-     - Settling, 1 us ramp (us)
-     - Overshoot
+     - Best code, TC (ppm/C)
+     - TC at code 8 (ppm/C)
+     - Settling, dip (us)
+     - Smallest phase margin (deg)
+     - Saturation (mV)
+     - Branch floor (uA)
+     - Model against transistors (mV)
    * - ss_cold_3v0
      - 1.2449
-     - 29.2
-     - 0.029
-     - 5.7, 3.8
-     - 61.7
-     - 1.000
+     - 8, 9.68
+     - 9.68
+     - 61.7, 31.8
+     - 66.5 (exp)
+     - 133.1
+     - 1.09
+     - 0.45
    * - ff_hot_3v0
      - 1.2418
-     - 45.5
-     - 0.063
-     - 6.9, 8.7
-     - 27.8
-     - 1.001
+     - 8, 3.70
+     - 3.70
+     - 28.7, 16.1
+     - 63.8 (PTAT)
+     -
+     - 1.45
+     - 0.63
    * - ff_high_r_cold
      - 1.2416
-     - 28.1
-     - 0.029
-     - 5.9, 4.2
-     - 50.8
-     - 1.000
+     - 8, 7.76
+     - 7.76
+     - 50.8, 28.4
+     - 68.5 (PTAT)
+     -
+     - 1.13
+     - 0.68
    * - ff_high_r_hot
      - 1.2432
-     - 34.4
-     - 0.065
-     - 6.4, 8.3
-     - 47.9
-     - 1.000
+     - 8, 7.76
+     - 7.76
+     - 50.8, 28.4
+     - 68.5 (PTAT)
+     -
+     - 1.13
+     - 0.82
    * - ss_low_r_cold
      - 1.2443
-     - 38.7
-     - 0.027
-     - 6.1, 4.1
-     - 34.7
-     - 1.001
+     - 9, 10.17
+     - 12.84
+     - 34.8, 18.9
+     - 63.6 (PTAT)
+     - 156.7
+     - 1.41
+     - 0.21
    * - ss_low_r_hot
      - 1.2420
-     - 46.4
-     - 0.061
-     - 6.7, 7.7
-     - 31.3
-     - 1.001
+     - 9, 10.18
+     - 12.84
+     - 34.8, 18.9
+     - 63.6 (PTAT)
+     -
+     - 1.41
+     - 0.43
    * - sf_cold
      - 1.2386
-     - 27.4
-     - 0.028
-     - 5.6, 4.1
-     - 51.9
-     - 1.000
+     - 7, 2.23
+     - 20.59
+     - 51.9, 87.1
+     - 68.3 (PTAT)
+     - 129.2
+     - 1.06
+     - 0.86
    * - fs_cold
      - 1.2465
-     - 29.9
-     - 0.03
-     - 6.0, 3.9
-     - 60.2
-     - 1.000
+     - 9, 5.12
+     - 18.90
+     - 60.2, 30.4
+     - 62.3 (exp)
+     - 124.6
+     - 1.16
+     - 0.36
 
-Every figure is inside its limit (Vref 1.16 to 1.30 V, injectors below 1 nA,
-settling below 100 us). The supply-current limit of 40 uA applies at typical
-only; at ss and ff with low resistors and 125 C the reference draws 45 to 46 uA.
+Every row is met at every crossing. The model's code lies one step from the
+transistors' best at ff_high_r_hot and ss_low_r_hot and on it elsewhere.
+Across the crossings the worst figures of the other rows are: line 0.136 mV
+and psrr_dc -72.7 dB (ff_high_r_hot), overshoot 1.0014 (ff_hot_3v0), injector
+current 0.065 nA and gate 8.7 mV, pull-down margin 38.6 mV, supply rejection
+-49.7 dB at 10 kHz, -33.3 dB at 100 kHz and -32.7 dB at its peak
+(ff_high_r_hot), MN10's ratio 0.949 (fs_cold), MN1 and MN2 inversion
+coefficients 0.62 (ss_low_r_hot), trim steps at least 8.05 mV, the open-pin
+code 8 everywhere and the unpowered pin current 6.3e-5 uA. The supply
+current limit of 40 uA applies at typical only; at the hot crossings with
+low resistors the reference draws 45.5 uA (ff_hot_3v0) and 46.4 uA
+(ss_low_r_hot).
+
+The dip recovery at sf_cold, 87.1 us at -40 C, is the closest any row comes
+to its limit (100 us), against 31.8 us at ss_cold. The stretch row
+``noise_1k`` is missed at every crossing, as at the sign-off corners, with
+1007 to 2060 nV/rtHz (the largest at sf_cold).
 
 Blocks
 ------
 
-.. list-table::
-   :header-rows: 1
+Each block's own bench ran with the bounds it was given for the sign-off
+corners, printed as stretch rows. dVEB lies 1.09 to 1.42% above VT ln 8,
+R5 / R4 is 0.71383 and the code-8 gain 4.5185 at every crossing, VGS6 at
+2.5 uA is 0.614 to 0.947 V, the pcas headroom 0.310 to 0.632 V and the IE
+copy 1.0000 to 1.0005. The CTAT current of ``ctat_block`` leaves its 1.7 to
+3.0 uA bounds at ss_low_r_cold (3.55 uA) and ff_high_r_hot (1.50 uA),
+because it is VGS6 / R4 by design and follows R4 across the resistor
+corners; the whole reference at the same crossings meets every row above.
 
-   * - Crossing
-     - dVEB - VT ln 8 (%)
-     - R5 / R4
-     - Code-8 gain
-     - VGS6 at 2.5 uA (V)
-     - pcas headroom (V)
-     - CTAT current (uA)
-     - IE copy
-   * - ss_cold_3v0
-     - 1.18
-     - 0.71383
-     - 4.5185
-     - 0.907
-     - 0.321
-     - 2.62
-     - 1.0000
-   * - ff_hot_3v0
-     - 1.39
-     - 0.71383
-     - 4.5185
-     - 0.614
-     - 0.610
-     - 2.08
-     - 1.0005
-   * - ff_high_r_cold
-     - 1.13
-     - 0.71383
-     - 4.5185
-     - 0.840
-     - 0.310
-     - 2.37
-     - 1.0001
-   * - ff_high_r_hot
-     - 1.42
-     - 0.71383
-     - 4.5185
-     - 0.614
-     - 0.610
-     - 1.50
-     - 1.0005
-   * - ss_low_r_cold
-     - 1.11
-     - 0.71383
-     - 4.5185
-     - 0.907
-     - 0.321
-     - 3.55
-     - 1.0000
-   * - ss_low_r_hot
-     - 1.41
-     - 0.71383
-     - 4.5185
-     - 0.682
-     - 0.632
-     - 2.38
-     - 1.0005
-   * - sf_cold
-     - 1.09
-     - 0.71383
-     - 4.5185
-     - 0.799
-     - 0.318
-     - 2.27
-     - 1.0000
-   * - fs_cold
-     - 1.20
-     - 0.71383
-     - 4.5185
-     - 0.947
-     - 0.314
-     - 2.72
-     - 1.0001
+Earlier records
+---------------
 
-The CTAT current of the ``ctat_block`` bench leaves the block's own bounds of
-1.7 to 3.0 uA at ss_low_r_cold (3.55 uA) and ff_high_r_hot (1.50 uA). Those
-bounds were set for the three sign-off corners. The current is VGS6 / R4 by
-design, so it follows R4 across the resistor corners, and the whole
-reference at the same crossings regulates with Vref within 1.2386 to
-1.2465 V and every branch above its floor. No block stopped working, so no
-crossing was added as a row beyond those already in ``signoff/crossings.toml``.
-
-An earlier run of the same target, with the first start-up and before the
-PTAT core, start-up and trim selector were drawn, settled in 103 us at
-ff_high_r_hot, which the present start-up brings to 47.9 us (the previous
-record of this table, before the PTAT core and start-up changes of commits
-d3a3f36 and e71b7f1, gave 19.5 us; the slowest crossing is now ss_cold_3v0
-at 61.7 us).
+Before the sweeps solved each point from the one before it, this run
+covered only ``op``, ``startup`` and the block benches, and a temperature
+sweep at fs, -40 C, 3.0 V wrote points after a 10 us transient operating
+point, where Vref read 0.82 to 2.3 V (design notes, DC sweeps under the
+kit's compatibility mode). Row ``tc_trimmed_fs_cold`` of ``signoff/crossings.toml``
+now holds that case in CI. Before the start-up's second MSC3 unit, the
+start-up's CTAT sense copy kept 95.4 mV at fs_cold, under the 100 mV that
+row ``saturation`` asks for (design notes, the start-up's CTAT sense copy
+at fs, -40 C, 3.0 V).
