@@ -47,53 +47,53 @@ The kit's combined models, which every run loads, draw an IS spread (0.22%) and 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit e71b7f1, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). Later commits change only documents and their generators, comments, one layout-script helper that writes the same GDS for `bgr_trim` (compared with KLayout's LayoutDiff), the `open_code` bench, which now prints the code after power-up and after the dip separately and reports the one farther from 8 (re-run at tt: 8 at all four conditions), and the `spread` make target, which runs outside CI. The top cell's own run in the same CI run, `signoff run signoff/abecurve_top.toml`, gives on the flat extraction of the whole drawn reference Vref of 1.2432 V at tt, 1.2449 V at ss_cold and 1.2419 V at ff_hot, and a supply-to-vref gain of -51.7, -50.7 and -50.9 dB at 10 kHz, -32.7, -32.5 and -32.4 dB at 100 kHz, and -30.8, -30.6 and -30.7 dB at its largest (rows psrr_10k, psrr_100k and psrr_peak). Rows model_vref, model_code and model_code_samples compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
+Every figure below comes from one clean-clone run of `.ci/run` on commit fd7d8e5, that is `signoff run signoff/abecurve.toml`, in which every leaf is simulated from its capacitance-only extraction (the report calls these netlists "configured"). Later commits change only documents, their plots and the datasheet. The top cell's own run in the same CI run, `signoff run signoff/abecurve_top.toml`, gives on the flat extraction of the whole drawn reference Vref of 1.2432 V at tt, 1.2449 V at ss_cold and 1.2419 V at ff_hot, and a supply-to-vref gain of -51.7, -50.7 and -50.9 dB at 10 kHz, -32.7, -32.5 and -32.4 dB at 100 kHz, and -30.8, -30.6 and -30.7 dB at its largest (rows psrr_10k, psrr_100k and psrr_peak). Rows model_vref, model_code and model_code_samples compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
 
 <!-- results table: written by tools/datasheet.py --readme from the run named above -->
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| tc_trimmed: Box-method TC over -40 to 125 C at the best of the sixteen trim codes (ppm/C) | at most 40 | 4.312 | 9.669 | 4.179 | met |
-| vref_sigma: Untrimmed Vref sigma at mid code, 27 C, 20 fixed-seed mismatch samples (mV) | at most 8 | 4.762 |  |  | met |
+| tc_trimmed: Box-method TC over -40 to 125 C at the best of the sixteen trim codes (ppm/C) | at most 40 | 4.322 | 9.679 | 4.172 | met |
+| vref_sigma: Untrimmed Vref sigma at mid code, 27 C, 20 fixed-seed mismatch samples (mV) | at most 8 | 4.971 |  |  | met |
 | line: Vref change over a 3.0 to 3.6 V supply at mid code (mV) | at most 4 | 0.0382 | 0.01618 | 0.1133 | met |
 | psrr_dc: Supply rejection at DC with no filter capacitor (dB) | at most -45 | -83.97 | -91.08 | -74.6 | met |
-| startup: Vref within 1% of its final value after the supply reaches 3.0 V (us) | at most 100 | 35.72 | 61.71 | 21.3 | met |
-| pm_ptat: Phase margin of the PTAT core's local loop (deg) | at least 45 | 66.18 | 68.37 | 63.72 | met |
+| startup: Vref within 1% of its final value after the supply reaches 3.0 V (us) | at most 100 | 35.76 | 61.72 | 21.24 | met |
+| pm_ptat: Phase margin of the PTAT core's local loop (deg) | at least 45 | 66.17 | 68.36 | 63.71 | met |
 | pm_ctat: Phase margin of the threshold-current generator's local loop (deg) | at least 45 | 83.81 | 83.75 | 83.8 | met |
 | pm_exp: Phase margin of the loop that holds the subthreshold drain (deg) | at least 45 | 69.75 | 66.5 | 72.79 | met |
 | iq: Supply current at typical, 3.3 V, 27 C (uA) | at most 40 | 35.66 |  |  | met |
 | vref_typ: Vref at typical, 3.3 V, 27 C, mid code, 5 pF load (V) | 1.18 to 1.28 | 1.243 |  |  | met |
 | vref_corners: Vref at mid code with a 5 pF load at every corner (V) | 1.16 to 1.3 | 1.243 | 1.245 | 1.242 | met |
-| model_vref: Largest difference between model and transistors over the temperature points (mV) | at most 1.5 | 0.5177 | 0.4665 | 0.6436 | met |
+| model_vref: Largest difference between model and transistors over the temperature points (mV) | at most 1.5 | 0.4986 | 0.445 | 0.6271 | met |
 | model_code: Distance from the model's trim code to the transistors' best code (codes) | at most 1 | 0 | 0 | 0 | met |
-| tc_untrimmed: Box-method TC over -40 to 125 C at mid code, untrimmed (ppm/C) | at most 12 | 4.312 |  |  | met (stretch) |
+| tc_untrimmed: Box-method TC over -40 to 125 C at mid code, untrimmed (ppm/C) | at most 12 | 4.322 |  |  | met (stretch) |
 | noise_1k: Output noise density at 1 kHz, estimated from .noise (nV/rtHz) | at most 500 | 1243 | 1243 | 1221 | missed (stretch) |
 | branch_floor: Lowest branch current at 125 C over every branch, the start-up bleeder and sense copies included (uA) | at least 1 | 1.437 | 1.092 | 1.753 | met |
 | startup_overshoot: Peak of Vref over its final value during a supply ramp, since Vref feeds the LDOs (of final) | at most 1.1 | 1 | 1 | 1.002 | met |
-| dip_recovery: Settling of Vref after the supply source dips to 1.5 V for 10 us, from its return through 3.0 V (us) | at most 100 | 18.98 | 31.74 | 12.48 | met |
-| startup_samples: Settling after a 1 us ramp at -40 C for 20 fixed-seed mismatch samples (us) | at most 100 |  | 69.71 |  | met |
-| tc_trimmed_samples: Box TC of each of 20 fixed-seed mismatch samples at its own best code, from the whole reference's temperature sweep in the model bench (ppm/C) | at most 40 | 11.11 |  |  | met |
+| dip_recovery: Settling of Vref after the supply source dips to 1.5 V for 10 us, from its return through 3.0 V (us) | at most 100 | 18.98 | 31.76 | 12.5 | met |
+| startup_samples: Settling after a 1 us ramp at -40 C for 20 fixed-seed mismatch samples (us) | at most 100 |  | 75.62 |  | met |
+| tc_trimmed_samples: Box TC of each of 20 fixed-seed mismatch samples at its own best code, from the whole reference's temperature sweep in the model bench (ppm/C) | at most 40 | 10.82 |  |  | met |
 | model_code_samples: Share of 20 fixed-seed mismatch samples in which the model's code misses the transistors' best by more than one code (of samples) | at most 0.1 | 0 |  |  | met (stretch) |
-| saturation: Smallest VDS - VDSAT over every stack at ss, -40 C, 3.0 V (mV) | at least 100 |  | 106 |  | met |
+| saturation: Smallest VDS - VDSAT over every stack at ss, -40 C, 3.0 V (mV) | at least 100 |  | 133.1 |  | met |
 | mn10_weak_inversion: MN10's gm/ID at 125 C against the weak-inversion peak of the same device (of 1/(n VT)) | at least 0.8 | 0.9526 | 0.9503 | 0.9555 | met |
 | trim_monotonic: Every step of Vref over code at 27 C has the same sign (flag) | at least 1 | 1 | 1 | 1 | met |
 | trim_step: Smallest Vref step between neighbouring codes at 27 C (mV) | at least 4 | 8.06 | 8.062 | 8.058 | met |
-| injector_off: Start-up injector current after power-up (nA) | at most 1 | 0.03988 | 0.02908 | 0.06527 | met |
-| injector_gate: Injector gate after power-up, held low by the series pull-downs (mV) | at most 200 | 7.263 | 5.676 | 11.47 | met |
-| pulldown_margin: Injector gate with three more bleeders pulling it up, so the series pull-downs sink at least four bleeders (mV) | at most 200 | 32.59 | 25.44 | 53.36 | met |
+| injector_off: Start-up injector current after power-up (nA) | at most 1 | 0.03988 | 0.02908 | 0.06526 | met |
+| injector_gate: Injector gate after power-up, held low by the series pull-downs (mV) | at most 200 | 7.264 | 5.676 | 11.46 | met |
+| pulldown_margin: Injector gate with three more bleeders pulling it up, so the series pull-downs sink at least four bleeders (mV) | at most 200 | 32.59 | 25.83 | 53.33 | met |
 | trim_open: Vref with the four trim pins left open against Vref at code 8 driven, one trim step allowed (mV) | at most 4 | 0 | 0 | 0 | met |
 | trim_low_high: Largest Vref change over the sixteen codes when the highs are driven at 1.8 V instead of vdd (mV) | at most 1 | 7.5e-10 | 2.8e-10 | 6.9e-09 | met |
 | zout_code0: Output impedance of vref at 1 kHz, code 0, printed for the load it can drive (kOhm) | at most 1000 | 127 | 141.4 | 116.9 | met (stretch) |
 | zout_code8: Output impedance of vref at 1 kHz, code 8, printed for the load it can drive (kOhm) | at most 1000 | 144.2 | 161.1 | 132.4 | met (stretch) |
 | zout_code15: Output impedance of vref at 1 kHz, code 15, printed for the load it can drive (kOhm) | at most 1000 | 159.3 | 178.7 | 146 | met (stretch) |
-| dveb_ln8: dVEB of the core against VT ln 8 at the corner's own temperature (-40 C at ss_cold, 27 C at tt, 125 C at ff_hot) (%) | at most 2 | 1.232 | 1.187 | 1.499 | met (stretch) |
-| mn1_weak_inversion: Inversion coefficient of MN1 at the corner's own temperature, from its gm/ID against the weak-inversion peak (IC) | at most 1 | 0.3471 | 0.2299 | 0.5964 | met |
+| dveb_ln8: dVEB of the core against VT ln 8 at the corner's own temperature (-40 C at ss_cold, 27 C at tt, 125 C at ff_hot) (%) | at most 2 | 1.233 | 1.189 | 1.501 | met (stretch) |
+| mn1_weak_inversion: Inversion coefficient of MN1 at the corner's own temperature, from its gm/ID against the weak-inversion peak (IC) | at most 1 | 0.3471 | 0.23 | 0.5964 | met |
 | mn2_weak_inversion: Inversion coefficient of MN2 at the corner's own temperature, from its gm/ID against the weak-inversion peak (IC) | at most 1 | 0.3476 | 0.2302 | 0.5972 | met |
-| vref_sigma_cold: Untrimmed Vref sigma at mid code at ss_cold, 20 fixed-seed mismatch samples (mV) | at most 8 |  | 4.697 |  | met |
-| vref_sigma_hot: Untrimmed Vref sigma at mid code at ff_hot, 20 fixed-seed mismatch samples (mV) | at most 8 |  |  | 4.99 | met |
+| vref_sigma_cold: Untrimmed Vref sigma at mid code at ss_cold, 20 fixed-seed mismatch samples (mV) | at most 8 |  | 4.975 |  | met |
+| vref_sigma_hot: Untrimmed Vref sigma at mid code at ff_hot, 20 fixed-seed mismatch samples (mV) | at most 8 |  |  | 5.089 | met |
 | psrr_10k: Supply-to-Vref gain at 10 kHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -40 | -54.18 | -53.1 | -53.03 | met |
-| psrr_100k: Supply-to-Vref gain at 100 kHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -30 | -35.5 | -35.32 | -34.8 | met |
-| psrr_peak: Largest supply-to-Vref gain from 1 Hz to 10 MHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -20 | -33.95 | -33.85 | -33.39 | met |
+| psrr_100k: Supply-to-Vref gain at 100 kHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -30 | -35.5 | -35.31 | -34.8 | met |
+| psrr_peak: Largest supply-to-Vref gain from 1 Hz to 10 MHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -20 | -33.9 | -33.81 | -33.36 | met |
 | iq_pins: Supply current at the worst of the sixteen trim pin patterns, with the pins strapped to the supply and ground, at the end of a power-up from zero (uA) | at most 40 | 35.66 |  |  | met |
 | pin_unpowered: Current into the four trim pins held at 1.8 V through 1 kOhm with vdd at 0 V (uA) | at most 1 | 1.9e-05 | 1.5e-05 | 6.3e-05 | met |
 | open_code: Code read from the selector's decoded selects with the four trim pins left open, after a power-up from zero and again after the supply dips to 1.5 V for 10 us (code) | 8 to 8 | 8 | 8 | 8 | met |
@@ -108,17 +108,17 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and f
 
 | Corner | Model's code | Transistors' best | Largest difference over -40 to 125 C (mV) | Vertex of the compensation (C) |
 |---|---|---|---|---|
-| tt | 8 | 8 | 0.52 | -5.4 |
-| ss_cold | 8 | 8 | 0.47 | 1.4 |
-| ff_hot | 8 | 8 | 0.64 | -12.1 |
+| tt | 8 | 8 | 0.50 | -5.4 |
+| ss_cold | 8 | 8 | 0.45 | 1.5 |
+| ff_hot | 8 | 8 | 0.63 | -12.1 |
 
 The vertex is the minimum of M3 VGS6 / R4 + M4 IE. The principal branch of Lambert W gives the maximum of that current (near 4900 C at tt), so the model evaluates both real branches and keeps the minimum, on branch W(-1) at every corner. Each code is picked by the box TC of the predicted curve.
 
-The block deck instantiates the leaves in the top cell's order, so each mismatch sample draws the same device values in its block run as in its whole-reference run. Over the 20 fixed-seed samples at tt (row `tc_trimmed_samples`), the worst sample trimmed to its own best code has a box TC of 11.1 ppm/C, the model's code misses the transistors' best by more than one code in none of them (row `model_code_samples`) and by one code in one, and the model follows each sample within 0.54 mV.
+The block deck instantiates the leaves in the top cell's order, so each mismatch sample draws the same device values in its block run as in its whole-reference run. Over the 20 fixed-seed samples at tt (row `tc_trimmed_samples`), the worst sample trimmed to its own best code has a box TC of 10.8 ppm/C, the model's code misses the transistors' best by more than one code in none of them (row `model_code_samples`) and by one code in four, and the model follows each sample within 0.51 mV.
 
-The untrimmed sigma at mid code from the model's sensitivities is 4.20 mV for MOS and resistor mismatch, 4.25 mV with the PNP spreads that the runs draw, and 4.42 mV with the XTI spread that the kit's commented-out statements state, against 4.76 mV on the transistors (row `vref_sigma`), where the samples' own block runs give the model the same 4.76 mV, 4.62 mV of it in the PTAT term. In the run of commit d17eb60, before the PTAT core's changes, the transistors gave 6.50 mV and the analytic budget missed about a third of it (design notes); that gap is now 0.5 mV. The 6.50 mV was the scatter of 20 samples, and the budget reads each series-pair mirror's gm/ID from its top device, which is in triode, so it gives M1 0.12% where the kit's draws give 0.23% (design notes). The stated XTI spread is small at 27 C, near the PNP model's 30 C reference, but would raise the sigma to 15.8 mV at -40 C and 27.4 mV at 125 C.
+The untrimmed sigma at mid code from the model's sensitivities is 4.20 mV for MOS and resistor mismatch, 4.25 mV with the PNP spreads that the runs draw, and 4.42 mV with the XTI spread that the kit's commented-out statements state, against 4.97 mV on the transistors (row `vref_sigma`), where the samples' own block runs give the model the same 4.97 mV at 25 C. The sensitivities fall short because the budget reads each series-pair mirror's gm/ID from its top device, which is in triode, so it gives M1 0.12% where the kit's draws give 0.23% (design notes, "Extracted against schematic spread"). The stated XTI spread is small at 27 C, near the PNP model's 30 C reference, but would raise the sigma to 15.8 mV at -40 C and 27.4 mV at 125 C, and the datasheet gives what that would take of the trim.
 
-The model's noise at 1 kHz, summed from the block runs' .noise densities, is 1241 nV/rtHz at tt against 1243 nV/rtHz from the noise bench. The three largest terms are the flicker noise of Q1 (898 nV/rtHz) and of the eight Q2 units (684 nV/rtHz), both through the PTAT gain, and MN1 (273 nV/rtHz). The stretch row `noise_1k` (500 nV/rtHz) is missed by a factor of 2.5.
+The model's noise at 1 kHz, summed from the block runs' .noise densities, is 1241 nV/rtHz at tt against 1243 nV/rtHz from the noise bench. The three largest terms are the flicker noise of Q1 (898 nV/rtHz) and of the eight Q2 units (684 nV/rtHz), both through the PTAT gain, and MN1 (274 nV/rtHz). The stretch row `noise_1k` (500 nV/rtHz) is missed by a factor of 2.5.
 
 All figures in this section come from the model bench of one run of `signoff run signoff/abecurve.toml` on the extracted leaves, the same run as the table above.
 
@@ -161,7 +161,7 @@ Run the tests the way CI does (measurement tests, then every configuration in `s
 make check
 ```
 
-On 8 cores the whole of `.ci/run` took 32.5 minutes (1948 s) in a fresh-clone run of commit e71b7f1 with the machine to itself, and about 30 minutes of it was the run of `signoff/abecurve.toml` (its spec rows 1270 s, its three planted faults 488 s). That is over the 30 minutes CI aims at. Most of it is bench `model`: each of its 23 runs (three corners and 20 mismatch samples) takes about 9 minutes for two temperature sweeps of the whole extracted reference, because ngspice solves each 5 C point through gmin stepping, and the planted model fault runs it three times more. Expect three to four times as long on 2 cores.
+On 8 cores the whole of `.ci/run` took 19.8 minutes (1187 s) in a fresh-clone run of commit fd7d8e5 with an empty HOME and the machine to itself, inside the 30 minutes CI aims at. The run of `signoff/abecurve.toml` took 747 s for its spec rows and 221 s for its three planted faults. Bench `model` (three corners and 20 mismatch samples) now takes about a minute of one core a run, because each point of its temperature sweeps starts from the one before it (design notes, "DC sweeps under the kit's compatibility mode"); before that change each run took about 9 minutes and CI about 55. Expect three to four times as long on 2 cores.
 
 | Target | What it does |
 |---|---|
@@ -217,6 +217,16 @@ The planted circuit fault `tests/faults/r1_unit_count.patch` types R1 as 17 unit
 
 What is not met is listed in `signoff/pending`, which CI prints: the noise stretch row.
 
-`signoff run signoff/abecurve.toml --release` was last run on commit d28e235, before the supply-rejection, overshoot and trim-pin changes, and failed on exactly the then open items: row startup_overshoot (1.136) and the start-up fault that reached no simulation. Both are now met or caught in the CI run above; the release run has not been repeated since.
+`signoff run signoff/abecurve.toml --release` was run on commit fd7d8e5, the commit of the CI run above, on 8 cores with the machine to itself, and took 943 s. Its verdict lines were:
+
+```
+PASS  lock         2 of 2 items passed, 0 s
+PASS  spec         37 of 37 items passed, 729 s
+N/A   goals        no [[goal]] has a bound
+PASS  faults       3 of 3 items passed, 214 s
+SIGNOFF PASS abecurve: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The only figure it reports as missed is the stretch row noise_1k (1221 to 1243 nV/rtHz against 500), which gates nothing and stands in `signoff/pending`.
 
 See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design_notes.rst` for the failures met during design and their fixes, `doc/crossings.rst` for the crossing run, and `doc/datasheet.md` for every row at every corner.
