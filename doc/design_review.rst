@@ -364,7 +364,8 @@ extracted layout, unless the table says otherwise.
      - The sweep change of R6. A run of bench ``model`` (block deck and the
        whole reference's sweep) takes about a minute of one core, and the tc
        bench about 25 s a corner.
-     - The wall time of the clean-clone CI run given in the README.
+     - The clean-clone ``.ci/run`` of commit fd7d8e5: 1187 s on 8 cores
+       with an empty HOME (README).
    * - P3
      - Review of the drawn reference: the planted start-up fault patched the
        schematic of ``bgr_startup``, which the runs no longer simulate once
