@@ -152,7 +152,7 @@ Set up once and run the main bench at typical:
 ```
 bash .ci/run                                   # installs what CI uses and runs everything
 make sim BENCH=op CORNER=tt                    # one bench at one corner while you work
-make sim BENCH=model CORNER=tt                 # the error-budget model against the transistors (about 9 minutes)
+make sim BENCH=model CORNER=tt                 # the error-budget model against the transistors (about 6 minutes on 3 cores with its 20 samples)
 ```
 
 Run the tests the way CI does (measurement tests, then every configuration in `signoff/`, whole):
