@@ -52,8 +52,9 @@ Vse se 0 dc 0
 * the run's temperature, read by the sweep plan below
 Btempsense tempsense 0 v = temper
 
-* The operating point and the first point of each sweep are solved afresh and can land in the start-up's
-* low-current state, so the loop nodes are seeded on the running state.
+* The operating point and the first point of each sweep are solved afresh and can
+* land in the start-up's low-current state, so the loop nodes are seeded on the
+* running state.
 .nodeset v(pg)={vdd - 1.37} v(pgc)={vdd - 1.37} v(a)=1.79
 
 * Each point of a temperature sweep starts from the one before it, as in the temperature
