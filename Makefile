@@ -60,7 +60,7 @@ spread: netlists layout
 # plots and datasheet from the last signoff run (needs matplotlib)
 docs:
 	$(PYTHON) tools/plots.py --build build/signoff/abecurve --out doc/img
-	$(PYTHON) tools/layout_png.py build/gds/abecurve.gds doc/img/layout.png --width 1000 --height 420
+	$(PYTHON) tools/layout_png.py build/gds/bgr_ref.gds doc/img/layout.png --width 1000 --height 420
 	$(PYTHON) tools/datasheet.py --build build/signoff/abecurve --out doc/datasheet.md --areas build/signoff/abecurve_top/report.json --readme README.md
 
 clean:

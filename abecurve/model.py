@@ -1,6 +1,7 @@
 """Abecurve error-budget model
 
     Vref(T, k) = VEB4(T) + (R2 + R3k) M1 dVEB(T) / R1 + R2 M3 VGS6(T) / R4 + R2 M4 IE(T)
+    vrefb(T, k, m) = G(m) (Vref(T, k) + Vos(T))
 """
 
 import math
@@ -23,6 +24,11 @@ MID_CODE = 8
 BLOCK_FILES = ("blocks.dat", "blocks_hot.dat")
 BLOCK_LOG = "blocks.log"
 NOISE_FILES = {"ptat": "noise_ptat.dat", "x": "noise_x.dat"}
+GAIN_FILE = "fb_ratios.dat"
+OFFSET_FILE = "buf_vos.dat"
+MAGNITUDE_CODES = 64
+VREFB_TARGET = 1.5
+TRIM_TEMP = 27.0
 NOISE_LOAD = 1e3
 OP_FIGURES = ("corner_temp", "gm_id_mn1", "gm_id_mp1", "gm_id_mp5", "gm_id_mp10", "gm_id_mn10",
               "veb4_low", "iq4_low", "veb4_high", "iq4_high", "noise_temp")
@@ -254,6 +260,48 @@ def load_blocks(folder):
     temp, columns = block_table(folder)
     op = read_op_figures(os.path.join(folder, BLOCK_LOG))
     return Blocks(temp, columns, op)
+
+
+def load_gain(folder):
+    """G(m) for every magnitude code, from the feedback string's block run."""
+    path = os.path.join(folder, GAIN_FILE)
+    data = read_wrdata(path)
+    codes = np.real(list(data.values())[0])
+    gain = np.real(vector(data, "gain", path))
+    if len(gain) != MAGNITUDE_CODES or not np.array_equal(codes, np.arange(MAGNITUDE_CODES)):
+        raise ModelError(f"{path}: needs G for codes 0 to {MAGNITUDE_CODES - 1} in order")
+    if np.any(np.diff(gain) <= 0):
+        raise ModelError(f"{path}: G does not rise at every code")
+    return gain
+
+
+def load_offset(folder):
+    """The buffer's offset Vos(T) from its block run, as (temperature in C, volts)."""
+    path = os.path.join(folder, OFFSET_FILE)
+    data = read_wrdata(path)
+    temp = np.real(list(data.values())[0])
+    offset = np.real(list(data.values())[1])
+    if len(temp) < 2 or np.any(np.diff(temp) == 0):
+        raise ModelError(f"{path}: needs Vos at two or more distinct temperatures")
+    order = np.argsort(temp)
+    return temp[order], offset[order]
+
+
+def vrefb(blocks, gain, offset, code, mcode):
+    """vrefb(T, k, m) = G(m) (Vref(T, k) + Vos(T)) at the block run's temperatures."""
+    offset_temp, offset_values = offset
+    if blocks.temp.min() < offset_temp.min() - 1e-6 or blocks.temp.max() > offset_temp.max() + 1e-6:
+        raise ModelError("the buffer's block run does not span the reference's temperatures")
+    return gain[mcode] * (blocks.vref(code) + np.interp(blocks.temp, offset_temp, offset_values))
+
+
+def pick_mcode(blocks, gain, offset, code=MID_CODE, temp=TRIM_TEMP):
+    """The magnitude code that brings vrefb nearest its target at the trim temperature."""
+    vref_trim = float(np.interp(temp, blocks.temp, blocks.vref(code)))
+    offset_trim = float(np.interp(temp, *offset))
+    predicted = gain * (vref_trim + offset_trim)
+    mcode = int(np.argmin(np.abs(predicted - VREFB_TARGET)))
+    return mcode, predicted[mcode]
 
 
 def fit_exponential(temp_c, current):

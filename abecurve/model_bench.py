@@ -8,13 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from abecurve import model
+from abecurve import model, mtrim_search
 from abecurve.measure import MeasureError, best_code, box_tc_ppm
 from abecurve.post import check_tc_sweeps, tc_curve
-from abecurve.probe import ROOT, TOP, ProbeError, block_instances, build_deck, parse_subckts, schematic_label
+from abecurve.probe import ROOT, TOP, ProbeError, block_instances, build_deck, parse_subckts, resistor_chains, schematic_label
 
 BLOCK_DECK = ROOT / "benches" / "model_blocks.sp"
 WHOLE_DECK = ROOT / "benches" / "tc.sp"
+GAIN_DECK = ROOT / "benches" / "fb_block.sp"
+OFFSET_DECK = ROOT / "benches" / "buf_block.sp"
 TIMEOUT = 1800
 
 
@@ -37,6 +39,22 @@ def solve_blocks(folder, header, netlist):
     return model.load_blocks(folder)
 
 
+def solve_magnitude(folder, header, netlist):
+    """Run the string's and the buffer's block decks and load G(m) and Vos(T)."""
+    run_ngspice(GAIN_DECK, "fb", folder, header, netlist)
+    run_ngspice(OFFSET_DECK, "buf", folder, header, netlist)
+    return model.load_gain(folder), model.load_offset(folder)
+
+
+def search_transistors(folder, header, netlist):
+    """The magnitude code that the trim search finds on the whole product at 27 C, TC code 8."""
+    try:
+        kept, points, _ = mtrim_search.trim(folder, header, netlist, model.MID_CODE, temp=model.TRIM_TEMP)
+    except mtrim_search.SearchError as error:
+        raise model.ModelError(f"the trim search: {error}") from None
+    return kept, points[kept]
+
+
 def solve_whole(folder, header, netlist):
     """Run the whole reference's sweep; a point off its curve fails, named."""
     run_ngspice(WHOLE_DECK, "whole", folder, header, netlist)
@@ -45,33 +63,6 @@ def solve_whole(folder, header, netlist):
             check_tc_sweeps(str(folder), code)
         except MeasureError as error:
             raise model.ModelError(f"the whole reference's sweep, {error}") from None
-
-
-def resistor_chains(subckt):
-    """Units in series between each pair of ports of a drawn resistor array."""
-    ports = set(subckt["ports"])
-    neighbours = {}
-    for name, (nets, device_model, _) in subckt["devices"].items():
-        if "res" not in device_model:
-            continue
-        first, second = nets[0], nets[1]
-        neighbours.setdefault(first, []).append((name, second))
-        neighbours.setdefault(second, []).append((name, first))
-
-    chains = {}
-    for start in sorted(ports & set(neighbours)):
-        for device, net in neighbours[start]:
-            count, previous = 1, device
-            while net not in ports:
-                onward = [(other, far) for other, far in neighbours[net] if other != previous]
-                if len(onward) != 1:
-                    break
-                previous, net = onward[0]
-                count += 1
-            else:
-                if net != start:
-                    chains[(start, net)] = count
-    return chains
 
 
 def drawn_counts(netlist_text, code=model.MID_CODE):
@@ -118,7 +109,7 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def evaluate(folder, blocks, netlist_text):
+def evaluate(folder, blocks, netlist_text, magnitude):
     """Model against transistors in one run folder; returns the record written to model.json."""
 
     # transistors, from the whole reference's sweep
@@ -176,6 +167,17 @@ def evaluate(folder, blocks, netlist_text):
     figure("sigma_pnp_stated_mv", sigma_stated * 1e3)
     figure("noise_1k_nv", noise_total * 1e9)
 
+    # magnitude code at 27 C and TC code 8, model against the trim search
+    gain, offset, (mcode_transistors, vrefb_transistors) = magnitude
+    mcode_model, vrefb_model = model.pick_mcode(blocks, gain, offset)
+    vrefb_at_kept = gain[mcode_transistors] / gain[mcode_model] * vrefb_model
+    print(f"model: magnitude code {mcode_model} (vrefb {vrefb_model:.6f} V), trim search {mcode_transistors} "
+          f"(vrefb {vrefb_transistors:.6f} V)")
+    figure("mcode_model", mcode_model)
+    figure("mcode_transistors", mcode_transistors)
+    figure("mcode_err", abs(mcode_model - mcode_transistors))
+    figure("vrefb_model_err_mv", abs(vrefb_at_kept - vrefb_transistors) * 1e3)
+
     return {
         "temp": blocks.temp.tolist(),
         "transistors": {str(code): curves[code].tolist() for code in curves},
@@ -195,6 +197,9 @@ def evaluate(folder, blocks, netlist_text):
         "sigma_mv": [sigma * 1e3, sigma_pnp * 1e3, sigma_stated * 1e3],
         "noise_nv": [[output, device, value * 1e9] for (output, device), value in ranked],
         "noise_1k_nv": noise_total * 1e9,
+        "mcode_model": mcode_model,
+        "mcode_transistors": mcode_transistors,
+        "vrefb_model": {str(mcode_model): model.vrefb(blocks, gain, offset, model.MID_CODE, mcode_model).tolist()},
     }
 
 
@@ -213,7 +218,9 @@ def main(argv=None):
     try:
         blocks = solve_blocks(folder, header, netlist)
         solve_whole(folder, header, netlist)
-        record = evaluate(folder, blocks, Path(netlist).read_text())
+        gain, offset = solve_magnitude(folder, header, netlist)
+        magnitude = (gain, offset, search_transistors(folder, header, netlist))
+        record = evaluate(folder, blocks, Path(netlist).read_text(), magnitude)
     except (model.ModelError, MeasureError, ProbeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,8 @@ Files read from $SIGNOFF_DIR, each written by wrdata with wr_vecnames and wr_sin
 | tc | tc_00.dat to tc_15.dat | temp-sweep, v(vref) |
 | line | line.dat | v-sweep, v(vref) |
 | trim | trim.dat | code, vref in V (one row per code, first column is the scale) |
-| startup | startup.dat | time, v(vsrc), v(vref) |
+| startup | startup.dat | time, v(vsrc), v(vref), v(vrefb) |
+| mtrim | mtrim.dat | time, v(vrefb), the magnitude code counting up one code each MTRIM_HOLD from MTRIM_START |
 | dip | dip.dat | time, v(vsrc), v(vref) |
 | stab | stab_v.dat, stab_i.dat | frequency, v(drv), v(rcv), i(vprobe) |
 | noise | noise.dat | frequency, onoise_spectrum and every onoise.DEVICE vector of the noise1 plot |
@@ -38,6 +39,11 @@ from abecurve.measure import (
 CODES = 16
 MID_CODE = 8
 STARTUP_THRESHOLD = 3.0
+MTRIM_CODES = 64
+MTRIM_START = 200e-6
+MTRIM_HOLD = 20e-6
+# vrefb is read as its mean over the last part of each code's hold
+MTRIM_WINDOW = 2e-6
 # a point farther than this from the curve of the points solved before it is another state
 SWEEP_TOLERANCE = 0.2e-3
 
@@ -131,6 +137,32 @@ def startup(folder):
     seconds = settle_time(scale(data), vector(data, "v(vsrc)", path), vector(data, "v(vref)", path), threshold=STARTUP_THRESHOLD)
     _figure("settle_us", seconds * 1e6)
     _figure("overshoot", overshoot_ratio(vector(data, "v(vref)", path)))
+    seconds = settle_time(scale(data), vector(data, "v(vsrc)", path), vector(data, "v(vrefb)", path), threshold=STARTUP_THRESHOLD)
+    _figure("vrefb_settle_us", seconds * 1e6)
+    _figure("vrefb_overshoot", overshoot_ratio(vector(data, "v(vrefb)", path)))
+
+
+def mtrim(folder):
+    path = os.path.join(folder, "mtrim.dat")
+    data = read_wrdata(path)
+    time, vrefb = np.real(scale(data)), np.real(vector(data, "v(vrefb)", path))
+    end = MTRIM_START + MTRIM_CODES * MTRIM_HOLD
+    if time[-1] < end - 1e-9:
+        raise MeasureError(f"{path}: the record ends at {time[-1] * 1e6:g} us, before the last code ends at {end * 1e6:g} us")
+
+    levels = []
+    for code in range(MTRIM_CODES):
+        stop = MTRIM_START + (code + 1) * MTRIM_HOLD
+        window = (time > stop - MTRIM_WINDOW) & (time <= stop)
+        if window.sum() < 2:
+            raise MeasureError(f"{path}: fewer than two points in the last {MTRIM_WINDOW * 1e6:g} us of code {code}")
+        levels.append(float(np.mean(vrefb[window])))
+    steps = np.diff(levels)
+    _figure("mtrim_monotonic", int(np.all(steps > 0)))
+    _figure("mtrim_step_min_mv", steps.min() * 1e3)
+    _figure("mtrim_step_max_mv", steps.max() * 1e3)
+    _figure("vrefb_code0_v", levels[0])
+    _figure("vrefb_code63_v", levels[-1])
 
 
 def dip(folder):
@@ -202,7 +234,7 @@ def noise(folder, at_hz=1e3, shown=6):
         print(f"  {block}: {np.sqrt(power) * 1e9:.1f} nV/rtHz ({100 * power / total ** 2:.1f}% of the power)")
 
 
-KINDS = {"tc": tc, "line": line, "trim": trim, "startup": startup, "dip": dip, "stab": stab, "noise": noise}
+KINDS = {"tc": tc, "line": line, "trim": trim, "startup": startup, "dip": dip, "stab": stab, "noise": noise, "mtrim": mtrim}
 
 
 def main(argv=None):

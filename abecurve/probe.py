@@ -140,6 +140,33 @@ def rewrite(deck, blocks, schematics, extracted):
     return re.sub(r"\b[xXmM]\w*(?:\.\w+)+", replace, deck)
 
 
+def resistor_chains(subckt):
+    """Units in series between each pair of ports of a drawn resistor array."""
+    ports = set(subckt["ports"])
+    neighbours = {}
+    for name, (nets, device_model, _) in subckt["devices"].items():
+        if "res" not in device_model:
+            continue
+        first, second = nets[0], nets[1]
+        neighbours.setdefault(first, []).append((name, second))
+        neighbours.setdefault(second, []).append((name, first))
+
+    chains = {}
+    for start in sorted(ports & set(neighbours)):
+        for device, net in neighbours[start]:
+            count, previous = 1, device
+            while net not in ports:
+                onward = [(other, far) for other, far in neighbours[net] if other != previous]
+                if len(onward) != 1:
+                    break
+                previous, net = onward[0]
+                count += 1
+            else:
+                if net != start:
+                    chains[(start, net)] = count
+    return chains
+
+
 def build_deck(deck_path, header, netlist):
     """The bench deck with the run's header, cells and top, and extracted probe names."""
     text = Path(deck_path).read_text()

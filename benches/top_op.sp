@@ -12,8 +12,8 @@ Rtrim1 drive1 trim1 1k
 Vtrim0 drive0 0 0
 Rtrim0 drive0 trim0 1k
 
-.include cells/abecurve.spice
-Xdut vdd 0 vref trim0 trim1 trim2 trim3 abecurve
+.include cells/bgr_ref.spice
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 bgr_ref
 Cload vref 0 5p
 
 .control

@@ -5,12 +5,19 @@ Vsupply supply 0 pwl(0 0 10u {vdd})
 Ropen supply vdd_open 10
 Rdriven supply vdd_driven 10
 
-* copy with its four trim pins left open
+* copy with its ten pins left open
 .include cells/abecurve.spice
-Xopen vdd_open 0 vref_open open0 open1 open2 open3 abecurve
+Xopen vdd_open 0 vref_open open0 open1 open2 open3 vrefb_open mopen0 mopen1 mopen2 mopen3 mopen4 mopen5 abecurve
 Copen vref_open 0 5p
+Copenb vrefb_open 0 50p
 
-* copy driven at code 8 through the pin resistance
+* copy driven at code 8 and magnitude code 32 through the pin resistance
+Rmtrim5 supply mtrim5 1k
+Rmtrim4 mtrim4 0 1k
+Rmtrim3 mtrim3 0 1k
+Rmtrim2 mtrim2 0 1k
+Rmtrim1 mtrim1 0 1k
+Rmtrim0 mtrim0 0 1k
 Vtrim3 drive3 0 pwl(0 0 10u {vdd})
 Rtrim3 drive3 trim3 1k
 Vtrim2 drive2 0 dc 0
@@ -19,8 +26,9 @@ Vtrim1 drive1 0 dc 0
 Rtrim1 drive1 trim1 1k
 Vtrim0 drive0 0 dc 0
 Rtrim0 drive0 trim0 1k
-Xdriven vdd_driven 0 vref_driven trim0 trim1 trim2 trim3 abecurve
+Xdriven vdd_driven 0 vref_driven trim0 trim1 trim2 trim3 vrefb_driven mtrim0 mtrim1 mtrim2 mtrim3 mtrim4 mtrim5 abecurve
 Cdriven vref_driven 0 5p
+Cdrivenb vrefb_driven 0 50p
 
 .control
 set num_threads=1

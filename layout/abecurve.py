@@ -1502,12 +1502,12 @@ def top_connections():
     probe = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(probe)
     parse_subckts = probe.parse_subckts
-    top = parse_subckts((ROOT / "cells" / "abecurve.spice").read_text())["abecurve"]
+    top = parse_subckts((ROOT / "cells" / "bgr_ref.spice").read_text())["bgr_ref"]
     connections = {}
     for instance, (nets, cell, _) in top["devices"].items():
         ports = parse_subckts((ROOT / "cells" / f"{cell}.spice").read_text())[cell]["ports"]
         if len(ports) != len(nets):
-            raise ValueError(f"abecurve: {instance} has {len(nets)} nets for {len(ports)} ports of {cell}")
+            raise ValueError(f"bgr_ref: {instance} has {len(nets)} nets for {len(ports)} ports of {cell}")
         connections[cell] = dict(zip(ports, nets))
     return top["ports"], connections
 
@@ -1521,7 +1521,7 @@ def draw_top(lib):
 
 
 def _draw_top(folder):
-    cell = Cell("abecurve")
+    cell = Cell("bgr_ref")
     pins, connections = top_connections()
 
     # leaves in a row, bottoms aligned
@@ -2048,7 +2048,7 @@ def _draw_startup(units):
 
 CELLS = {"bgr_vgs": draw_vgs, "bgr_pnp": draw_pnp, "bgr_res": draw_res, "bgr_bias": draw_bias, "bgr_ctat": draw_ctat,
          "bgr_exp": draw_exp, "bgr_trim": draw_trim, "bgr_ptat": draw_ptat,
-         "bgr_startup": draw_startup, "abecurve": draw_top}
+         "bgr_startup": draw_startup, "bgr_ref": draw_top}
 
 
 def main(argv=None):

@@ -36,8 +36,8 @@ PLOTS = [
      "Bottom: their difference at mid code (solid) and at the model's code (dashed); the grey band is the 1.5 mV limit of row model_vref."),
     ("dveb.png", "dVEB against VT ln 8",
      "dVEB of Q1 and the eight Q2 units in the PTAT core's block run, which the model takes in place of VT ln 8."),
-    ("layout.png", "Layout of abecurve",
-     "The nine leaves in one row between the two wiring channels of the top cell (routing layers, MIM and diffusion shown)."),
+    ("layout.png", "Layout of the drawn reference (bgr_ref)",
+     "The nine drawn leaves in one row between the two wiring channels (routing layers, MIM and diffusion shown); the buffered output is not drawn yet."),
 ]
 
 PINS = [
