@@ -10,9 +10,11 @@ CORNER ?= tt
 
 all: netlists layout
 
-# regenerate the resistor array from its generator
+# regenerate the resistor array, the feedback string and the selector's switch tree
 netlists:
 	$(PYTHON) tools/gen_res.py
+	$(PYTHON) tools/gen_fb.py
+	$(PYTHON) tools/gen_mtrim.py
 
 # every drawn cell into build/gds
 layout:

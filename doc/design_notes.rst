@@ -987,3 +987,114 @@ node a to vdd. Changes, each followed by the top run (three corners):
 #. The core's mirror well extended under the pg track above the cascode row
    and under the channel's pg and pcas lines (the core's pg-to-vss wiring
    from 37.7 to 27.9 fF): -32.4 to -32.7 dB, the figure of the top rows.
+
+Feedback string and magnitude selector
+--------------------------------------
+
+The buffered output is ``vrefb = G(m) (vref + Vos)`` with ``G(m) = Rfb /
+Rlow(m)``. ``bgr_fb`` is the string from vrefb to vss and ``bgr_mtrim``
+connects the tap of magnitude code m (mtrim5 the MSB) to fb, the buffer's
+inverting input. Both are schematics with estimated wire loads (capacitors
+marked as estimated in each cell) until they are drawn, and every figure
+below comes from those schematics.
+
+The string is 1051 units of one ``sky130_fd_pr__res_high_po_0p69`` device
+with l = 1.3 um, one unit a segment between neighbouring taps, so the string
+is monotonic by construction and G carries no temperature coefficient.
+``tools/gen_fb.py`` writes ``cells/bgr_fb.spice`` from the counts below, and
+``make netlists`` runs it.
+
+=====================  ======  ==============================================
+Part                   Units   Sets
+=====================  ======  ==============================================
+vrefb to mtap0         148     G(32) = 1051 / 871 = 1.2067
+mtap0 to mtap63        63      one unit a step, 0.111 to 0.119% of G
+mtap63 to vss (N0)     840     G(63) = 1.2512, G(0) = 1051 / 903 = 1.1639
+=====================  ======  ==============================================
+
+Code 32 gives 1.5001 V for vref + Vos = 1.2432 V. A unit must stay near
+1.14 kOhm for the string to keep 1 uA at 125 C with high resistors, where
+the unit is 16% above its typical value. The 0.69 um device reaches that
+with a unit sigma of about 3%. The 0.35 um device would need l under 0.5 um
+and has twice the mismatch, and the 1.41 um device needs a body two and a
+half times as long.
+
+``bgr_mtrim`` copies the pin stages of ``bgr_trim``. The power-up level from
+pup pulls the pins to code 32 (mtrim5 up through an NMOS follower, the
+others down) only during start-up, and keepers gated by each pin's decoded
+level hold an open pin afterwards. No pin has a p+ diffusion. Each input
+stage's weak PMOS is a stack of three L = 20 um devices, and the mtrim5
+keeper, a follower that conducts into a 1.8 V high, is a stack of three as
+well. The input threshold is 0.67 to 0.92 V over tt, 27 C and ss and ff at
+both temperature ends (a scratch DC sweep of mtrim0 in plain ngspice with
+the kit's models, outside the configuration).
+
+The tree has six levels and 126 NMOS switches (W/L 0.5/0.5), mtrim0 choosing
+between neighbouring taps and mtrim5 at the root. ``tools/gen_mtrim.py``
+writes the tree into ``cells/bgr_mtrim.spice`` below its marker line, and the
+pin stages above it are hand-written. The two switches of each pair share
+their output diffusion, so each carries half of it in the netlist, and the
+layout must draw every pair with one common drain. Only the buffer's gate
+loads fb, so the switches carry no DC current. Their junctions at 125 C draw
+leakage from the taps, which the buffer has to supply through the string's
+upper part.
+
+Results
+~~~~~~~
+
+The string's figures come from ``signoff sim signoff/abecurve.toml fb_block
+--corner C -j 2`` (add ``--at temp=125`` for the 125 C rows). Bench
+``fb_block`` holds vrefb at an ideal 1.5 V and writes G(m) for every code to
+``fb_ratios.dat`` in its run folder (code, G).
+
+================================  ==========  ==========  ==========
+Figure                            tt          ss_cold     ff_hot
+================================  ==========  ==========  ==========
+fb_ua, corner's temperature (uA)  1.254       1.144       1.382
+fb_ua at 125 C (uA)               1.207       1.080       1.382
+g32                               1.2067      1.2067      1.2067
+g_min, g_max                      1.1639,     1.1639,     1.1639,
+                                  1.2512      1.2512      1.2512
+step_min_pct, step_max_pct        0.1109,     0.1109,     0.1109,
+                                  0.1190      0.1190      0.1190
+================================  ==========  ==========  ==========
+
+Over 20 fixed-seed mismatch samples at tt (``signoff sim
+signoff/abecurve.toml fb_block --corner tt --samples 20 -j 2``), the sigma
+of g32 is 0.00049 (0.040%, 0.60 mV at 1.5 V), the steps stay between 0.101
+and 0.130%, and the string current spreads by 0.001 uA.
+
+The selector's figures come from ``signoff sim signoff/abecurve.toml
+mtrim_block --corner C -j 2``, and again with ``--at temp=-40,125 --at
+ramp=1u,100u``. Bench ``mtrim_block`` drives the string from an ideal
+1.5 V, drives the pins through 1 kOhm, and uses a pup stand-in that follows
+the supply to 1.2 V and falls under 20 mV 40 us after the ramp. The
+supply current of a pin is the current that a 1.8 V high adds to the supply
+over all pins low. It includes, for mtrim5, what its follower pushes into
+the driver (11 nA at tt).
+
+==============================================  ========  ========  ========
+Figure                                          tt        ss_cold   ff_hot
+==============================================  ========  ========  ========
+mopen_code, both ramps and temperature ends     32        32        32
+Wrongly decoded codes of 0, 31, 32, 33 and 63   0         0         0
+tree_error_uv, worst temperature (uV)           4.2       6.9       3.0
+Tree leakage at 125 C (nA)                      1.07      1.07      1.07
+pin_ua, worst pin at 1.8 V (uA)                 0.047     0.003     0.179
+Six pins at 1.8 V (uA)                          0.227     0.019     0.655
+Six pins at the supply (uA)                     < 1e-4    < 1e-4    < 1e-4
+==============================================  ========  ========  ========
+
+The pin rows are at each corner's own supply and temperature.
+
+The pin figures at 3.3 V and 27 C meet the budget of 0.1 uA a pin and
+0.6 uA for the six. At ff, -40 C and 3.6 V a 1.8 V high costs up to 0.195 uA
+a pin (0.720 uA for the six), where the supply budget does not apply. The
+tree leakage at 27 C and -40 C is below the 3 pA that the bench's own gmin
+draws. The 1.07 nA at 125 C, through the 180 units above code 32, lifts
+vrefb by about 0.2 to 0.25 mV. This is an estimate from the figures, not a
+run, and it is the leakage line of the TC budget.
+
+The following were not run: the buffer, the top level with the new leaves,
+and any row of the configuration. The benches ``fb_block`` and
+``mtrim_block`` carry no row.
