@@ -96,143 +96,145 @@ Cwmtrim4 mtrim4 vss 10f ; estimated route to the pin
 Cwmtrim5 mtrim5 vss 10f ; estimated route to the pin
 
 * Switch tree, written by tools/gen_mtrim.py
+* Each pair shares its output diffusion and carries half of it here (ad, pd), so the
+* layout must draw every pair with one common drain.
 
 * Neighbouring taps by mtrim0
-XS0_0 mtap0 select0_n level1_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_1 mtap1 select0 level1_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_2 mtap2 select0_n level1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_3 mtap3 select0 level1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_4 mtap4 select0_n level1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_5 mtap5 select0 level1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_6 mtap6 select0_n level1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_7 mtap7 select0 level1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_8 mtap8 select0_n level1_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_9 mtap9 select0 level1_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_10 mtap10 select0_n level1_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_11 mtap11 select0 level1_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_12 mtap12 select0_n level1_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_13 mtap13 select0 level1_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_14 mtap14 select0_n level1_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_15 mtap15 select0 level1_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_16 mtap16 select0_n level1_8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_17 mtap17 select0 level1_8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_18 mtap18 select0_n level1_9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_19 mtap19 select0 level1_9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_20 mtap20 select0_n level1_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_21 mtap21 select0 level1_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_22 mtap22 select0_n level1_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_23 mtap23 select0 level1_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_24 mtap24 select0_n level1_12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_25 mtap25 select0 level1_12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_26 mtap26 select0_n level1_13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_27 mtap27 select0 level1_13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_28 mtap28 select0_n level1_14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_29 mtap29 select0 level1_14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_30 mtap30 select0_n level1_15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_31 mtap31 select0 level1_15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_32 mtap32 select0_n level1_16 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_33 mtap33 select0 level1_16 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_34 mtap34 select0_n level1_17 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_35 mtap35 select0 level1_17 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_36 mtap36 select0_n level1_18 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_37 mtap37 select0 level1_18 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_38 mtap38 select0_n level1_19 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_39 mtap39 select0 level1_19 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_40 mtap40 select0_n level1_20 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_41 mtap41 select0 level1_20 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_42 mtap42 select0_n level1_21 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_43 mtap43 select0 level1_21 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_44 mtap44 select0_n level1_22 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_45 mtap45 select0 level1_22 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_46 mtap46 select0_n level1_23 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_47 mtap47 select0 level1_23 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_48 mtap48 select0_n level1_24 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_49 mtap49 select0 level1_24 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_50 mtap50 select0_n level1_25 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_51 mtap51 select0 level1_25 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_52 mtap52 select0_n level1_26 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_53 mtap53 select0 level1_26 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_54 mtap54 select0_n level1_27 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_55 mtap55 select0 level1_27 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_56 mtap56 select0_n level1_28 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_57 mtap57 select0 level1_28 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_58 mtap58 select0_n level1_29 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_59 mtap59 select0 level1_29 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_60 mtap60 select0_n level1_30 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_61 mtap61 select0 level1_30 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_62 mtap62 select0_n level1_31 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS0_63 mtap63 select0 level1_31 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
+XS0_0 mtap0 select0_n level1_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_1 mtap1 select0 level1_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_2 mtap2 select0_n level1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_3 mtap3 select0 level1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_4 mtap4 select0_n level1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_5 mtap5 select0 level1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_6 mtap6 select0_n level1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_7 mtap7 select0 level1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_8 mtap8 select0_n level1_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_9 mtap9 select0 level1_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_10 mtap10 select0_n level1_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_11 mtap11 select0 level1_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_12 mtap12 select0_n level1_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_13 mtap13 select0 level1_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_14 mtap14 select0_n level1_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_15 mtap15 select0 level1_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_16 mtap16 select0_n level1_8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_17 mtap17 select0 level1_8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_18 mtap18 select0_n level1_9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_19 mtap19 select0 level1_9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_20 mtap20 select0_n level1_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_21 mtap21 select0 level1_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_22 mtap22 select0_n level1_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_23 mtap23 select0 level1_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_24 mtap24 select0_n level1_12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_25 mtap25 select0 level1_12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_26 mtap26 select0_n level1_13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_27 mtap27 select0 level1_13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_28 mtap28 select0_n level1_14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_29 mtap29 select0 level1_14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_30 mtap30 select0_n level1_15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_31 mtap31 select0 level1_15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_32 mtap32 select0_n level1_16 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_33 mtap33 select0 level1_16 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_34 mtap34 select0_n level1_17 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_35 mtap35 select0 level1_17 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_36 mtap36 select0_n level1_18 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_37 mtap37 select0 level1_18 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_38 mtap38 select0_n level1_19 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_39 mtap39 select0 level1_19 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_40 mtap40 select0_n level1_20 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_41 mtap41 select0 level1_20 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_42 mtap42 select0_n level1_21 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_43 mtap43 select0 level1_21 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_44 mtap44 select0_n level1_22 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_45 mtap45 select0 level1_22 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_46 mtap46 select0_n level1_23 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_47 mtap47 select0 level1_23 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_48 mtap48 select0_n level1_24 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_49 mtap49 select0 level1_24 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_50 mtap50 select0_n level1_25 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_51 mtap51 select0 level1_25 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_52 mtap52 select0_n level1_26 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_53 mtap53 select0 level1_26 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_54 mtap54 select0_n level1_27 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_55 mtap55 select0 level1_27 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_56 mtap56 select0_n level1_28 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_57 mtap57 select0 level1_28 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_58 mtap58 select0_n level1_29 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_59 mtap59 select0 level1_29 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_60 mtap60 select0_n level1_30 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_61 mtap61 select0 level1_30 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_62 mtap62 select0_n level1_31 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS0_63 mtap63 select0 level1_31 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
 
 * Pairs by mtrim1
-XS1_0 level1_0 select1_n level2_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_1 level1_1 select1 level2_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_2 level1_2 select1_n level2_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_3 level1_3 select1 level2_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_4 level1_4 select1_n level2_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_5 level1_5 select1 level2_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_6 level1_6 select1_n level2_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_7 level1_7 select1 level2_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_8 level1_8 select1_n level2_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_9 level1_9 select1 level2_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_10 level1_10 select1_n level2_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_11 level1_11 select1 level2_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_12 level1_12 select1_n level2_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_13 level1_13 select1 level2_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_14 level1_14 select1_n level2_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_15 level1_15 select1 level2_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_16 level1_16 select1_n level2_8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_17 level1_17 select1 level2_8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_18 level1_18 select1_n level2_9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_19 level1_19 select1 level2_9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_20 level1_20 select1_n level2_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_21 level1_21 select1 level2_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_22 level1_22 select1_n level2_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_23 level1_23 select1 level2_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_24 level1_24 select1_n level2_12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_25 level1_25 select1 level2_12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_26 level1_26 select1_n level2_13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_27 level1_27 select1 level2_13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_28 level1_28 select1_n level2_14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_29 level1_29 select1 level2_14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_30 level1_30 select1_n level2_15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS1_31 level1_31 select1 level2_15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
+XS1_0 level1_0 select1_n level2_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_1 level1_1 select1 level2_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_2 level1_2 select1_n level2_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_3 level1_3 select1 level2_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_4 level1_4 select1_n level2_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_5 level1_5 select1 level2_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_6 level1_6 select1_n level2_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_7 level1_7 select1 level2_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_8 level1_8 select1_n level2_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_9 level1_9 select1 level2_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_10 level1_10 select1_n level2_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_11 level1_11 select1 level2_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_12 level1_12 select1_n level2_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_13 level1_13 select1 level2_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_14 level1_14 select1_n level2_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_15 level1_15 select1 level2_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_16 level1_16 select1_n level2_8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_17 level1_17 select1 level2_8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_18 level1_18 select1_n level2_9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_19 level1_19 select1 level2_9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_20 level1_20 select1_n level2_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_21 level1_21 select1 level2_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_22 level1_22 select1_n level2_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_23 level1_23 select1 level2_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_24 level1_24 select1_n level2_12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_25 level1_25 select1 level2_12 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_26 level1_26 select1_n level2_13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_27 level1_27 select1 level2_13 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_28 level1_28 select1_n level2_14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_29 level1_29 select1 level2_14 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_30 level1_30 select1_n level2_15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS1_31 level1_31 select1 level2_15 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
 
 * Quads by mtrim2
-XS2_0 level2_0 select2_n level3_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_1 level2_1 select2 level3_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_2 level2_2 select2_n level3_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_3 level2_3 select2 level3_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_4 level2_4 select2_n level3_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_5 level2_5 select2 level3_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_6 level2_6 select2_n level3_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_7 level2_7 select2 level3_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_8 level2_8 select2_n level3_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_9 level2_9 select2 level3_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_10 level2_10 select2_n level3_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_11 level2_11 select2 level3_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_12 level2_12 select2_n level3_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_13 level2_13 select2 level3_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_14 level2_14 select2_n level3_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS2_15 level2_15 select2 level3_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
+XS2_0 level2_0 select2_n level3_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_1 level2_1 select2 level3_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_2 level2_2 select2_n level3_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_3 level2_3 select2 level3_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_4 level2_4 select2_n level3_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_5 level2_5 select2 level3_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_6 level2_6 select2_n level3_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_7 level2_7 select2 level3_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_8 level2_8 select2_n level3_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_9 level2_9 select2 level3_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_10 level2_10 select2_n level3_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_11 level2_11 select2 level3_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_12 level2_12 select2_n level3_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_13 level2_13 select2 level3_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_14 level2_14 select2_n level3_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS2_15 level2_15 select2 level3_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
 
 * Groups of eight by mtrim3
-XS3_0 level3_0 select3_n level4_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS3_1 level3_1 select3 level4_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS3_2 level3_2 select3_n level4_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS3_3 level3_3 select3 level4_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS3_4 level3_4 select3_n level4_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS3_5 level3_5 select3 level4_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS3_6 level3_6 select3_n level4_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS3_7 level3_7 select3 level4_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
+XS3_0 level3_0 select3_n level4_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS3_1 level3_1 select3 level4_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS3_2 level3_2 select3_n level4_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS3_3 level3_3 select3 level4_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS3_4 level3_4 select3_n level4_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS3_5 level3_5 select3 level4_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS3_6 level3_6 select3_n level4_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS3_7 level3_7 select3 level4_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
 
 * Groups of sixteen by mtrim4
-XS4_0 level4_0 select4_n level5_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS4_1 level4_1 select4 level5_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS4_2 level4_2 select4_n level5_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS4_3 level4_3 select4 level5_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
+XS4_0 level4_0 select4_n level5_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS4_1 level4_1 select4 level5_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS4_2 level4_2 select4_n level5_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS4_3 level4_3 select4 level5_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
 
 * Root by mtrim5
-XS5_0 level5_0 select5_n fb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
-XS5_1 level5_1 select5 fb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.4 V overdrive at ss_cold
+XS5_0 level5_0 select5_n fb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
+XS5_1 level5_1 select5 fb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2 ; small junction leakage at 125 C, 0.45 V overdrive at ss_cold
 
 .ends bgr_mtrim

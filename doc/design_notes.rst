@@ -1039,6 +1039,13 @@ loads fb, so the switches carry no DC current. Their junctions at 125 C draw
 leakage from the taps, which the buffer has to supply through the string's
 upper part.
 
+For the buffer's loop, note that the selected path puts six switches in
+series with the tap. They add 47 kOhm at tt (code 32) and up to 90 kOhm at
+ss, -40 C, 3.0 V (code 0, with 0.45 V of overdrive on the first switch). The
+tap's own resistance is about 170 kOhm at code 32. These come from scratch
+operating points of the two cells in plain ngspice with the kit's models,
+outside the configuration.
+
 Results
 ~~~~~~~
 

@@ -14,7 +14,7 @@ CELL = Path(__file__).resolve().parent.parent / "cells" / "bgr_mtrim.spice"
 # output diffusion, so each device carries half of it (ad, pd); the layout must draw the
 # pair with one common drain.
 SWITCH = "sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.125 as=0.25 pd=1 ps=2"
-SWITCH_NOTE = "small junction leakage at 125 C, 0.4 V overdrive at ss_cold"
+SWITCH_NOTE = "small junction leakage at 125 C, 0.45 V overdrive at ss_cold"
 LEVEL_NAMES = ["Neighbouring taps by mtrim0", "Pairs by mtrim1", "Quads by mtrim2",
                "Groups of eight by mtrim3", "Groups of sixteen by mtrim4", "Root by mtrim5"]
 
@@ -29,7 +29,10 @@ def node(level, index):
 
 
 def tree():
-    lines = []
+    lines = [
+        "* Each pair shares its output diffusion and carries half of it here (ad, pd), so the",
+        "* layout must draw every pair with one common drain.",
+    ]
     for level in range(LEVELS):
         lines += ["", f"* {LEVEL_NAMES[level]}"]
         for index in range(TAPS >> level):
