@@ -3,14 +3,15 @@ Abecurve magnitude selector block test
 .param ramp=1u
 .csparam ramp_time={ramp}
 
-* Supply through its source resistance
-Vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* Supply through its source resistance, with a dip to 1.5 V for 10 us after the power-up
+Vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd} {ramp + 200u} {vdd} {ramp + 201u} 1.5 {ramp + 211u} 1.5 {ramp + 212u} {vdd})
 Rsupply supply vdd 10
 
 * Stand-in for the start-up's injector gate
-* pup follows the supply to 1.2 V while the core would start and falls under 20 mV 40 us
-* after the ramp. The operating points take the dc values, the running core (pup low).
-Vpup pup 0 dc 0 pwl(0 0 {0.4*ramp} 1.2 {ramp + 40u} 1.2 {ramp + 41u} 0.01)
+* The shape follows the whole reference's schematic at tt: pup rises to 1.2 V late in the
+* ramp, falls to 7 mV about 22 us after it, and rises again for 6 us when the supply returns
+* from the dip. The operating points take the dc value, the running core.
+Vpup pup 0 dc 0 pwl(0 0 {0.6*ramp} 0 {0.9*ramp} 1.2 {ramp + 20u} 1.2 {ramp + 22u} 0.007 {ramp + 212u} 0.007 {ramp + 213u} 1.2 {ramp + 218u} 1.2 {ramp + 219u} 0.007)
 
 * Ideal output level on the string, its foot read by its own source
 Vout vrefb 0 dc 1.5
@@ -162,29 +163,45 @@ while pin lt 6
 end
 echo "power-up from zero with the six pins open"
 save i(vsupply) v(vdd) v(pup) v(mtrim0) v(mtrim5) v(xmtrim.powerup) v(xmtrim.select0) v(xmtrim.select1) v(xmtrim.select2) v(xmtrim.select3) v(xmtrim.select4) v(xmtrim.select5)
-let stop = ramp_time + 100u
-let read_time = ramp_time + 99u
+let stop = ramp_time + 300u
 tran 0.1u $&stop 0 0.5u
-meas tran supply_end find v(vdd) at=$&read_time
-meas tran select0_end find v(xmtrim.select0) at=$&read_time
-meas tran select1_end find v(xmtrim.select1) at=$&read_time
-meas tran select2_end find v(xmtrim.select2) at=$&read_time
-meas tran select3_end find v(xmtrim.select3) at=$&read_time
-meas tran select4_end find v(xmtrim.select4) at=$&read_time
-meas tran select5_end find v(xmtrim.select5) at=$&read_time
-meas tran pin5_end find v(mtrim5) at=$&read_time
-meas tran pin0_end find v(mtrim0) at=$&read_time
-meas tran supply_current_end find i(vsupply) at=$&read_time
-let open_ua = -supply_current_end*1e6
-let half_end = supply_end/2
-let mopen_code = (select0_end gt half_end) + 2*(select1_end gt half_end) + 4*(select2_end gt half_end) + 8*(select3_end gt half_end) + 16*(select4_end gt half_end) + 32*(select5_end gt half_end)
-echo "open pins after power-up: mtrim5 $&pin5_end V, mtrim0 $&pin0_end V, code $&mopen_code"
+
+* Read the decoded selects before the dip and at the end
+* The code farther from 32 is kept, so a wrong code at either time shows.
+let codes = vector(2)
+let times = vector(2)
+let times[0] = ramp_time + 199u
+let times[1] = ramp_time + 299u
+let index = 0
+while index lt 2
+  let when = times[index]
+  meas tran supply_now find v(vdd) at=$&when
+  meas tran select0_now find v(xmtrim.select0) at=$&when
+  meas tran select1_now find v(xmtrim.select1) at=$&when
+  meas tran select2_now find v(xmtrim.select2) at=$&when
+  meas tran select3_now find v(xmtrim.select3) at=$&when
+  meas tran select4_now find v(xmtrim.select4) at=$&when
+  meas tran select5_now find v(xmtrim.select5) at=$&when
+  meas tran pin5_now find v(mtrim5) at=$&when
+  meas tran pin0_now find v(mtrim0) at=$&when
+  meas tran supply_current_now find i(vsupply) at=$&when
+  let half_now = supply_now/2
+  let open_code = (select0_now gt half_now) + 2*(select1_now gt half_now) + 4*(select2_now gt half_now) + 8*(select3_now gt half_now) + 16*(select4_now gt half_now) + 32*(select5_now gt half_now)
+  let open_ua = -supply_current_now*1e6
+  let time_us = when*1e6
+  echo "open pins at $&time_us us: mtrim5 $&pin5_now V, mtrim0 $&pin0_now V, code $&open_code, supply $&open_ua uA"
+  let codes[index] = open_code
+  let index = index + 1
+end
+let mopen_code = codes[1]
+if abs(codes[0] - 32) ge abs(codes[1] - 32)
+  let mopen_code = codes[0]
+end
 
 echo mopen_code = $&mopen_code
 echo tree_error_uv = $&tree_error_uv
 echo tree_leak_na = $&tree_leak_na
 echo wrong_codes = $&wrong_codes
-echo open_ua = $&open_ua
 echo pin_ua = $&pin_ua
 echo pins_ua = $&pins_ua
 echo rail_ua = $&rail_ua

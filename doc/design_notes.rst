@@ -1016,8 +1016,8 @@ Code 32 gives 1.5001 V for vref + Vos = 1.2432 V. A unit must stay near
 1.14 kOhm for the string to keep 1 uA at 125 C with high resistors, where
 the unit is 16% above its typical value. The 0.69 um device reaches that
 with a unit sigma of about 3%. The 0.35 um device would need l under 0.5 um
-and has twice the mismatch, and the 1.41 um device needs a body two and a
-half times as long.
+and has twice the mismatch, and the 1.41 um device needs a body about three
+times as long at twice the width.
 
 ``bgr_mtrim`` copies the pin stages of ``bgr_trim``. The power-up level from
 pup pulls the pins to code 32 (mtrim5 up through an NMOS follower, the
@@ -1074,25 +1074,30 @@ and 0.130%, and the string current spreads by 0.001 uA.
 The selector's figures come from ``signoff sim signoff/abecurve.toml
 mtrim_block --corner C -j 2``, and again with ``--at temp=-40,125 --at
 ramp=1u,100u``. Bench ``mtrim_block`` drives the string from an ideal
-1.5 V, drives the pins through 1 kOhm, and uses a pup stand-in that follows
-the supply to 1.2 V and falls under 20 mV 40 us after the ramp. The
-supply current of a pin is the current that a 1.8 V high adds to the supply
-over all pins low. It includes, for mtrim5, what its follower pushes into
-the driver (11 nA at tt).
+1.5 V and the pins through 1 kOhm, and reads the open-pin code before and
+after a supply dip to 1.5 V for 10 us. Its pup stand-in has the shape that
+pup has in the whole reference's schematic at tt (a scratch copy of bench
+``open_code`` that writes pup, run with ``--schematic`` outside the
+configuration). It rises to 1.2 V late in the ramp, falls to 7 mV about
+22 us after it, and rises again for 6 us when the supply returns from the
+dip. The supply current of a pin is the current that a 1.8 V high adds to
+the supply over all pins low. For mtrim5 it includes what the keeper pushes
+into the driver (11 nA at tt).
 
 ==============================================  ========  ========  ========
 Figure                                          tt        ss_cold   ff_hot
 ==============================================  ========  ========  ========
-mopen_code, both ramps and temperature ends     32        32        32
+mopen_code, both ramps, both temperature ends   32        32        32
 Wrongly decoded codes of 0, 31, 32, 33 and 63   0         0         0
 tree_error_uv, worst temperature (uV)           4.2       6.9       3.0
-Tree leakage at 125 C (nA)                      1.07      1.07      1.07
+tree_leak_na at 125 C (nA)                      1.07      1.07      1.07
 pin_ua, worst pin at 1.8 V (uA)                 0.047     0.003     0.179
 Six pins at 1.8 V (uA)                          0.227     0.019     0.655
 Six pins at the supply (uA)                     < 1e-4    < 1e-4    < 1e-4
 ==============================================  ========  ========  ========
 
-The pin rows are at each corner's own supply and temperature.
+mopen_code is the code farther from 32 of the two read before and after the
+dip. The pin rows are at each corner's own supply and temperature.
 
 The pin figures at 3.3 V and 27 C meet the budget of 0.1 uA a pin and
 0.6 uA for the six. At ff, -40 C and 3.6 V a 1.8 V high costs up to 0.195 uA
@@ -1102,6 +1107,7 @@ draws. The 1.07 nA at 125 C, through the 180 units above code 32, lifts
 vrefb by about 0.2 to 0.25 mV. This is an estimate from the figures, not a
 run, and it is the leakage line of the TC budget.
 
-The following were not run: the buffer, the top level with the new leaves,
-and any row of the configuration. The benches ``fb_block`` and
-``mtrim_block`` carry no row.
+The buffer, the top level with the new leaves and the configuration's rows
+have not been run with these leaves. The benches ``fb_block`` and
+``mtrim_block`` carry no row. You can rerun every figure above with the
+commands given, and regenerate both cells with ``make netlists``.

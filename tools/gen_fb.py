@@ -6,7 +6,7 @@ from pathlib import Path
 # One res_high_po_0p69 unit throughout
 # A unit must stay near 1.1 kOhm for the string to keep 1 uA at 125 C with high R. The
 # 0.35 um device reaches that only under l = 0.5 um with twice the mismatch, and the
-# 1.41 um device needs a body two and a half times as long.
+# 1.41 um device needs a body about three times as long at twice the width.
 UNIT = "sky130_fd_pr__res_high_po_0p69 l=1.3"
 UNIT_NOTE = [
     "* res_high_po_0p69, l = 1.3 um: 1.14 kOhm at 27 C, tt, so the string carries 1.25 uA at 1.5 V",
