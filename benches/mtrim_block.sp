@@ -65,6 +65,7 @@ let wrong_codes = 0
 let pin_ua = 0
 let pins_ua = 0
 let rail_ua = 0
+let unpowered_ua = 0
 
 * Step through the codes
 let slot = 0
@@ -154,6 +155,19 @@ op
 let rail_ua = -i(vsupply)*1e6 - iq_low_ua
 destroy $curplot
 
+* Hold the six pins at 1.8 V with the supply at 0 V
+let pin = 0
+while pin lt 6
+  alter vmtrim$&pin dc = 1.8
+  let pin = pin + 1
+end
+alter vsupply dc = 0
+op
+let unpowered_ua = (i(vmtrim0) + i(vmtrim1) + i(vmtrim2) + i(vmtrim3) + i(vmtrim4) + i(vmtrim5))*(-1e6)
+echo "six pins at 1.8 V, supply at 0 V: $&unpowered_ua uA into the pins"
+destroy $curplot
+alter vsupply dc = vhigh
+
 * Power up with the six pins open
 * Opening a pin is a 1e15 ohm source resistance, a few femtoamperes at most.
 let pin = 0
@@ -205,6 +219,7 @@ echo wrong_codes = $&wrong_codes
 echo pin_ua = $&pin_ua
 echo pins_ua = $&pins_ua
 echo rail_ua = $&rail_ua
+echo unpowered_ua = $&unpowered_ua
 .endc
 
 .end

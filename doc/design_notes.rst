@@ -1094,6 +1094,7 @@ tree_leak_na at 125 C (nA)                      1.07      1.07      1.07
 pin_ua, worst pin at 1.8 V (uA)                 0.047     0.003     0.179
 Six pins at 1.8 V (uA)                          0.227     0.019     0.655
 Six pins at the supply (uA)                     < 1e-4    < 1e-4    < 1e-4
+unpowered_ua, six pins at 1.8 V, vdd 0 V (uA)   2.2e-5    2.2e-5    8.6e-5
 ==============================================  ========  ========  ========
 
 mopen_code is the code farther from 32 of the two read before and after the
