@@ -6,8 +6,8 @@ import pytest
 from abecurve import mtrim_search
 from abecurve.mtrim_search import CODES, MID_CODE, TARGET, computed_code, nominal_gain, search
 
-# a string of the plan's size: 840 units below the lowest tap, one between taps, 148 above
-UNITS = (840, [1] * (CODES - 1), 148)
+# a string of the drawn size: 555 units below the lowest tap, one between taps, 92 above
+UNITS = (555, [1] * (CODES - 1), 92)
 
 
 def part(level, gain):
@@ -25,8 +25,8 @@ def test_nominal_gain_rises_with_code():
     gain = nominal_gain(UNITS)
     assert len(gain) == CODES
     assert np.all(np.diff(gain) > 0)
-    assert gain[0] == pytest.approx(1051 / 903)
-    assert gain[CODES - 1] == pytest.approx(1051 / 840)
+    assert gain[0] == pytest.approx(710 / 618)
+    assert gain[CODES - 1] == pytest.approx(710 / 555)
 
 
 def test_search_keeps_nearest_code_within_three_points():
@@ -54,9 +54,9 @@ def test_search_with_unit_mismatch_reads_the_part():
     # the part's own string differs from the nominal one by a 0.1% unit spread
     gain = nominal_gain(UNITS)
     rng = np.random.default_rng(7)
-    below = 840 * (1 + 0.001 * rng.standard_normal() / np.sqrt(840))
+    below = 555 * (1 + 0.001 * rng.standard_normal() / np.sqrt(555))
     between = list(1 + 0.001 * rng.standard_normal(CODES - 1))
-    actual = nominal_gain((below, between, 148))
+    actual = nominal_gain((below, between, 92))
     measure, calls = part(1.235, actual)
     kept, _ = search(measure, gain)
     assert kept == int(np.argmin(np.abs(actual * 1.235 - TARGET)))

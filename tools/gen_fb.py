@@ -4,22 +4,25 @@
 from pathlib import Path
 
 # One res_high_po_0p69 unit throughout
-# A unit must stay near 1.1 kOhm for the string to keep 1 uA at 125 C with high R. The
-# 0.35 um device reaches that only under l = 0.5 um with twice the mismatch, and the
-# 1.41 um device needs a body about three times as long at twice the width.
-UNIT = "sky130_fd_pr__res_high_po_0p69 l=1.3"
+# A unit near 1.68 kOhm keeps the string at 1.25 uA at 1.5 V and above 1 uA at 125 C with
+# high R. The 0.35 um device of that value has twice the mismatch, and the 1.41 um device
+# needs a body about three times as long at twice the width.
+UNIT = "sky130_fd_pr__res_high_po_0p69 l=2.45"
 UNIT_NOTE = [
-    "* res_high_po_0p69, l = 1.3 um: 1.14 kOhm at 27 C, tt, so the string carries 1.25 uA at 1.5 V",
-    "* and 1.08 uA at 125 C with high R. Unit sigma is about 3% (body 3.3% of 640 ohm, head 6.4%),",
-    "* against 6% for a 0.35 um unit of the same resistance, whose l would fall under 0.5 um.",
+    "* res_high_po_0p69, l = 2.45 um: 1.68 kOhm at 27 C, tt, so the string carries 1.25 uA at 1.5 V",
+    "* and stays above 1 uA at 125 C with high R. Half the unit is its heads, which have a",
+    "* mismatch term of their own, so every segment is the same unit and G carries no head error.",
 ]
 
 # Unit counts
-# G(m) = NTOT / (N0 + 63 - m) spans 1.1639 to 1.2512, and code 32 gives 1.5001 V
-# from 1.2432 V. One unit a segment makes every step exactly one unit of Rlow.
+# The reach must bring vref from TC code 0 (1.179 V at tt, 27 C) to TC code 15 (1.300 V)
+# to 1.500 V with about 6 mV to spare, so G(m) = NTOT / (N0 + 63 - m) spans 1.1489 to
+# 1.2793 and its largest step is 1 / N0 = 0.18%. The reach is centred on those codes,
+# which puts code 32 at 1.506 V for vref at TC code 8 (1.2432 V) at tt. One unit a
+# segment makes every step exactly one unit of Rlow.
 TAPS = 64
-N0 = 840
-NTOP = 148
+N0 = 555
+NTOP = 92
 NTOT = NTOP + (TAPS - 1) + N0
 
 # Estimated route from each tap to its first-level switch in bgr_mtrim
@@ -61,7 +64,7 @@ def build():
         )
 
     lines += ["", "* Lower part"]
-    series(lines, "rlow", f"mtap{TAPS - 1}", "vss", N0, f"sets the 0.12% step and G = {gain(TAPS - 1):.4f} at code {TAPS - 1}")
+    series(lines, "rlow", f"mtap{TAPS - 1}", "vss", N0, f"sets the 0.18% step and G = {gain(TAPS - 1):.4f} at code {TAPS - 1}")
 
     lines += ["", "* Estimated wire loads"]
     for k in range(TAPS):
