@@ -165,7 +165,7 @@ def main(argv=None):
             vref_tc, vrefb_tc = box_tc_ppm(temp, vref), box_tc_ppm(temp, vrefb)
             figure("vref_tc_ppm", vref_tc)
             figure("vrefb_tc_ppm", vrefb_tc)
-            figure("excess_ppm", vrefb_tc - vref_tc)
+            figure("excess_ppm", abs(vrefb_tc - vref_tc))
     except (SearchError, MeasureError, ProbeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -41,9 +41,11 @@ MID_CODE = 8
 STARTUP_THRESHOLD = 3.0
 MTRIM_CODES = 64
 MTRIM_START = 200e-6
-MTRIM_HOLD = 20e-6
-# vrefb is read as its mean over the last part of each code's hold
-MTRIM_WINDOW = 2e-6
+MTRIM_HOLD = 50e-6
+# vrefb is read as its mean over the last part of each code's hold, because a code change
+# kicks vref through the input pair's gate capacitance and the reference takes tens of
+# microseconds to settle again
+MTRIM_WINDOW = 5e-6
 # a point farther than this from the curve of the points solved before it is another state
 SWEEP_TOLERANCE = 0.2e-3
 

@@ -1,8 +1,8 @@
 Abecurve vrefb at every magnitude code
 
-* Each code is held for 20 us, counted up by pulse sources on the pins as a binary
+* Each code is held for 50 us, counted up by pulse sources on the pins as a binary
 * counter, from 200 us after the supply ramp.
-.param hold=20u start=200u
+.param hold=50u start=200u
 
 * supply and trim pins through their source resistance
 Vsupply supply 0 pwl(0 0 10u {vdd})
@@ -42,7 +42,7 @@ set wr_singlescale
 save v(vrefb)
 
 * count through the 64 codes and write the record for the post script
-tran 0.5u 1480u 0 0.5u
+tran 0.5u 3400u 0 0.5u
 wrdata mtrim.dat v(vrefb)
 .endc
 .end
