@@ -56,8 +56,8 @@ save i(vsupply)
 let runs = 2*10 + 4
 let iq_run = vector(runs)
 let levels = vector(10)
-let worst_levels = vector(10)
-let worst_extra = vector(10)
+let worst_levels = 0*vector(10)
+let worst_extra = 0*vector(10)
 let run = 0
 while run lt runs
   let levels = 0*levels
