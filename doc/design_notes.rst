@@ -998,26 +998,37 @@ inverting input. Both are schematics with estimated wire loads (capacitors
 marked as estimated in each cell) until they are drawn, and every figure
 below comes from those schematics.
 
-The string is 1051 units of one ``sky130_fd_pr__res_high_po_0p69`` device
-with l = 1.3 um, one unit a segment between neighbouring taps, so the string
-is monotonic by construction and G carries no temperature coefficient.
-``tools/gen_fb.py`` writes ``cells/bgr_fb.spice`` from the counts below, and
-``make netlists`` runs it.
+The string is 710 units of one ``sky130_fd_pr__res_high_po_0p69`` device
+with l = 2.45 um (1.68 kOhm at 27 C, tt), one unit a segment between
+neighbouring taps, so the string is monotonic by construction and G carries
+no temperature coefficient. ``tools/gen_fb.py`` writes
+``cells/bgr_fb.spice`` from the counts below, and ``make netlists`` runs it.
 
 =====================  ======  ==============================================
 Part                   Units   Sets
 =====================  ======  ==============================================
-vrefb to mtap0         148     G(32) = 1051 / 871 = 1.2067
-mtap0 to mtap63        63      one unit a step, 0.111 to 0.119% of G
-mtap63 to vss (N0)     840     G(63) = 1.2512, G(0) = 1051 / 903 = 1.1639
+vrefb to mtap0         92      G(32) = 710 / 586 = 1.2116
+mtap0 to mtap63        63      one unit a step, 0.162 to 0.180% of G
+mtap63 to vss (N0)     555     G(63) = 1.2793, G(0) = 710 / 618 = 1.1489
 =====================  ======  ==============================================
 
-Code 32 gives 1.5001 V for vref + Vos = 1.2432 V. A unit must stay near
-1.14 kOhm for the string to keep 1 uA at 125 C with high resistors, where
-the unit is 16% above its typical value. The 0.69 um device reaches that
-with a unit sigma of about 3%. The 0.35 um device would need l under 0.5 um
-and has twice the mismatch, and the 1.41 um device needs a body about three
-times as long at twice the width.
+The reach is set by the TC codes, not by the spread alone. At tt and 27 C,
+TC code 0 puts vref at 1.1787 V and code 15 at 1.2996 V (bench
+``mtrim_search`` at TC codes 0 and 15), and every one of them must trim to
+1.500 V. The string brings vref from 1.1725 to 1.3056 V to 1.500 V, about
+6 mV beyond each end, with the reach centred on those codes. Code 32
+therefore gives 1.506 V for vref at TC code 8 (1.2432 V) at tt, and the
+search keeps code 30 there. With one unit a step, a span of 11.3% over 63
+steps makes the largest step 1 / N0 = 0.180% (2.7 mV at 1.5 V), so the
+nearest code leaves at most 1.35 mV, inside the 1.5 mV of row
+``vrefb_trimmed`` but above the plan's 0.9 mV target (note "Magnitude trim
+reach").
+
+The string carries 1.26 uA at tt, 27 C and 1.075 uA at 125 C with high
+resistors. Half of each unit is its two heads, which have a mismatch term
+of their own, so every segment is the same unit. The 0.35 um device of the
+same value has twice the mismatch, and the 1.41 um device needs a body
+about three times as long at twice the width.
 
 ``bgr_mtrim`` copies the pin stages of ``bgr_trim``. The power-up level from
 pup pulls the pins to code 32 (mtrim5 up through an NMOS follower, the
@@ -1057,19 +1068,19 @@ The string's figures come from ``signoff sim signoff/abecurve.toml fb_block
 ================================  ==========  ==========  ==========
 Figure                            tt          ss_cold     ff_hot
 ================================  ==========  ==========  ==========
-fb_ua, corner's temperature (uA)  1.254       1.144       1.382
-fb_ua at 125 C (uA)               1.207       1.080       1.382
-g32                               1.2067      1.2067      1.2067
-g_min, g_max                      1.1639,     1.1639,     1.1639,
-                                  1.2512      1.2512      1.2512
-step_min_pct, step_max_pct        0.1109,     0.1109,     0.1109,
-                                  0.1190      0.1190      0.1190
+fb_ua, corner's temperature (uA)  1.258       1.150       1.380
+fb_ua at 125 C (uA)               1.202       1.075       1.380
+g32                               1.2116      1.2116      1.2116
+g_min, g_max                      1.1489,     1.1489,     1.1489,
+                                  1.2793      1.2793      1.2793
+step_min_pct, step_max_pct        0.1621,     0.1621,     0.1621,
+                                  0.1802      0.1802      0.1802
 ================================  ==========  ==========  ==========
 
 Over 20 fixed-seed mismatch samples at tt (``signoff sim
-signoff/abecurve.toml fb_block --corner tt --samples 20 -j 2``), the sigma
-of g32 is 0.00049 (0.040%, 0.60 mV at 1.5 V), the steps stay between 0.101
-and 0.130%, and the string current spreads by 0.001 uA.
+signoff/abecurve.toml fb_block --corner tt --samples 20 -j 4``), the sigma
+of g32 is 0.00044 (0.036%, 0.55 mV at 1.5 V), the steps stay between 0.152
+and 0.189%, and the string current spreads by 0.001 uA.
 
 The selector's figures come from ``signoff sim signoff/abecurve.toml
 mtrim_block --corner C -j 2``, and again with ``--at temp=-40,125 --at
@@ -1104,11 +1115,28 @@ The pin figures at 3.3 V and 27 C meet the budget of 0.1 uA a pin and
 0.6 uA for the six. At ff, -40 C and 3.6 V a 1.8 V high costs up to 0.195 uA
 a pin (0.720 uA for the six), where the supply budget does not apply. The
 tree leakage at 27 C and -40 C is below the 3 pA that the bench's own gmin
-draws. The 1.07 nA at 125 C, through the 180 units above code 32, lifts
-vrefb by about 0.2 to 0.25 mV. This is an estimate from the figures, not a
-run, and it is the leakage line of the TC budget.
+draws. The 1.07 nA at 125 C leaks through the units above the selected tap
+and lifts vrefb by a fraction of a millivolt. Row ``vrefb_tc_excess``
+holds it with the buffer's offset drift (note "Buffered output").
 
-The buffer, the top level with the new leaves and the configuration's rows
-have not been run with these leaves. The benches ``fb_block`` and
-``mtrim_block`` carry no row. You can rerun every figure above with the
-commands given, and regenerate both cells with ``make netlists``.
+The benches ``fb_block`` and ``mtrim_block`` carry no row. You can rerun
+every figure above with the commands given, and regenerate both cells with
+``make netlists``.
+
+Magnitude trim reach
+--------------------
+
+The plan sized the magnitude trim for vref from 1.20 to 1.29 V, with 840
+units below the lowest tap and steps of 0.12%. The first run of bench
+``mtrim_search`` on that string at tt, 27 C (row ``vrefb_trimmed_codes``)
+trimmed TC code 8 to 0.2 mV but left TC code 0 25.1 mV low and TC code 15
+12.7 mV high, because each TC code moves vref by 8.06 mV and codes 0 and 15
+put it at 1.1787 and 1.2996 V, outside the reach.
+
+The string now reaches vref from 1.1725 to 1.3056 V (555 units below the
+lowest tap, 92 above, one unit a step, section "Feedback string and
+magnitude selector"). Sixty-four codes over that span make steps of 0.162
+to 0.180%, so the trimmed output is within 1.35 mV of 1.500 V at the worst
+step against the 1.5 mV limit, and within 1.28 mV near code 32. A seventh
+magnitude pin, or steps of equal ratio, which one unit a step cannot give,
+would be needed for the plan's 0.9 mV target.
