@@ -987,3 +987,198 @@ node a to vdd. Changes, each followed by the top run (three corners):
 #. The core's mirror well extended under the pg track above the cascode row
    and under the channel's pg and pcas lines (the core's pg-to-vss wiring
    from 37.7 to 27.9 fF): -32.4 to -32.7 dB, the figure of the top rows.
+
+The start-up's supply current
+-----------------------------
+
+The reference drew 35.66 uA at tt, 3.3 V, 27 C, and the buffered output
+needs about 4.5 uA more, with up to 1 uA for its pins at a 1.8 V high, inside
+the 40 uA of row ``iq``. The start-up drew 9.05 uA of it. A scratch deck
+outside the project powers the reference up from zero for 300 us, as bench
+``op`` does, with a zero-volt source in each leaf's vdd, and reads the
+currents at the end. Every leaf is taken from its extraction in the run
+folder of ``signoff sim signoff/abecurve.toml op --corner tt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf (tt, 3.3 V, 27 C, extracted)
+     - Before (uA)
+     - After (uA)
+   * - bgr_ptat
+     - 12.10
+     - 12.10
+   * - bgr_ctat
+     - 9.90
+     - 9.90
+   * - bgr_startup
+     - 9.05
+     - 7.02
+   * - bgr_bias
+     - 2.43
+     - 2.43
+   * - bgr_exp
+     - 2.18
+     - 2.18
+   * - bgr_trim
+     - 0.00
+     - 0.00
+   * - Whole reference
+     - 35.66
+     - 33.63
+
+The same deck with the start-up's schematic in place of its extraction (the
+other leaves extracted, and the start-up's total within 0.1 nA of the
+extracted one) splits the start-up's current by branch. The two sense copies
+were full copies of IP and IC, and they took half of the leaf's current. The
+last two columns are the lowest values at 125 C: at ss, 3.0 V, high R (the
+125 C point of corner ss_cold) and at ff, high R (the crossing
+``ff_high_r_hot`` at 3.0 V, and the same at 3.6 V for the sense copies).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch (uA)
+     - tt, before
+     - tt, after
+     - ss, 125 C, after
+     - ff, high R, 125 C, after
+   * - Reference (MR and its string)
+     - 1.448
+     - 1.361
+     - 1.028
+     - 1.060
+   * - Each bleeder (MBLp, MBLc)
+     - 1.483
+     - 1.395
+     - 1.049
+     - 1.084
+   * - PTAT sense (MSP1 to MSP3)
+     - 2.090
+     - 1.080
+     - 1.166
+     - 1.171
+   * - CTAT sense (MSC1 to MSC3)
+     - 2.547
+     - 1.789
+     - 1.250
+     - 1.098
+
+Every branch must keep 1 uA at 125 C at its weakest corner, and that sets
+how much can be given back. IP is lowest at 125 C with high resistors
+(2.28 uA), so the PTAT sense can be half a copy. IC falls to 0.61 of its
+typical value at ff, 125 C, high R, so the CTAT sense must be at least 0.64
+of IC. It is 0.7, which leaves 1.10 uA there and would leave 1.03 uA if IC
+fell to 0.58 of typical. The two copies alone give back 1.77 uA. The
+reference and the bleeders carried 1.09 and 1.12 uA at ss, 125 C, so the
+string was lengthened from 28 to 30 units, which gives back another 0.26 uA
+and leaves 1.03 uA.
+
+The changes in ``cells/bgr_startup.spice``, redrawn with ``python3
+layout/abecurve.py bgr_startup``:
+
+- MSP1 and MSP2 are 5/5 (from 10/5), half the mirror's W/L. The cascode MSP3
+  is kept at 40/4, so MSP2 gains headroom.
+- MSC1 and MSC2 are 10.5/6 (from 15/6). The two 50/4 units of MSC3 are kept.
+- The sense diodes are MDP 4.4/4 and MDC 6/4 (from 8/4). MPDp's gain is then
+  14.5 over 0.52 IP and MPDc's 10.7 over 0.70 IC, 7.5 times the loop current
+  in each, so that against bleeders 6% weaker the gates release at about the
+  share of each loop's current that they did before. In a first trial with
+  MDP at 4/4 and MDC at 5.6/4, ss_cold settled in 70.7 us at -40 C after a
+  1 us ramp.
+- The reference string is 30 units (``STARTUP_UNITS`` in the layout script).
+- The node-a injector MIA is 12.8/4 (from 12/4), because its current follows
+  the bleeders. The pg, pcas and pgc injectors, the gate diodes, the
+  hysteresis stages and the pull-downs are unchanged, and so are the gate
+  logic and port ``pup``.
+
+The leaf is 39 259 um2 (from 38 462 um2) and its ports are unchanged.
+``signoff run signoff/bgr_startup.toml -j 2`` passes (DRC clean, LVS match,
+row ``sgate``). No device was renamed, so bench ``points`` is unchanged.
+
+The rows below come from ``signoff sim signoff/abecurve.toml BENCH --corner
+C --samples 0 -j 2`` at each corner, with every leaf extracted. The figures
+before the change are those of the CI run of fd7d8e5 behind README.md, and
+each entry gives tt, ss_cold and ff_hot in that order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - Before
+     - After
+   * - ``iq`` (op, tt only)
+     - at most 40 uA
+     - 35.66
+     - 33.63
+   * - ``startup`` (startup)
+     - at most 100 us
+     - 35.76, 61.72, 21.24
+     - 36.40, 64.07, 20.41
+   * - ``startup_overshoot`` (startup)
+     - at most 1.10
+     - 1.0004, 1.0001, 1.0025
+     - 1.0004, 1.0002, 1.0069
+   * - ``dip_recovery`` (dip)
+     - at most 100 us
+     - 18.98, 31.76, 12.50
+     - 21.50, 35.90, 12.52
+   * - ``injector_off`` (op)
+     - at most 1 nA
+     - 0.040, 0.029, 0.065
+     - 0.044, 0.032, 0.071
+   * - ``injector_gate`` (op)
+     - at most 200 mV
+     - 7.26, 5.68, 11.46
+     - 6.88, 5.21, 11.20
+   * - ``pulldown_margin`` (pulldown)
+     - at most 200 mV
+     - 32.6, 25.8, 53.3
+     - 30.6, 23.4, 52.1
+   * - ``branch_floor`` (points)
+     - at least 1 uA
+     - 1.437, 1.092, 1.753
+     - 1.323, 1.028, 1.509
+   * - ``saturation`` (points, ss_cold only)
+     - at least 100 mV
+     - 133.1
+     - 133.1
+   * - ``open_code`` (open_code)
+     - 8
+     - 8, 8, 8
+     - 8, 8, 8
+
+The weakest branch at 125 C is now MSP2 at tt, the reference MR at ss_cold
+and MSC2 at ff_hot. The tightest stack at ss_cold is still the core's MP3.
+
+At the crossings, ``signoff sim sweeps/crossings.toml points --corner
+ff_high_r_hot`` gives a branch floor of 1.060 uA (the reference MR), and
+``signoff sim signoff/crossings.toml op pulldown --corner ff_cold_high_r``
+gives ``pulldown_margin`` 36.8 mV (40.2 mV before), ``injector_gate``
+7.6 mV, ``injector_off`` 0.033 nA and Vref 1.2416 V, all on the extracted
+leaves. Row ``startup_samples`` (``signoff sim signoff/abecurve.toml startup
+--corner ss_cold --samples 20 --at temp=-40 --at ramp=1u -j 2``) gives 58.5 to
+71.9 us over the 20 samples (75.6 us at most before). The start-up is the top
+cell's first leaf and now has two more resistor units, so every later device
+draws other values under the same seeds and these are not the same samples
+as before. Bench ``op`` with its 20 samples (``signoff sim
+signoff/abecurve.toml op --corner C -j 2``) gives 4.89, 4.63 and 5.64 mV at
+tt, ss_cold and ff_hot (rows ``vref_sigma``, ``vref_sigma_cold`` and
+``vref_sigma_hot``, 4.97, 4.98 and 5.09 mV before).
+
+The planted fault ``tests/faults/startup_injector_on_pgc.patch`` plants the
+same slip as before, with its context lines taken from the changed files so
+that it applies. On a copy of the project with the patch applied and the
+leaf redrawn (``signoff run signoff/bgr_startup.toml`` passes there, so LVS
+still matches), ``signoff sim signoff/abecurve.toml startup --corner C
+--samples 0 -j 2`` at the three corners gives overshoots of 1.20 to 1.84 at
+all twelve ramp and temperature points, so row ``startup_overshoot`` still
+catches it. ``signoff run signoff/abecurve.toml --only faults`` was not run,
+because it also runs the model fault through bench ``model``.
+
+The rows that read the running reference away from the start-up (``tc``,
+``line``, ``psrr``, ``psrr_ac``, the phase margins, ``noise``, the trim rows,
+``model`` and its samples) were not rerun. The start-up's injectors are off
+in operation, and the change only takes gate area off pg and pgc (the PTAT
+sense from 100 to 50 um2, the CTAT sense from 180 to 126 um2).

@@ -24,10 +24,10 @@ extracted layout, unless the table says otherwise.
        the injector gate up, so the injector never turns off and latches
        current into pg.
      - serious
-     - Each loop has its own injector gate. A cascoded sense copy of the
-       loop's current runs into an NMOS diode, and an NMOS mirror of gain 8
-       pulls the gate down against a bleeder referenced to a res_high_po
-       string (``bgr_startup``).
+     - Each loop has its own injector gate. A cascoded sense copy of part of
+       the loop's current runs into an NMOS diode, and an NMOS mirror pulls
+       the gate down with 7.5 times the loop's current against a bleeder
+       referenced to a res_high_po string (``bgr_startup``).
      - Rows ``injector_off`` and ``injector_gate`` (bench ``op``, every
        corner), row ``startup`` (both ramps, both temperature ends).
    * - F2
@@ -35,8 +35,8 @@ extracted layout, unless the table says otherwise.
        cascode bias lines carried 0.7 to 1.2 uA.
      - serious
      - Auxiliary branches are fed from the PTAT mirror, IC is about 2.5 uA,
-       and the CTAT sense copy is a full copy of IC after a half copy gave
-       0.88 uA.
+       and the CTAT sense copy is 0.7 of IC (1.10 uA at ff, 125 C, high R)
+       after a half copy gave 0.88 uA.
      - Row ``branch_floor`` (bench ``points``, a DC point at 125 C at every
        corner, bleeder and sense copies included).
    * - F3
@@ -101,9 +101,10 @@ extracted layout, unless the table says otherwise.
    * - F9
      - A long PMOS bleeder of 1 uA falls to 0.57 uA at ss, 125 C, 3.0 V.
      - serious
-     - The bleeder is a PMOS copy of a current set by 28 res_high_po_1p41
-       units, so it scales with R as IP does, and each gate's pull-down has a
-       gain of 8 over a full, cascoded copy of IP or IC.
+     - The bleeder is a PMOS copy of a current set by 30 res_high_po_1p41
+       units, so it scales with R as IP does, and each gate's pull-down sinks
+       7.5 times its loop's current from a cascoded copy of half of IP or
+       0.7 of IC.
      - Row ``branch_floor`` (bleeder included); ``signoff/crossings.toml``
        at ff, -40 C, 3.6 V, high resistors.
    * - F10
@@ -130,9 +131,9 @@ extracted layout, unless the table says otherwise.
        of 4 in series leaves the injectors on.
      - serious
      - The resistor-referenced bleeder spreads far less over the corners
-       than the long PMOS did, and each gate's pull-down (gain 8) now holds
-       its gate against four bleeders at the crossing (design notes on the
-       start-up).
+       than the long PMOS did, and each gate's pull-down (7.5 times its
+       loop's current) now holds its gate against four bleeders at the
+       crossing (design notes on the start-up).
      - ``signoff/crossings.toml`` at ff, -40 C, 3.6 V, high resistors: rows
        ``injector_off``, ``injector_gate``, ``vref_crossing`` and
        ``pulldown_margin``.

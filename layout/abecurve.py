@@ -1914,19 +1914,19 @@ def _draw_ptat(units):
 STARTUP_ROWS = [
     [("mip", "inj", "pg", "s", "vss"), ("mib", "inj", "pcas", "s", "vss"), ("miq", "inj", "q", "s", "vss"),
      ("mic", "injc", "pgc", "sc", "vss"), ("msdp", "n4", "s", "s", "vss"), ("minvp", "n4", "sbp", "s", "vss"),
-     ("mpdp", "pull", "s", "dp", "vss"), ("mdp", "n8", "dp", "dp", "vss"), ("mdc", "n8", "dc", "dc", "vss"),
+     ("mpdp", "pull", "s", "dp", "vss"), ("mdp", "n4p4", "dp", "dp", "vss"), ("mdc", "n6", "dc", "dc", "vss"),
      ("mpdc", "pull", "sc", "dc", "vss"), ("minvc", "n4", "sbc", "sc", "vss"), ("msdc", "n4", "sc", "sc", "vss")],
     [("mr", "p4l8", "r", "r", "vdd"), ("mblp", "p4l8", "s", "r", "vdd"), ("minpp", "p2l8", "sbp", "r", "vdd"),
      ("mhp1", "p16l8", "hp", "r", "vdd"), ("mhp2", "p4l1", "s", "sbp", "hp"), ("mblc", "p4l8", "sc", "r", "vdd"),
      ("minpc", "p2l8", "sbc", "r", "vdd"), ("mhc1", "p16l8", "hc", "r", "vdd"), ("mhc2", "p4l1", "sc", "sbc", "hc"),
-     ("mq", "p4l4", "q", "q", "vdd"), ("mia", "p12l4", "a", "q", "vdd")],
+     ("mq", "p4l4", "q", "q", "vdd"), ("mia", "p12p8l4", "a", "q", "vdd")],
     [("msp1", "sensep", "sp1", "pg", "vdd"), ("msp2", "sensep", "sp2", "pg", "sp1"),
      ("msp3", "cascp", "dp", "pcas", "sp2")],
     [("msc1", "sensec", "sc1", "pgc", "vdd"), ("msc2", "sensec", "sc2", "pgc", "sc1"),
      ("msc3a", "cascc", "dc", "pcas", "sc2"), ("msc3b", "cascc", "dc", "pcas", "sc2")],
 ]
 STARTUP_PORTS = ["vdd", "vss", "pg", "pgc", "pcas", "a", "s"]
-STARTUP_UNITS = 28
+STARTUP_UNITS = 30
 
 
 def draw_startup(lib):
@@ -1935,17 +1935,18 @@ def draw_startup(lib):
         "inj": lib.device(NFET, w=0.664, l=4, nf=1, **metal),
         "injc": lib.device(NFET, w=2, l=4, nf=1, **metal),
         "n4": lib.device(NFET, w=4, l=4, nf=1, **metal),
-        "n8": lib.device(NFET, w=8, l=4, nf=1, **metal),
+        "n4p4": lib.device(NFET, w=4.4, l=4, nf=1, **metal),
+        "n6": lib.device(NFET, w=6, l=4, nf=1, **metal),
         "pull": lib.device(NFET, w=16, l=4, nf=4, **metal),
         "p4l8": lib.device(PFET, w=4, l=8, nf=1, **metal),
         "p2l8": lib.device(PFET, w=2, l=8, nf=1, **metal),
         "p16l8": lib.device(PFET, w=16, l=8, nf=1, **metal),
         "p4l1": lib.device(PFET, w=4, l=1, nf=1, **metal),
         "p4l4": lib.device(PFET, w=4, l=4, nf=1, **metal),
-        "p12l4": lib.device(PFET, w=12, l=4, nf=1, **metal),
-        "sensep": lib.device(PFET, w=10, l=5, nf=1, **metal),
+        "p12p8l4": lib.device(PFET, w=12.8, l=4, nf=1, **metal),
+        "sensep": lib.device(PFET, w=5, l=5, nf=1, **metal),
         "cascp": lib.device(PFET, w=40, l=4, nf=1, **metal),
-        "sensec": lib.device(PFET, w=15, l=6, nf=1, **metal),
+        "sensec": lib.device(PFET, w=10.5, l=6, nf=1, **metal),
         "cascc": lib.device(PFET, w=50, l=4, nf=1, **metal),
         "res": lib.device(RES, w=1.41, l=200, nx=STARTUP_UNITS, m=1, guard=1, full_metal=1, vias=1),
     }
