@@ -1167,6 +1167,12 @@ signoff/abecurve.toml op --corner C -j 2``) gives 4.89, 4.63 and 5.64 mV at
 tt, ss_cold and ff_hot (rows ``vref_sigma``, ``vref_sigma_cold`` and
 ``vref_sigma_hot``, 4.97, 4.98 and 5.09 mV before).
 
+At ss_cold the injector gate reads 5.2 mV (5.7 mV before), which ``signoff
+sim`` reported as not measured, before the change as after, because the
+figure seemed to lack its unit's prefix. It is right in mV, since the series
+pull-downs hold the gate a few millivolts above ground, so bench ``op`` lists
+``sgate_mv`` in ``as_printed`` beside ``inj_na``.
+
 The planted fault ``tests/faults/startup_injector_on_pgc.patch`` plants the
 same slip as before, with its context lines taken from the changed files so
 that it applies. On a copy of the project with the patch applied and the
