@@ -1183,8 +1183,61 @@ all twelve ramp and temperature points, so row ``startup_overshoot`` still
 catches it. ``signoff run signoff/abecurve.toml --only faults`` was not run,
 because it also runs the model fault through bench ``model``.
 
-The rows that read the running reference away from the start-up (``tc``,
-``line``, ``psrr``, ``psrr_ac``, the phase margins, ``noise``, the trim rows,
-``model`` and its samples) were not rerun. The start-up's injectors are off
-in operation, and the change only takes gate area off pg and pgc (the PTAT
-sense from 100 to 50 um2, the CTAT sense from 180 to 126 um2).
+The start-up's injectors are off in operation, and the change only takes
+gate area off pg and pgc (the PTAT sense from 100 to 50 um2, the CTAT sense
+from 180 to 126 um2), so the rows that read the running reference should not
+move. Those rerun in the same way, with every leaf extracted, agree with the
+CI run of fd7d8e5 to the third digit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``iq_pins`` (iq_pins, tt only)
+     - 33.63 uA
+     -
+     -
+   * - ``tc_trimmed`` (tc)
+     - 4.320 ppm/C
+     - 9.677 ppm/C
+     - 4.174 ppm/C
+   * - ``line`` (line)
+     - 0.0382 mV
+     - 0.0162 mV
+     - 0.1133 mV
+   * - ``psrr_dc`` (psrr)
+     - -83.96 dB
+     - -91.06 dB
+     - -74.59 dB
+   * - ``psrr_100k`` (psrr_ac)
+     - -35.50 dB
+     - -35.31 dB
+     - -34.79 dB
+   * - ``pm_ptat`` (stab_ptat)
+     - 66.2 deg
+     - 68.4 deg
+     - 63.8 deg
+   * - ``pm_ctat`` (stab_ctat)
+     - 83.8 deg
+     - 83.8 deg
+     - 83.8 deg
+   * - ``pm_exp`` (stab_exp)
+     - 69.8 deg
+     - 66.5 deg
+     - 72.8 deg
+   * - ``trim_open`` (trim_open)
+     - 0 mV
+     - 0 mV
+     - 0 mV
+   * - ``zout_code8`` (zout)
+     - 144.2 kOhm
+     - 161.1 kOhm
+     - 132.4 kOhm
+
+``signoff run signoff/abecurve_top.toml --only drc,lvs -j 2`` passes on the
+redrawn top cell (331 934 um2, from 330 882 um2). Not rerun: ``noise``,
+``trim``, ``trim_levels``, ``pin_unpowered``, ``model`` and its samples, and
+the top cell's own rows on its flat extraction.
