@@ -44,6 +44,10 @@ Iload vrefb 0 dc {iload}
 Vprobe rcv drv dc 0 ac 1
 Iprobe 0 drv dc 0 ac 0
 
+* Start the operating point near the closed loop's own, because gmin and source stepping
+* fail at ss, -40 C with 1 uA sourced.
+.nodeset v(vrefb)=1.5 v(drv)=1.24 v(rcv)=1.24
+
 .control
 set num_threads=1
 set wr_vecnames

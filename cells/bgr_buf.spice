@@ -46,6 +46,14 @@ XMCCe d1 vrefb d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps
 XMCCf d1 vrefb d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMCCg d1 vrefb d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 
+* Internal load, four 40/20 PMOS in accumulation (8.7 pF). With 2 pF on vrefb alone the
+* loop through the compensation capacitor oscillates near 360 kHz at ss, -40 C with 1 uA
+* sourced.
+XMCLa vss vrefb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+XMCLb vss vrefb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+XMCLc vss vrefb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+XMCLd vss vrefb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+
 * estimated wire loads until the leaf is drawn
 CWcs cs vss 20f
 CWsa sa vss 20f

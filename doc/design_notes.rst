@@ -1019,7 +1019,8 @@ composite at 4/3 the width, so n1 balances at the voltage of d1 when MNT
 carries the string's 1.2 uA. MNT feeds the PMOS diode MPD, mirrored 1:1 to
 the output device MPO, so n1 to vrefb is non-inverting and MPO carries only
 the string current and the load. The Miller capacitor (seven 40/20 PMOS in
-accumulation, 15 pF) runs from vrefb into d1.
+accumulation, 15 pF) runs from vrefb into d1, and four more 40/20 units
+(8.7 pF) load vrefb inside the leaf.
 
 The amplifier draws 3.06 uA at tt, 3.3 V, 27 C (string excluded), so the
 string and the amplifier together add 4.26 uA to the reference.
@@ -1036,6 +1037,17 @@ fast: four units gave 51 degrees at tt, 125 C, 50 pF and six units 74 degrees
 reason. A pair at 30/20 a side cost 20 degrees, and one at 18/20 left the
 tail 96 mV of saturation margin at ss, -40 C, 3.0 V.
 
+The local loop through the capacitor (vrefb, d1, the mirror, n1, MNT, MPD and
+MPO) oscillated near 360 kHz at ss, -40 C with 2 pF on vrefb and 1 uA
+sourced, after power-up and after a load switched on at 250 us alike, while
+the Tian probe at fb read 90 degrees there. Its loop gain shows as a phase
+drop of about 200 degrees between 300 kHz and 1 MHz, below 0 dB. A plain
+40/20 mirror and a 100 kOhm resistor in series with the capacitor did not
+stop it, 6.5 pF on vrefb reduced it to 34 mV peak to peak, and 10 pF stopped
+it. The internal 8.7 pF is that fix, so you should judge the buffer's
+stability from the power-up runs (``ripple_mv``, the peak-to-peak of vrefb
+from 400 to 500 us) as well as from the margin at fb.
+
 The self-cascoded mirror and MNT raised the DC loop gain at 125 C from 75.7
 to 83.8 dB (tt, 50 pF, no load) against a single 40/20 device. A 40/4 upper
 device gave 80.9 dB.
@@ -1044,9 +1056,9 @@ Results
 ~~~~~~~
 
 You can rerun each figure with ``signoff sim signoff/abecurve.toml BENCH
---corner C -j 2`` and the ``--at`` options named. The stability figures are
-the worst over 2 and 50 pF, 0 and 1 uA sourced, -40 and 125 C (``--at
-cload=2p,50p --at iload=0,1u --at temp=-40,125``).
+--corner C -j 2`` and the ``--at`` options named. The stability and power-up
+figures are the worst over 2 and 50 pF, 0 and 1 uA sourced, -40 and 125 C
+(``--at cload=2p,50p --at iload=0,1u --at temp=-40,125``).
 
 =============================================  ==========  =========  =========  =========  ==================
 Figure                                         Target      tt         ss_cold    ff_hot     Bench
@@ -1056,56 +1068,47 @@ vrefb at code 32 (V)                                       1.5000     1.5021    
 Systematic offset, vrefb/G - vref (mV)                     0.0004     -0.007     0.029      blk_buf
 Load step, 0 to 1 uA sourced, 50 pF (mV)       0.15        0.019      0.016      0.051      blk_buf
 Supply gain at DC (dB)                         -60         -82.2      -89.0      -72.8      blk_buf
-Supply gain at 10 kHz (dB)                     -40         -51.1      -48.9      -50.2      blk_buf
-Supply gain at 100 kHz (dB)                    -30         -35.0      -34.6      -32.5      blk_buf
+Supply gain at 10 kHz (dB)                     -40         -51.0      -48.9      -50.2      blk_buf
+Supply gain at 100 kHz (dB)                    -30         -34.0      -33.8      -31.3      blk_buf
 Saturation margin of the buffer (mV)           100                    131.4                 blk_buf
 DC loop gain, lowest (dB)                      80          85.0       85.1       84.7       blk_buf_stab
-Phase margin, lowest (deg)                     45          69.4       72.4       65.8       blk_buf_stab
-Unity-gain frequency (kHz)                                 52 to 58   48 to 54   57 to 63   blk_buf_stab
-Power-up settling to 1% (us)                   100         45.7       69.9       33.6       blk_buf_start
-Power-up peak over final                       1.10        1.010      1.011      1.107      blk_buf_start
+Phase margin, lowest (deg)                     45          65.5       68.8       61.7       blk_buf_stab
+Unity-gain frequency (kHz)                                 52 to 59   49 to 55   57 to 64   blk_buf_stab
+Power-up settling to 1% (us)                   100         45.9       82.2       35.4       blk_buf_start
+Power-up peak over final                       1.10        1.009      1.011      1.107      blk_buf_start
+Ripple after power-up, highest (mV)                        0.009      0.039      0.007      blk_buf_start
 Offset sigma, 20 samples (mV)                  0.5         1.24                             blk_buf
 Offset drift, -40 to 125 C (mV)                            0.027      0.026      0.026      buf_block
 =============================================  ==========  =========  =========  =========  ==================
 
 The supply gain is that of vrefb with 50 pF and no filter capacitor, and it
-includes vref's own, which at 100 kHz is -35.1, -34.3 and -34.4 dB in the
+includes vref's own, which at 100 kHz is -35.0, -34.2 and -34.4 dB in the
 same runs. The saturation margin is the least VDS - VDSAT of the tail, the
 pair's drain-side devices, the cascodes, the mirror's and MNT's upper devices
 and the output mirror, read at ss_cold only; the pair's source-side devices
 and the self-cascodes' lower devices work below saturation by design. Each
 side of the pair carries 1.05 uA at ss, 3.0 V, high R and 125 C
 (``blk_buf --corner ss_cold --at temp=125``, amplifier current 3.30 uA less
-the string's 1.20 uA, split in two). The lowest phase margin and loop gain at
-ss_cold leave out 2 pF with 1 uA sourced at -40 C, which has no stable
-operating point (see below). The power-up runs cover 2 and 50 pF at
--40 and 125 C (``blk_buf_start --at temp=-40,125 --at cload=2p,50p``). The
-offset sigma is from ``blk_buf --corner tt --samples 20`` and the drift from
-``buf_block``, which writes Vos(T) to ``buf_vos.dat`` for the error-budget
-model.
+the string's 1.20 uA, split in two). The offset sigma is from ``blk_buf
+--corner tt --samples 20`` and the drift from ``buf_block``, which writes
+Vos(T) to ``buf_vos.dat`` for the error-budget model.
 
 Open items
 ~~~~~~~~~~
 
-* At ss_cold, -40 C with 2 pF and 1 uA sourced, the buffer does not settle
-  after power-up: vrefb swings from 1.20 to 1.87 V at the end of a 500 us
-  run (``blk_buf_start --corner ss_cold --at cload=2p --at iload=1u --at
-  temp=-40``), and the operating point of ``blk_buf_stab`` there needs the
-  transient fallback and does not reach 1.5 V. With 50 pF at the same point
-  the margin is 85.2 degrees and the loop gain 92.6 dB, and tt settles with
-  2 pF and 1 uA at -40, 27 and 125 C. At ss_cold with 10 pF it settles in
-  96.7 us at 3.0 V and 75.3 us at 3.3 V, and with 2 pF it swings at 3.3 V
-  too, so it is not a headroom limit. A plain 40/20 mirror, 6.5 pF more on
-  vrefb and a 100 kOhm resistor in series with the capacitor were tried, and
-  none removed it.
-* The power-up peak at ff_hot, 125 C, 50 pF is 1.107 of the final value,
-  over 1.10. The output can pull vrefb down only through the string, so an
-  overshoot decays with 1.25 MOhm and the load.
+* The power-up peak at ff_hot, 125 C, 50 pF and no load is 1.107 of the
+  final value, over 1.10 (1.072 at -40 C). The output can pull vrefb down
+  only through the string, so an overshoot decays with 1.25 MOhm and the
+  load. A PMOS on pg in series with MPD, to bound the output current, made
+  the peak larger.
 * The offset sigma is 1.24 mV against 0.5 mV. The mirror's mismatch enters
   at gm_n / gm1, about 2, because the mirror runs near weak inversion to
   match MNT.
-* The gate area is about 11 000 um2, 5 600 um2 of it the capacitor, which
-  is large against the 30 000 um2 of the three new leaves.
+* The gate area is about 14 000 um2, 8 800 um2 of it the compensation and
+  load capacitors, which is large against the 30 000 um2 of the three new
+  leaves.
+* The phase margin at fb does not show the local loop's oscillation, and no
+  bench yet reads that loop's own margin.
 * The block benches have no rows yet, and ``bgr_fb`` and ``bgr_mtrim`` are
   ideal stand-ins in them (1.25 MOhm, G = 1.2066, 300 kOhm and 0.1 pF on
   fb).
