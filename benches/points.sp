@@ -66,16 +66,17 @@ echo "vtln8_mv = $&vtln8_mv"
 echo "dveb_error_pct = $&dveb_error_pct"
 * saturation margin of every stack at the corner's own temperature
 * A series pair of mirror devices is judged at its lower device, because the upper one
-* works in triode by design as part of one long device.
+* works in triode by design as part of one long device. The buffer's self-cascoded NMOS
+* mirror is judged at its upper, short device for the same reason.
 let margin = 10
-foreach device xptat.xmn1a xptat.xmn2a xptat.xmn3a xbias.xmb2 xbias.xmb3 xctat.xmn5 xvgs.xmn6 xexp.xmn8 xexp.xmn9 xvgs.xmn10_1
+foreach device xptat.xmn1a xptat.xmn2a xptat.xmn3a xbias.xmb2 xbias.xmb3 xctat.xmn5 xvgs.xmn6 xexp.xmn8 xexp.xmn9 xvgs.xmn10_1 xbuf.xmnat xbuf.xmnbt xbuf.xmntt
   let m = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
   if m lt margin
     let margin = m
     set tightest = $device
   end
 end
-foreach device xptat.xmp1b xptat.xmp2b xptat.xmp3b xptat.xmp4ba xptat.xmc1 xptat.xmc2 xptat.xmc3 xptat.xmc4a xbias.xmb1b xbias.xmb4 xctat.xmp5ba xctat.xmc5a xctat.xmp6ba xctat.xmp7ba xctat.xmc7a xctat.xmp8ba xctat.xmc8a xexp.xmp9b xexp.xmc9 xexp.xmp10b xexp.xmc10a xexp.xmp12b xexp.xmc12a xstartup.xmsp2 xstartup.xmsp3 xstartup.xmsc2 xstartup.xmsc3a
+foreach device xptat.xmp1b xptat.xmp2b xptat.xmp3b xptat.xmp4ba xptat.xmc1 xptat.xmc2 xptat.xmc3 xptat.xmc4a xbias.xmb1b xbias.xmb4 xctat.xmp5ba xctat.xmc5a xctat.xmp6ba xctat.xmp7ba xctat.xmc7a xctat.xmp8ba xctat.xmc8a xexp.xmp9b xexp.xmc9 xexp.xmp10b xexp.xmc10a xexp.xmp12b xexp.xmc12a xstartup.xmsp2 xstartup.xmsp3 xstartup.xmsc2 xstartup.xmsc3a xbuf.xmt xbuf.xmpab xbuf.xmpbb xbuf.xmca xbuf.xmcb xbuf.xmpo
   let m = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   if m lt margin
     let margin = m
@@ -142,7 +143,7 @@ set temp = 125
 tran 0.5u 200u
 let lowest = 1
 * A branch drawn as equal parallel units is read from one unit times their count.
-foreach item xptat.xmp1b:1 xptat.xmp2b:1 xptat.xmp3b:1 xptat.xmp4ba:2 xbias.xmb1b:1 xbias.xmb4:1 xctat.xmp5ba:2 xctat.xmp6ba:2 xctat.xmp7ba:2 xctat.xmp8ba:2 xexp.xmp9b:1 xexp.xmp10b:1 xexp.xmp12b:1 xstartup.xmr:1 xstartup.xmblp:1 xstartup.xmblc:1 xstartup.xmsp2:1 xstartup.xmsc2:1
+foreach item xptat.xmp1b:1 xptat.xmp2b:1 xptat.xmp3b:1 xptat.xmp4ba:2 xbias.xmb1b:1 xbias.xmb4:1 xctat.xmp5ba:2 xctat.xmp6ba:2 xctat.xmp7ba:2 xctat.xmp8ba:2 xexp.xmp9b:1 xexp.xmp10b:1 xexp.xmp12b:1 xstartup.xmr:1 xstartup.xmblp:1 xstartup.xmblc:1 xstartup.xmsp2:1 xstartup.xmsc2:1 xbuf.xmca:1 xbuf.xmcb:1 xbuf.xmpd:1 xbuf.xmpo:1
   set device = `echo $item | cut -d: -f1`
   set units = `echo $item | cut -d: -f2`
   let current = $units*abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[id])

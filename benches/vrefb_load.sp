@@ -1,6 +1,6 @@
 Abecurve vrefb load step
 
-.param loaded=1
+.param loaded=1 cload=50p
 
 * supply and trim pins through their source resistance
 Vsupply supply 0 pwl(0 0 10u {vdd})
@@ -25,7 +25,7 @@ Rmtrim0 mtrim0 0 1k
 .include cells/abecurve.spice
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 vrefb mtrim0 mtrim1 mtrim2 mtrim3 mtrim4 mtrim5 abecurve
 Cload vref 0 5p
-Cloadb vrefb 0 50p
+Cloadb vrefb 0 {cload}
 
 * 1 uA sourced from 300 us
 Iload vrefb 0 pwl(0 0 300u 0 301u {1u*loaded})
@@ -39,6 +39,9 @@ save v(vrefb)
 tran 0.5u 500u
 let last = length(time) - 1
 let loaded_v = v(vrefb)[last]
+meas tran loaded_pp pp v(vrefb) from=400u to=500u
+let vrefb_ripple_mv = 1000*loaded_pp
+echo "vrefb_ripple_mv = $&vrefb_ripple_mv"
 alterparam loaded=0
 reset
 tran 0.5u 500u

@@ -30,6 +30,11 @@ XMNBb db d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=
 XMNTt pd n1 dt vss sky130_fd_pr__nfet_g5v0d10v5 w=53 l=2 ad=26.5 as=26.5 pd=108 ps=108
 XMNTb dt n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=53 l=20 ad=26.5 as=26.5 pd=108 ps=108
 
+* n1 clamp, off at balance where n1 sits at d1: while the pair is steered to one side it
+* holds n1 within a threshold of d1, so MNT cannot drive the output hard when the tail
+* wakes after vref (vrefb peaked at 1.114 of final at ff, 125 C, 1 us ramp without it)
+XMCN n1 n1 d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+
 * output mirror 1:1, so MNT carries the string current and no more; 20/4 puts the pd pole
 * near 10 MHz
 XMPD pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
