@@ -1057,70 +1057,6 @@ tap's own resistance is about 170 kOhm at code 32. These come from scratch
 operating points of the two cells in plain ngspice with the kit's models,
 outside the configuration.
 
-The buffer amplifier (bgr_buf)
-------------------------------
-
-``cells/bgr_buf.spice`` drives vrefb = G(m) (vref + Vos) from vref, with the
-feedback string of ``bgr_fb`` as its only pull-down. It is a schematic with
-estimated wire loads (20 fF on each internal net, 50 fF on vrefb, marked in
-the cell) until the leaf is drawn. Every figure below is from that schematic,
-with the nine reference leaves from their capacitance-only extraction.
-
-==========  =========  =====================================================
-Port        Type       Description
-==========  =========  =====================================================
-vdd         supply     3.0 to 3.6 V
-vss         ground
-pg          input      the PTAT core's mirror gate, the source of every bias
-pcas        input      the PMOS cascode line; no device of bgr_buf uses it yet
-vref        input      non-inverting input, a gate only
-fb          input      inverting input, from the magnitude selector
-vrefb       output     buffered reference, 2 to 50 pF, up to 1 uA sourced
-==========  =========  =====================================================
-
-The first stage is a PMOS pair (two 24/20 devices in series a side, its well
-on the common source cs) under one long tail PMOS on pg (17.5/20, 1.88 uA at
-tt, 27 C). PMOS cascodes with their gates on vss sit in the pair's well, so
-the body effect holds their sources near 1.5 V and no bias line is needed.
-The load is a self-cascoded NMOS mirror (40/20 under 40/2), whose diode side
-d1 takes vref's device. Its output n1 drives the transconductor MNT, the same
-composite at 4/3 the width, so n1 balances at the voltage of d1 when MNT
-carries the string's 1.2 uA. MNT feeds the PMOS diode MPD, mirrored 1:1 to
-the output device MPO, so n1 to vrefb is non-inverting and MPO carries only
-the string current and the load. The Miller capacitor (seven 40/20 PMOS in
-accumulation, 15 pF) runs from vrefb into d1, and four more 40/20 units
-(8.7 pF) load vrefb inside the leaf.
-
-The amplifier draws 3.06 uA at tt, 3.3 V, 27 C (string excluded), so the
-string and the amplifier together add 4.26 uA to the reference.
-
-Compensation
-~~~~~~~~~~~~
-
-With 50 pF on vrefb the output stage's transconductance (1.2 uA in weak
-inversion, 25 to 35 uS) puts the output pole near 100 kHz, so a plain Miller
-capacitor would need about 40 pF. The capacitor into the mirror's diode side
-splits the poles further, but the loop through it rings when it closes too
-fast: four units gave 51 degrees at tt, 125 C, 50 pF and six units 74 degrees
-(``blk_buf_stab``). The pair runs near gm/ID 7 to keep gm1 low for the same
-reason. A pair at 30/20 a side cost 20 degrees, and one at 18/20 left the
-tail 96 mV of saturation margin at ss, -40 C, 3.0 V.
-
-The local loop through the capacitor (vrefb, d1, the mirror, n1, MNT, MPD and
-MPO) oscillated near 360 kHz at ss, -40 C with 2 pF on vrefb and 1 uA
-sourced, after power-up and after a load switched on at 250 us alike, while
-the Tian probe at fb read 90 degrees there. Its loop gain shows as a phase
-drop of about 200 degrees between 300 kHz and 1 MHz, below 0 dB. A plain
-40/20 mirror and a 100 kOhm resistor in series with the capacitor did not
-stop it, 6.5 pF on vrefb reduced it to 34 mV peak to peak, and 10 pF stopped
-it. The internal 8.7 pF is that fix, so you should judge the buffer's
-stability from the power-up runs (``ripple_mv``, the peak-to-peak of vrefb
-from 400 to 500 us) as well as from the margin at fb.
-
-The self-cascoded mirror and MNT raised the DC loop gain at 125 C from 75.7
-to 83.8 dB (tt, 50 pF, no load) against a single 40/20 device. A 40/4 upper
-device gave 80.9 dB.
-
 Results
 ~~~~~~~
 
@@ -1458,6 +1394,73 @@ CI run of fd7d8e5 to the third digit:
 redrawn top cell (331 934 um2, from 330 882 um2). Not rerun: ``noise``,
 ``trim``, ``trim_levels``, ``pin_unpowered``, ``model`` and its samples, and
 the top cell's own rows on its flat extraction.
+
+The buffer amplifier (bgr_buf)
+------------------------------
+
+``cells/bgr_buf.spice`` drives vrefb = G(m) (vref + Vos) from vref, with the
+feedback string of ``bgr_fb`` as its only pull-down. It is a schematic with
+estimated wire loads (20 fF on each internal net, 50 fF on vrefb, marked in
+the cell) until the leaf is drawn. Every figure below is from that schematic,
+with the nine reference leaves from their capacitance-only extraction.
+
+==========  =========  =====================================================
+Port        Type       Description
+==========  =========  =====================================================
+vdd         supply     3.0 to 3.6 V
+vss         ground
+pg          input      the PTAT core's mirror gate, the source of every bias
+pcas        input      the PMOS cascode line; no device of bgr_buf uses it yet
+vref        input      non-inverting input, a gate only
+fb          input      inverting input, from the magnitude selector
+vrefb       output     buffered reference, 2 to 50 pF, up to 1 uA sourced
+==========  =========  =====================================================
+
+The first stage is a PMOS pair (two 24/20 devices in series a side, its well
+on the common source cs) under one long tail PMOS on pg (17.5/20, 1.88 uA at
+tt, 27 C). PMOS cascodes with their gates on vss sit in the pair's well, so
+the body effect holds their sources near 1.5 V and no bias line is needed.
+The load is a self-cascoded NMOS mirror (40/20 under 40/2), whose diode side
+d1 takes vref's device. Its output n1 drives the transconductor MNT, the same
+composite at 4/3 the width, so n1 balances at the voltage of d1 when MNT
+carries the string's 1.2 uA. MNT feeds the PMOS diode MPD, mirrored 1:1 to
+the output device MPO, so n1 to vrefb is non-inverting and MPO carries only
+the string current and the load. The Miller capacitor (seven 40/20 PMOS in
+accumulation, 15 pF) runs from vrefb into d1, and four more 40/20 units
+(8.7 pF) load vrefb inside the leaf.
+
+The amplifier draws 3.06 uA at tt, 3.3 V, 27 C (string excluded), so the
+string and the amplifier together add 4.26 uA to the reference.
+
+Compensation
+~~~~~~~~~~~~
+
+With 50 pF on vrefb the output stage's transconductance (1.2 uA in weak
+inversion, 25 to 35 uS) puts the output pole near 100 kHz, so a plain Miller
+capacitor would need about 40 pF. The capacitor into the mirror's diode side
+splits the poles further, but the loop through it rings when it closes too
+fast: four units gave 51 degrees at tt, 125 C, 50 pF and six units 74 degrees
+(``blk_buf_stab``). The pair runs near gm/ID 7 to keep gm1 low for the same
+reason. A pair at 30/20 a side cost 20 degrees, and one at 18/20 left the
+tail 96 mV of saturation margin at ss, -40 C, 3.0 V.
+
+The local loop through the capacitor (vrefb, d1, the mirror, n1, MNT, MPD and
+MPO) oscillated near 360 kHz at ss, -40 C with 2 pF on vrefb and 1 uA
+sourced, after power-up and after a load switched on at 250 us alike, while
+the Tian probe at fb read 90 degrees there. Its loop gain shows as a phase
+drop of about 200 degrees between 300 kHz and 1 MHz, below 0 dB. A plain
+40/20 mirror and a 100 kOhm resistor in series with the capacitor did not
+stop it, 6.5 pF on vrefb reduced it to 34 mV peak to peak, and 10 pF stopped
+it. The internal 8.7 pF is that fix, so you should judge the buffer's
+stability from the power-up runs (``ripple_mv``, the peak-to-peak of vrefb
+from 400 to 500 us) as well as from the margin at fb.
+
+The self-cascoded mirror and MNT raised the DC loop gain at 125 C from 75.7
+to 83.8 dB (tt, 50 pF, no load) against a single 40/20 device. A 40/4 upper
+device gave 80.9 dB.
+
+Results
+~~~~~~~
 
 You can rerun each figure with ``signoff sim signoff/abecurve.toml BENCH
 --corner C -j 2`` and the ``--at`` options named. The stability and power-up
