@@ -559,16 +559,62 @@ def test_post_startup(tmp_path):
     t = np.arange(0, 400e-6, 0.1e-6)
     source = np.minimum(t / 100e-6, 1.0) * 3.0
     vout = first_order(t, 60e-6, 20e-6)
-    write_wrdata(tmp_path / "startup.dat", ["time", "v(vsrc)", "v(vref)"], [t, source, vout])
+    vbuf = 1.2 * first_order(t, 70e-6, 20e-6)
+    write_wrdata(tmp_path / "startup.dat", ["time", "v(vsrc)", "v(vref)", "v(vrefb)"], [t, source, vout, vbuf])
     result, figures = run_post("startup", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["settle_us"] == pytest.approx(60 + 20 * math.log(100) - 100, abs=0.1)
     assert figures["overshoot"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["vrefb_settle_us"] == pytest.approx(70 + 20 * math.log(100) - 100, abs=0.1)
+    assert figures["vrefb_overshoot"] == pytest.approx(1.0, abs=1e-4)
+
+    # a record without vrefb fails named
+    write_wrdata(tmp_path / "startup.dat", ["time", "v(vsrc)", "v(vref)"], [t, source, vout])
+    result, figures = run_post("startup", tmp_path)
+    assert result.returncode != 0
+    assert "v(vrefb)" in result.stderr
 
     (tmp_path / "startup.dat").write_text(" time v(vsrc) v(vref)\n 0 0 0\n 1e-6 0.1 garbled\n")
     result, figures = run_post("startup", tmp_path)
     assert result.returncode != 0
     assert "non-numeric" in result.stderr
+
+
+def mtrim_record(levels, hold=50e-6, start=200e-6, step=0.1e-6):
+    """vrefb holding each code's level for one hold, settling in 3 us after each change."""
+    t = np.arange(0, start + len(levels) * hold + step / 2, step)
+    v = np.full_like(t, levels[0])
+    for code in range(1, len(levels)):
+        change = start + code * hold
+        after = t >= change
+        v[after] = levels[code] + (levels[code - 1] - levels[code]) * np.exp(-(t[after] - change) / 1e-6)
+    return t, v
+
+
+def test_post_mtrim(tmp_path):
+    levels = 1.42 + 2.5e-3 * np.arange(64)
+    t, v = mtrim_record(levels)
+    write_wrdata(tmp_path / "mtrim.dat", ["time", "v(vrefb)"], [t, v])
+    result, figures = run_post("mtrim", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["mtrim_monotonic"] == 1
+    assert figures["mtrim_step_min_mv"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["vrefb_code63_v"] == pytest.approx(levels[-1], abs=1e-6)
+
+    # one step down is caught
+    levels[40] = levels[39] - 1e-4
+    t, v = mtrim_record(levels)
+    write_wrdata(tmp_path / "mtrim.dat", ["time", "v(vrefb)"], [t, v])
+    result, figures = run_post("mtrim", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["mtrim_monotonic"] == 0
+
+    # a record that stops before the last code fails
+    keep = t < 200e-6 + 63.5 * 50e-6
+    write_wrdata(tmp_path / "mtrim.dat", ["time", "v(vrefb)"], [t[keep], v[keep]])
+    result, figures = run_post("mtrim", tmp_path)
+    assert result.returncode != 0
+    assert "before the last code" in result.stderr
 
 
 def test_post_dip(tmp_path):

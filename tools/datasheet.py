@@ -36,6 +36,10 @@ PLOTS = [
      "Bottom: their difference at mid code (solid) and at the model's code (dashed); the grey band is the 1.5 mV limit of row model_vref."),
     ("dveb.png", "dVEB against VT ln 8",
      "dVEB of Q1 and the eight Q2 units in the PTAT core's block run, which the model takes in place of VT ln 8."),
+    ("vrefb_temperature.png", "vrefb against temperature",
+     "vrefb at TC code 8 and the magnitude code that the trim search keeps at 27 C, at each corner, from bench vrefb_tc "
+     "(bgr_buf, bgr_fb and bgr_mtrim as schematics with estimated wire loads, the other leaves from their extraction). "
+     "The grey band is 1.500 V +- 1.5 mV, the limit of row vrefb_trimmed at 27 C."),
     ("layout.png", "Layout of the drawn reference (bgr_ref)",
      "The nine drawn leaves in one row between the two wiring channels (routing layers, MIM and diffusion shown); the buffered output is not drawn yet."),
 ]
@@ -45,15 +49,24 @@ PINS = [
     "|---|---|---|",
     "| vdd | supply | 3.0 to 3.6 V |",
     "| vss | ground | substrate and PNP collectors |",
+    "| vrefb | output | buffered reference, 1.500 V at 27 C after the magnitude trim, 2 to 50 pF, up to 1 uA sourced; it cannot sink current beyond the 1.26 uA of its feedback string |",
     "| vref | output | reference, unbuffered, 5 pF load; its output impedance is in rows zout_code0, zout_code8 and zout_code15 |",
     "| trim3 ... trim0 | input | static TC trim code; a high is 1.8 V up to vdd, a low is 0 V; open pins give code 8 (1000); no pin draws current at either rail, and no pin has a p+ diffusion, so a pin may sit at up to 3.6 V while vdd is 0 V |",
+    "| mtrim5 ... mtrim0 | input | static magnitude trim code of vrefb, pins as trim3 ... trim0; open pins give code 32 (100000); vrefb rises with the code |",
 ]
 
 NOTES = [
+    "vrefb = G(m) (vref + Vos), with G(m) the ratio of the feedback string to its part below the tap of magnitude code m. "
+    "Choose the TC code first, then the magnitude code at 27 C from vrefb: read vrefb at code 32, compute the code from it and the string's "
+    "nominal step, read that code and its neighbour towards 1.500 V, and keep the nearer of the codes read (bench mtrim_search). "
+    "Sixty-four codes reach vref from 1.1725 to 1.3056 V in steps of 0.16 to 0.18% of vrefb, so the trimmed output is within "
+    "1.35 mV of 1.500 V. The buffer, its string and the magnitude selector are schematics with estimated wire loads until they are drawn, "
+    "and every vrefb row was simulated with them so.",
     "The trim pins are pulled to code 8 (trim3 up, trim2 to trim0 down) only while the core starts, from the start-up's state, "
     "and keepers gated by each pin's decoded level hold open pins afterwards, so undriven pins give code 8 after a power-up and after a supply dip "
-    "(rows trim_open and open_code). Strapped to the supply and ground, the pins draw no current at any of the sixteen patterns (row iq_pins), "
-    "and with vdd at 0 V the four pins at 1.8 V draw under 1 uA (row pin_unpowered). "
+    "(rows trim_open and open_code). The magnitude pins do the same for code 32 (row mtrim_open). "
+    "The supply current is held at the worst pattern of the ten pins, each low, at 1.8 V or at the supply (row iq_pins), "
+    "and with vdd at 0 V the ten pins at 1.8 V draw under 1 uA (row pin_unpowered). "
     "A 1.8 V high gives the same code as a high at vdd (row trim_low_high) and draws a fraction of a microampere per pin from vdd (figure input_ua_1v8 of bench trim_levels).",
     "The kit's combined models, which every run loads, draw an IS and a BF spread for each pnp_05v5 unit, "
     "so the sigma rows include the PNPs. The runs tie the XTI spread to the IS spread and leave out the larger XTI spread "

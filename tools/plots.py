@@ -48,6 +48,10 @@ def startup_path(build, corner, ramp, temp):
     return os.path.join(build, "spec", "startup", f"{corner}_ramp_{ramp}_temp_{temp}", "startup.dat")
 
 
+def vrefb_tc_path(build, corner, suffix=""):
+    return os.path.join(build, "spec", "vrefb_tc", f"{corner}_temp_27", f"vrefb_tc{suffix}.dat")
+
+
 def bench_path(build, bench, corner, name):
     return os.path.join(build, "spec", bench, corner, name)
 
@@ -58,6 +62,7 @@ def expected_files(build):
               for bench, name in (("line", "line.dat"), ("psrr_ac", "psrr_ac.dat"), ("noise", "noise.dat"), ("model", "model.json"))]
     paths += [tc_path(build, corner, code, suffix) for corner in TC_CORNERS for code in range(CODES) for suffix in ("", "_cold")]
     paths += [startup_path(build, corner, ramp, temp) for corner in STARTUP_CORNERS for ramp in RAMPS for temp in STARTUP_TEMPS]
+    paths += [vrefb_tc_path(build, corner, suffix) for corner in TC_CORNERS for suffix in ("", "_cold")]
     return paths
 
 
@@ -144,6 +149,50 @@ def plot_temperature(curves, label, out):
         axes.tick_params(labelsize=8)
     figure.tight_layout()
     save(figure, out, "vref_temperature.png")
+
+
+def read_vrefb_tc(build, corner):
+    """vref and vrefb against temperature at the trimmed codes of one corner, from bench vrefb_tc."""
+    temps, vrefs, vrefbs = [], [], []
+    for suffix in ("", "_cold"):
+        path = vrefb_tc_path(build, corner, suffix)
+        data = read_wrdata(path)
+        temps.append(np.real(scale(data)))
+        vrefs.append(np.real(vector(data, "v(vref)", path)))
+        vrefbs.append(np.real(vector(data, "v(vrefb)", path)))
+    temp, index = np.unique(np.concatenate(temps), return_index=True)
+    return temp, np.concatenate(vrefs)[index], np.concatenate(vrefbs)[index]
+
+
+def mcode_of(build, corner):
+    """The magnitude code that the search kept at a corner, from the bench's own log."""
+    path = os.path.join(os.path.dirname(vrefb_tc_path(build, corner)), "command.log")
+    with open(path) as handle:
+        codes = [line.split("=")[1].strip() for line in handle if line.startswith("mcode =")]
+    if len(codes) != 1:
+        raise PlotError(f"{path}: no single mcode line")
+    return int(float(codes[0]))
+
+
+def plot_vrefb(build, label, out):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    figure.suptitle(f"vrefb against temperature at the trimmed codes\n{label}", fontsize=10)
+    for index, corner in enumerate(TC_CORNERS):
+        temp, vref, vrefb = read_vrefb_tc(build, corner)
+        tc = box_tc_ppm(temp, vrefb)
+        axes.plot(temp, vrefb, color=f"C{index}", linewidth=1.5,
+                  label=f"{corner}, TC code {MID_CODE}, magnitude code {mcode_of(build, corner)}, {tc:.1f} ppm/C")
+        print(f"{corner}: vrefb box TC {tc:.2f} ppm/C")
+    axes.axhspan(1.5 - 1.5e-3, 1.5 + 1.5e-3, color="0.85", zorder=0, label="1.500 V +- 1.5 mV")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("vrefb (V)")
+    axes.set_xlim(-40, 125)
+    axes.ticklabel_format(axis="y", useOffset=False)
+    axes.grid(True, linewidth=0.4)
+    axes.tick_params(labelsize=8)
+    axes.legend(fontsize=7, loc="lower center")
+    figure.tight_layout()
+    save(figure, out, "vrefb_temperature.png")
 
 
 def plot_trim(curves, label, out):
@@ -376,6 +425,7 @@ def main(argv=None):
         plot_line(args.build, run_label(args.build, "line"), args.out)
         plot_psrr(args.build, run_label(args.build, "psrr_100k"), args.out)
         plot_noise(args.build, run_label(args.build, "noise_1k"), args.out)
+        plot_vrefb(args.build, run_label(args.build, "vrefb_tc"), args.out)
         records = read_model(args.build)
         model_label = f"model, {run_label(args.build, 'model_vref')}"
         plot_model(records, model_label, args.out)
