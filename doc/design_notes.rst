@@ -1180,8 +1180,11 @@ leaf redrawn (``signoff run signoff/bgr_startup.toml`` passes there, so LVS
 still matches), ``signoff sim signoff/abecurve.toml startup --corner C
 --samples 0 -j 2`` at the three corners gives overshoots of 1.20 to 1.84 at
 all twelve ramp and temperature points, so row ``startup_overshoot`` still
-catches it. ``signoff run signoff/abecurve.toml --only faults`` was not run,
-because it also runs the model fault through bench ``model``.
+catches it. In ``signoff run signoff/abecurve.toml --only faults -j 2`` the
+patch applies, its build step redraws the leaf, and the fault's run fails
+``startup_overshoot`` at all twelve points (1.20 to 1.84). That run was
+stopped after 40 minutes on two cores, before its clean run of the rows and
+the R1 fault had finished, so it gave no verdict.
 
 The start-up's injectors are off in operation, and the change only takes
 gate area off pg and pgc (the PTAT sense from 100 to 50 um2, the CTAT sense
