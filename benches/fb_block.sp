@@ -7,6 +7,8 @@ Xfb 0 vrefb mtap0 mtap1 mtap2 mtap3 mtap4 mtap5 mtap6 mtap7 mtap8 mtap9 mtap10 m
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 
 * Tighten the tolerances
 * A step of G is 0.12%, so the default reltol would blur the smallest step figure.

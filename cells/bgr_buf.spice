@@ -35,6 +35,12 @@ XMNTb dt n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=53 l=20 ad=26.5 as=26.5 pd=10
 * wakes after vref (vrefb peaked at 1.114 of final at ff, 125 C, 1 us ramp without it)
 XMCN n1 n1 d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 
+* n1 to vss, a 40/15 PMOS in accumulation (1.7 pF): it slows the local loop through the
+* compensation capacitor (vrefb, d1, mirror, n1, MNT, MPD, MPO), which rang at 125 mV with
+* 2 pF on vrefb and 1 uA sourced at ss, -40 C with the whole string and selector; 40/10 left
+* it ringing 1.4 mV 250 us after power-up, and 40/20 took the main loop to 49 degrees
+XMCN1 vss n1 vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=20 as=20 pd=81 ps=81
+
 * output mirror 1:1, so MNT carries the string current and no more; 20/4 puts the pd pole
 * near 10 MHz
 XMPD pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
