@@ -168,15 +168,18 @@ def evaluate(folder, blocks, netlist_text, magnitude):
     figure("noise_1k_nv", noise_total * 1e9)
 
     # magnitude code at 27 C and TC code 8, model against the trim search
-    gain, offset, (mcode_transistors, vrefb_transistors) = magnitude
+    gain, offset, searched = magnitude
     mcode_model, vrefb_model = model.pick_mcode(blocks, gain, offset)
-    vrefb_at_kept = gain[mcode_transistors] / gain[mcode_model] * vrefb_model
-    print(f"model: magnitude code {mcode_model} (vrefb {vrefb_model:.6f} V), trim search {mcode_transistors} "
-          f"(vrefb {vrefb_transistors:.6f} V)")
     figure("mcode_model", mcode_model)
-    figure("mcode_transistors", mcode_transistors)
-    figure("mcode_err", abs(mcode_model - mcode_transistors))
-    figure("vrefb_model_err_mv", abs(vrefb_at_kept - vrefb_transistors) * 1e3)
+    mcode_transistors = None
+    if searched is not None:
+        mcode_transistors, vrefb_transistors = searched
+        vrefb_at_kept = gain[mcode_transistors] / gain[mcode_model] * vrefb_model
+        print(f"model: magnitude code {mcode_model} (vrefb {vrefb_model:.6f} V), trim search {mcode_transistors} "
+              f"(vrefb {vrefb_transistors:.6f} V)")
+        figure("mcode_transistors", mcode_transistors)
+        figure("mcode_err", abs(mcode_model - mcode_transistors))
+        figure("vrefb_model_err_mv", abs(vrefb_at_kept - vrefb_transistors) * 1e3)
 
     return {
         "temp": blocks.temp.tolist(),
@@ -219,7 +222,13 @@ def main(argv=None):
         blocks = solve_blocks(folder, header, netlist)
         solve_whole(folder, header, netlist)
         gain, offset = solve_magnitude(folder, header, netlist)
-        magnitude = (gain, offset, search_transistors(folder, header, netlist))
+        # Row model_mcode judges the nominal run, so a mismatch sample skips the search's
+        # three power-ups and says so.
+        if os.environ.get("SIGNOFF_SEED"):
+            print("model: mismatch sample, the magnitude code is compared in the nominal run only")
+            magnitude = (gain, offset, None)
+        else:
+            magnitude = (gain, offset, search_transistors(folder, header, netlist))
         record = evaluate(folder, blocks, Path(netlist).read_text(), magnitude)
     except (model.ModelError, MeasureError, ProbeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)

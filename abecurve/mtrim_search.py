@@ -15,6 +15,8 @@ TARGET = 1.5
 MID_CODE = 32
 CODES = 64
 TC_MID_CODE = 8
+# A string step is one unit, and five sigma of the unit's mismatch is under 20%.
+STEP_FLOOR = 0.8
 POINT_DECK = ROOT / "benches" / "vrefb_point.sp"
 TC_DECK = ROOT / "benches" / "vrefb_tc.sp"
 TIMEOUT = 1800
@@ -59,15 +61,26 @@ def computed_code(vrefb_mid, gain):
     return int(np.argmin(np.abs(gain - wanted)))
 
 
+def sure_step(gain, code, level):
+    """A step of vrefb next to a code that no part's string falls short of."""
+    steps = [abs(gain[other] - gain[code]) * level for other in (code - 1, code + 1) if 0 <= other < CODES]
+    return STEP_FLOOR * min(steps)
+
+
 def search(measure, gain):
     """Codes a tester tries (mid, computed, nearer neighbour) and the one it keeps."""
     points = {MID_CODE: measure(MID_CODE)}
     code = computed_code(points[MID_CODE], gain)
     if code not in points:
         points[code] = measure(code)
-    neighbour = code + 1 if points[code] < TARGET else code - 1
-    if 0 <= neighbour < CODES and neighbour not in points:
-        points[neighbour] = measure(neighbour)
+
+    # Within half a step that every part's string exceeds, no other code can be nearer,
+    # so the neighbour is read only outside it.
+    level = points[MID_CODE] / gain[MID_CODE]
+    if abs(points[code] - TARGET) > sure_step(gain, code, level) / 2:
+        neighbour = code + 1 if points[code] < TARGET else code - 1
+        if 0 <= neighbour < CODES and neighbour not in points:
+            points[neighbour] = measure(neighbour)
     kept = min(points, key=lambda key: abs(points[key] - TARGET))
     return kept, points
 

@@ -16,6 +16,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "abecurve.spice"
+# the reference as drawn, without the buffered output, which some benches simulate alone
+REFERENCE = ROOT / "cells" / "bgr_ref.spice"
 SIZE_TOLERANCE = 0.01
 
 
@@ -181,7 +183,7 @@ def build_deck(deck_path, header, netlist):
         if path.exists():
             schematics.update(parse_subckts(path.read_text()))
     body = rewrite(body, blocks, schematics, extracted)
-    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {TOP}", body, ""])
+    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {TOP}", f".include {REFERENCE}", body, ""])
 
 
 def main(argv=None):

@@ -12,18 +12,12 @@ Rtrim1 drive1 trim1 1k
 Vtrim0 drive0 0 dc 0
 Rtrim0 drive0 trim0 1k
 
-* magnitude pins at code 32 through their source resistance
-Rmtrim5 supply mtrim5 1k
-Rmtrim4 mtrim4 0 1k
-Rmtrim3 mtrim3 0 1k
-Rmtrim2 mtrim2 0 1k
-Rmtrim1 mtrim1 0 1k
-Rmtrim0 mtrim0 0 1k
-
-.include cells/abecurve.spice
-Xdut vdd 0 vref trim0 trim1 trim2 trim3 vrefb mtrim0 mtrim1 mtrim2 mtrim3 mtrim4 mtrim5 abecurve
+* The reference without its buffered output: the buffer loads vref with one gate, which
+* moves it by microvolts (row vref_buffer_shift), and its string and selector double the
+* sweep's time. Bench vrefb_tc sweeps the whole product at code 8.
+.include cells/bgr_ref.spice
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 bgr_ref
 Cload vref 0 5p
-Cloadb vrefb 0 50p
 
 * Under the kit's HSPICE compatibility mode ngspice solves every point of a dc sweep from
 * scratch unless the circuit holds an event-driven instance. This bridge on ground draws

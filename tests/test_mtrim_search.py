@@ -73,3 +73,18 @@ def test_computed_code_from_mid_code_reading():
 def test_search_error_is_named():
     with pytest.raises(mtrim_search.SearchError):
         mtrim_search.string_units(".subckt other a b\n.ends other\n")
+
+
+def test_search_with_three_percent_units_keeps_nearest():
+    # every segment of the part's string off by a 3% unit spread, as the kit draws for the unit
+    gain = nominal_gain(UNITS)
+    rng = np.random.default_rng(11)
+    between = list(1 + 0.03 * rng.standard_normal(CODES - 1))
+    actual = nominal_gain((555, between, 92))
+    skipped = 0
+    for level in np.linspace(1.5 / actual[-1] + 2e-4, 1.5 / actual[0] - 2e-4, 401):
+        measure, calls = part(level, actual)
+        kept, _ = search(measure, gain)
+        assert kept == int(np.argmin(np.abs(actual * level - TARGET))), f"level {level}"
+        skipped += len(calls) < 3
+    assert skipped > 0
