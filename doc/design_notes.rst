@@ -1117,7 +1117,7 @@ a pin (0.720 uA for the six), where the supply budget does not apply. The
 tree leakage at 27 C and -40 C is below the 3 pA that the bench's own gmin
 draws. The 1.07 nA at 125 C leaks through the units above the selected tap
 and lifts vrefb by a fraction of a millivolt. Row ``vrefb_tc_excess``
-holds it with the buffer's offset drift (note "Buffered output").
+holds it with the buffer's offset drift (note "The buffer amplifier").
 
 The benches ``fb_block`` and ``mtrim_block`` carry no row. You can rerun
 every figure above with the commands given, and regenerate both cells with
@@ -1465,7 +1465,9 @@ device gave 80.9 dB.
 Results
 ~~~~~~~
 
-You can rerun each figure with ``signoff sim signoff/abecurve.toml BENCH
+The table comes from the block benches, with ideal stand-ins for the string
+and the selector, on the leaf before the n1 clamp and the n1 capacitor of
+the next section. You can rerun each figure with ``signoff sim signoff/abecurve.toml BENCH
 --corner C -j 2`` and the ``--at`` options named. The stability and power-up
 figures are the worst over 2 and 50 pF, 0 and 1 uA sourced, -40 and 125 C
 (``--at cload=2p,50p --at iload=0,1u --at temp=-40,125``).
@@ -1503,22 +1505,38 @@ the string's 1.20 uA, split in two). The offset sigma is from ``blk_buf
 --corner tt --samples 20`` and the drift from ``buf_block``, which writes
 Vos(T) to ``buf_vos.dat`` for the error-budget model.
 
+In the whole product
+~~~~~~~~~~~~~~~~~~~~
+
+With the real string and selector in place of the block benches' stand-ins,
+two faults showed that the stand-ins hid, and each was fixed in the leaf:
+
+* With 2 pF on vrefb and 1 uA sourced at ss_cold, vrefb rang at 124 mV
+  peak to peak 400 us after power-up (row ``vrefb_ripple``, bench
+  ``vrefb_load``), and the load step read 23 mV. The loop through the
+  compensation capacitor closes around n1, so a 40/15 PMOS in accumulation
+  from n1 to vss (1.7 pF) slows it: the ripple is 3.6 uV. A 40/20 unit left
+  the main loop 49 degrees at ss_cold, 125 C, 50 pF, and a 40/10 unit left
+  1.4 mV of ringing 250 us after power-up.
+* At ff_hot, 125 C, 1 us ramp, vrefb peaked at 1.114 of its final value.
+  The tail wakes with the PTAT loop after vref has risen on the CTAT
+  current, the pair is then steered fully to one side, and n1 rises to
+  about 2.5 V before vrefb moves, so MNT drives MPO hard. A 1/4 NMOS from
+  n1 to d1, off at balance where n1 sits at d1, holds n1 within a threshold
+  of d1: the peak is 1.085 (bench ``startup``, with the n1 capacitor).
+
+These figures come from ``signoff sim signoff/abecurve.toml BENCH --corner
+C`` on the whole product, the three new leaves as schematics and the others
+from their extraction; the rows' figures at every corner are in the README.
+
 Open items
 ~~~~~~~~~~
 
-* The power-up peak at ff_hot, 125 C, 50 pF and no load is 1.107 of the
-  final value, over 1.10 (1.072 at -40 C). The output can pull vrefb down
-  only through the string, so an overshoot decays with 1.25 MOhm and the
-  load. A PMOS on pg in series with MPD, to bound the output current, made
-  the peak larger.
-* The offset sigma is 1.24 mV against 0.5 mV. The mirror's mismatch enters
-  at gm_n / gm1, about 2, because the mirror runs near weak inversion to
-  match MNT.
-* The gate area is about 14 000 um2, 8 800 um2 of it the compensation and
-  load capacitors, which is large against the 30 000 um2 of the three new
+* The offset sigma is 1.24 mV against the plan's 0.5 mV. The mirror's
+  mismatch enters at gm_n / gm1, about 2, because the mirror runs near weak
+  inversion to match MNT. The trim reads the offset with vref, and the
+  offset's drift is in row ``vrefb_tc_excess`` at nominal only.
+* The gate area is about 15 000 um2, 9 600 um2 of it the compensation, load
+  and n1 capacitors, which is large against the 30 000 um2 of the three new
   leaves.
-* The phase margin at fb does not show the local loop's oscillation, and no
-  bench yet reads that loop's own margin.
-* The block benches have no rows yet, and ``bgr_fb`` and ``bgr_mtrim`` are
-  ideal stand-ins in them (1.25 MOhm, G = 1.2066, 300 kOhm and 0.1 pF on
-  fb).
+* ``pcas`` is a port that no device of the buffer uses.

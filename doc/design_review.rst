@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading it against the
 specification (F rows), the first circuits by simulation (S rows), and the
-drawn reference and the plan of its repair once more (R and P rows). The
+drawn reference and the plan of its repair once more (R and P rows), and the
+plan of the buffered output and magnitude trim before its design (B rows). The
 table keeps each finding, its failing case, how serious it
 was, the fix now in the circuit, and the run or test of this project that
 covers it. Runs named here are rows of ``signoff run signoff/abecurve.toml``
@@ -367,6 +368,112 @@ extracted layout, unless the table says otherwise.
        bench about 25 s a corner.
      - The clean-clone ``.ci/run`` of commit fd7d8e5: 1187 s on 8 cores
        with an empty HOME (README).
+   * - B1
+     - Review of the buffered output plan: an NMOS common-source output under
+       a PMOS source copied from pg must carry the string, the load and its
+       own current from that source, which falls to 0.70 of its 27 C value
+       at ss_cold, so with 1 uA sourced the loop opens (vrefb near 1.38 V),
+       and power-up into 50 pF takes 139 to 158 us at -40 C.
+     - serious
+     - The pull-up is the driven device: the transconductor MNT feeds a 1:1
+       PMOS mirror whose output device MPO pulls vrefb up, and the string is
+       the pull-down, so MPO carries the string current and the load and no
+       more (``bgr_buf``). A clamp from n1 to the mirror's diode keeps MNT
+       from driving the output hard when the tail wakes after vref, and a
+       capacitor on n1 slows the local loop through the compensation
+       capacitor, which rang at 2 pF and 1 uA sourced (design notes, "The
+       buffer amplifier").
+     - Rows ``vrefb_load`` and ``vrefb_ripple`` (2 and 50 pF, 1 uA
+       sourced), ``buf_pm`` (2 and 50 pF, 0 and 1 uA, both temperature
+       ends), ``vrefb_startup`` and ``vrefb_overshoot`` (50 pF, 1 and 100 us
+       ramps, both temperature ends), every corner.
+   * - B2
+     - Review of the buffered output plan: six comparisons against 1.500 V
+       stop on the code next to the target, not the nearest, so the error
+       reaches a whole step; with vref + Vos at 1.2408 V the search keeps a
+       code 1.65 mV low.
+     - serious
+     - The search (``abecurve/mtrim_search.py``) reads vrefb at code 32,
+       computes the code from it and the string's nominal ratios, reads that
+       code and, unless the reading is within half a step that every part's
+       string exceeds, its neighbour towards 1.500 V, and keeps the nearest
+       code it read. The model rounds to the nearest code the same way.
+     - ``tests/test_mtrim_search.py`` (the 1.2408 V case, 301 levels over
+       the reach, a 3% unit spread); rows ``vrefb_trimmed`` (20 samples at
+       each corner), ``vrefb_trimmed_codes`` (TC codes 0, 8 and 15) and
+       ``model_mcode``.
+   * - B3
+     - Review of the buffered output plan: a 1 uA tail gives 0.56 uA a side
+       at 125 C with high R, and a string under 1 uA at 27 C gives 0.84 uA
+       there.
+     - serious
+     - The tail is 1.88 uA at tt, 27 C, so each side of the pair carries
+       1.05 uA at ss, 3.0 V, high R, 125 C, and the string's 1.68 kOhm unit
+       gives 1.26 uA at tt, 27 C and 1.075 uA at 125 C with high R.
+     - Row ``branch_floor`` (bench ``points``, each side of the pair, the
+       transconductor branch and the output stage, which carries the
+       string current), every corner.
+   * - B4
+     - Review of the buffered output plan: 35.66 uA of reference plus the
+       buffer is 39.2 uA, and ten pins at a 1.8 V high add 1.0 to 1.3 uA, so
+       the product would draw 40.2 to 40.8 uA.
+     - serious
+     - The start-up's sense copies are now 0.52 of IP and 0.7 of IC, with
+       their diodes scaled to keep each pull-down's gain, and its reference
+       string has 30 units: the start-up draws 7.02 uA against 9.05 uA
+       (design notes, "The start-up's supply current"). Each magnitude pin's
+       input stage is a stack of three L = 20 um PMOS, so a 1.8 V high adds
+       about 0.04 uA a pin at tt. The whole product's supply current at the
+       worst pattern of the ten pins is in row ``iq_pins``; the 37 uA aim is
+       not reached, and the start-up cannot give more without a branch under
+       the 1 uA floor.
+     - Rows ``iq`` (bench ``op``) and ``iq_pins`` (every pin low, each pin
+       alone at 1.8 V and at the supply, all at 1.8 V, all at the supply,
+       and each at its costliest level), tt.
+   * - B5
+     - Review of the buffered output plan: seven operating points for each
+       of 20 samples at three corners plus a temperature sweep a sample would
+       add over ten minutes to CI.
+     - serious
+     - At most three power-ups a part, the samples at TC code 8 only, and
+       TC codes 0 and 15 at nominal. The tc and line benches sweep the
+       reference alone (``bgr_ref``), since the buffer's string and selector
+       doubled their time and move vref by microvolts (row
+       ``vref_buffer_shift``); bench ``vrefb_tc`` sweeps the whole product.
+       The model searches the magnitude code in its nominal run only.
+     - The clean-clone ``.ci/run`` wall time in README.
+   * - B6
+     - Review of the buffered output plan: about 1 nA of junction leakage
+       from the tap region through the string's upper part lifts vrefb by
+       0.22 to 0.29 mV at 125 C (1.1 ppm/C).
+     - minor
+     - The string stays at the floor of B3, and the two switches of each
+       pair of the tree share their output node. The selector's tree
+       leakage is 1.07 nA at 125 C (bench ``mtrim_block``).
+     - Row ``vrefb_tc_excess`` (vrefb's box TC against vref's in the same
+       sweep of the whole product), every corner.
+   * - B7
+     - Review of the buffered output plan: a tail mirrored from pg and
+       cascoded from pcas leaves -0.16 to +0.06 V of margin at ss, -40 C,
+       3.0 V.
+     - minor
+     - The tail is one long PMOS (17.5/20) on pg without a cascode, and the
+       pair's well is tied to its common source; the pair's cascodes take
+       their gates from vss inside that well, so no bias line is needed.
+     - Row ``saturation`` (bench ``points``, the buffer's tail, pair,
+       cascodes, mirror, transconductor and output device), ss_cold.
+   * - B8
+     - Review of the buffered output plan: about 1 050 units of the
+       reference's 1.41 by 3.2 um unit would draw 1.40 uA and take about
+       17 400 um2, over the budget with the selector.
+     - minor
+     - The string is 710 units of ``res_high_po_0p69`` with l = 2.45 um
+       (1.68 kOhm), one unit a segment; the reach that TC codes 0 and 15 need
+       sets 555 units below the lowest tap (design notes, "Magnitude trim
+       reach"). The model takes the string's ratios from its block run
+       (bench ``fb_block``), not from unit counts. The three leaves are not
+       drawn yet, so their area is open (``signoff/pending``).
+     - Bench ``fb_block`` in the model bench; row ``model_mcode``.
    * - P3
      - Review of the drawn reference: the planted start-up fault patched the
        schematic of ``bgr_startup``, which the runs no longer simulate once
