@@ -190,29 +190,36 @@ On 8 cores the whole of `.ci/run` took 19.8 minutes (1187 s) in a fresh-clone ru
 
 ## Testbenches
 
-The benches in `benches/` are plain ngspice decks. Each drives vdd and the trim pins through a source resistance with real edges and loads vref with 5 pF. Where a deck cannot measure a figure itself, `python3 -m abecurve.post KIND` reads what it wrote (box TC and best code, the supply sweep's spread, settling time, overshoot, dip recovery, Tian's loop gain and phase margin, trim steps, the noise contributors). The temperature and supply sweeps (`tc`, `line` and the model's block deck) solve each point from the one before it, and a point that fails every stepping method stops the sweep; a point more than 0.2 mV off the curve of the points solved before it fails the bench with its temperature or supply named. Benches that probe devices by name (`op`, `points`, `pulldown`) run through `python3 -m abecurve.probe`, which finds each device of a drawn leaf in the extracted netlist by its model, size and terminal nets.
+The benches in `benches/` are plain ngspice decks. Each drives vdd and the ten pins through a source resistance with real edges, loads vref with 5 pF and vrefb with 50 pF. The temperature and supply sweeps of vref (`tc`, `line`, and the model's) simulate the reference alone (`cells/bgr_ref.spice`), because the buffer's string and selector double their time and the buffer moves vref by microvolts (row `vref_buffer_shift`); bench `vrefb_tc` sweeps the whole product. Where a deck cannot measure a figure itself, `python3 -m abecurve.post KIND` reads what it wrote (box TC and best code, the supply sweep's spread, settling time, overshoot, dip recovery, Tian's loop gain and phase margin, trim steps, the noise contributors). The temperature and supply sweeps (`tc`, `line` and the model's block deck) solve each point from the one before it, and a point that fails every stepping method stops the sweep; a point more than 0.2 mV off the curve of the points solved before it fails the bench with its temperature or supply named. Benches that probe devices by name (`op`, `points`, `pulldown`) run through `python3 -m abecurve.probe`, which finds each device of a drawn leaf in the extracted netlist by its model, size and terminal nets.
 
 | Bench | Figures |
 |---|---|
-| op | vref_v, vref_mv, iq_ua and the injector figures at the end of a 300 us power-up from zero |
-| tc | tc_best_ppm, best_code, tc_mid_ppm from temperature sweeps at code 8 that read all sixteen taps |
-| line, psrr | dvref_mv over 3.0 to 3.6 V, psrr_db at 1 Hz |
-| psrr_ac | the supply-to-vref gain at 10 kHz, at 100 kHz and at its largest from 1 Hz to 10 MHz, with trim3 strapped to the supply so that it carries the ripple |
-| iq_pins | the supply current at each of the sixteen pin patterns strapped to the supply and ground, at the end of a power-up from zero |
-| pin_unpowered | the current into the four trim pins at 1.8 V (and at 3.6 V) through 1 kOhm with vdd held at 0 V |
-| open_code | the code that open pins read after a power-up from zero and after the supply dip |
-| startup | settle_us and overshoot for 1 us and 100 us ramps at -40 and 125 C, timed from the source reaching 3.0 V |
+| op | vref_v, vref_mv, iq_ua (the whole product's supply current) and the injector figures at the end of a 300 us power-up from zero |
+| tc | tc_best_ppm, best_code, tc_mid_ppm from temperature sweeps of the reference at code 8 that read all sixteen taps |
+| line, psrr | dvref_mv over 3.0 to 3.6 V (the reference alone), psrr_db and vrefb_psrr_dc_db at 1 Hz |
+| psrr_ac | the supply-to-vref and supply-to-vrefb gain at 10 kHz, at 100 kHz and at its largest from 1 Hz to 10 MHz, with trim3 and mtrim5 strapped to the supply so that they carry the ripple |
+| iq_pins | the supply current with every pin low, each pin alone at 1.8 V and at the supply, all at 1.8 V, all at the supply, and each pin at the level that cost most on its own, at the end of a power-up from zero |
+| pin_unpowered | the current into the ten pins at 1.8 V (and at 3.6 V) through 1 kOhm with vdd held at 0 V |
+| open_code | the TC and magnitude codes that open pins read after a power-up from zero and after the supply dip |
+| startup | settle_us and overshoot of vref and of vrefb for 1 us and 100 us ramps at -40 and 125 C, timed from the source reaching 3.0 V |
 | dip | recover_us after the supply source dips to 1.5 V for 10 us |
 | stab_ptat, stab_ctat, stab_exp | pm_deg from Tian's double injection at a loop-break port pair of the block |
-| noise | vn_1k_nv from .noise, with the largest contributors and each block's share |
+| noise | vn_1k_nv and vrefb_vn_1k_nv from .noise, with vref's largest contributors and each block's share |
 | trim, trim_open, trim_levels | Vref against code at 27 C; open pins against code 8; the selector with 1.8 V highs |
 | zout | vref's output impedance at 1 kHz at codes 0, 8 and 15 |
 | points | lowest branch current at 125 C, saturation margins, MN1/MN2 inversion coefficient, MN10's weak-inversion ratio, dVEB against VT ln 8, each read at the end of a power-up from zero |
 | pulldown | each injector gate with three more bleeders pulling it up |
-| model | the error-budget model against the transistors: vref_err_mv, code_err, code_miss, the model's and the transistors' codes, the vertex, the untrimmed sigma from the sensitivities and the noise at 1 kHz from the block runs; it runs `benches/model_blocks.sp` and `benches/tc.sp` itself |
+| mtrim_search | the magnitude code that a tester finds from vrefb (code 32, the computed code, and its neighbour unless the computed code must be the nearest) and vrefb_err_mv, the kept code's distance from 1.500 V; it runs `benches/vrefb_point.sp` once a point |
+| vrefb_tc | the same search, then temperature sweeps of the whole product at the kept code (`benches/vrefb_tc.sp`): vrefb_tc_ppm, vref_tc_ppm and their difference |
+| stab_buf | pm_deg of the buffer's loop from Tian's double injection between the selector's output and the buffer's input, with {cload} and {iload} |
+| vrefb_load | the change of vrefb from 0 to 1 uA sourced, and its peak-to-peak over the last 100 us with 1 uA sourced, with {cload} |
+| mtrim | vrefb at each of the 64 magnitude codes, counted up by the pins, and whether every step rises |
+| buffer_shift | vref of the product against vref of the reference alone |
+| model | the error-budget model against the transistors: vref_err_mv, code_err, code_miss, the model's and the transistors' codes, the vertex, the untrimmed sigma from the sensitivities and the noise at 1 kHz from the block runs, and the magnitude code from vrefb = G(m) (Vref + Vos) against the trim search's; it runs `benches/model_blocks.sp`, `benches/tc.sp`, `benches/fb_block.sp`, `benches/buf_block.sp` and the search itself |
 | pnp_block, res_block, vgs_block, ptat_block, bias_block, ctat_block, exp_block, startup_block, trim_block | one row on each drawn leaf alone, in its own configuration |
 | blk_trim, blk_ctat_exp | block testbenches for `signoff sim` with `--schematic` while a block is worked on; they carry no row |
 | fb_block, mtrim_block | block testbenches of the feedback string and the magnitude selector, still schematics with estimated wire loads: the string's ratios G(m) (written to `fb_ratios.dat`) and current, and the selector's tree error, open-pin code and pin current at a 1.8 V high; they carry no row |
+| blk_buf, blk_buf_stab, blk_buf_start, buf_block | block testbenches of the buffer with ideal stand-ins for the string and the selector; `buf_block` writes the offset Vos(T) for the model; they carry no row |
 
 ## Sign-off
 
@@ -223,11 +230,11 @@ The project needs the `signoff` command, which is installed on the machine: it s
 | `signoff/abecurve.toml` | every locked row and the project's rows, every leaf from its extraction, the planted circuit faults |
 | `signoff/crossings.toml` | the start-up pull-down and Vref at ff, -40 C, 3.6 V, high R; pm_ptat at ss, -40 C, 3.6 V and at ff, 125 C, 3.0 V; the saturation margin at ss, -40 C, 3.0 V, low R; the trimmed TC at fs, -40 C, 3.0 V, high R |
 | `signoff/bgr_*.toml` | each leaf: DRC, LVS, extraction and one row; `bgr_vgs` carries the planted layout fault |
-| `signoff/abecurve_top.toml` | the top cell: DRC, LVS, Vref and the supply-rejection rows on the flat extraction of the whole drawn reference |
+| `signoff/abecurve_top.toml` | the drawn reference `bgr_ref` (the nine leaves without the buffered output): DRC, LVS, Vref and the supply-rejection rows on its flat extraction |
 
-The planted circuit fault `tests/faults/r1_unit_count.patch` types R1 as 17 units in `tools/gen_res.py`, which writes both the schematic and the layout's counts, and row `vref_corners` catches it. The model's fault `tests/faults/tap_bus_reversed.patch` wires the tap bus into the trim selector in reverse order at the top level: every trim step keeps its size and all share one sign, so the trim rows pass, and row `model_vref` catches it. The start-up fault `tests/faults/startup_injector_on_pgc.patch` wires the PTAT injector's drain to pgc, as a copied CTAT line would be, in the start-up's schematic and in its row of the layout script alike, so LVS still matches; its build step redraws the leaf, so the extracted start-up carries the slip, and row `startup_overshoot` catches it.
+The planted circuit fault `tests/faults/r1_unit_count.patch` types R1 as 17 units in `tools/gen_res.py`, which writes both the schematic and the layout's counts, and row `vref_corners` catches it. The model's fault `tests/faults/tap_bus_reversed.patch` wires the tap bus into the trim selector in reverse order at the top level: every trim step keeps its size and all share one sign, so the trim rows pass, and row `model_vref` catches it. The magnitude selector's fault `tests/faults/mtap_bus_reversed.patch` wires the string's tap bus into `bgr_mtrim` in reverse order at the top level, so vrefb falls as the code rises, and row `mtrim_monotonic` catches it. The start-up fault `tests/faults/startup_injector_on_pgc.patch` wires the PTAT injector's drain to pgc, as a copied CTAT line would be, in the start-up's schematic and in its row of the layout script alike, so LVS still matches; its build step redraws the leaf, so the extracted start-up carries the slip, and row `startup_overshoot` catches it.
 
-What is not met is listed in `signoff/pending`, which CI prints: the noise stretch row.
+What is not met or not built is listed in `signoff/pending`, which CI prints: the two noise stretch rows, the three leaves of the buffered output, which are not drawn yet, and the top cell's drawing with them.
 
 `signoff run signoff/abecurve.toml --release` was run on commit fd7d8e5, the commit of the CI run above, on 8 cores with the machine to itself, and took 943 s. Its verdict lines were:
 
