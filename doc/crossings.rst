@@ -9,6 +9,11 @@ the bottom of the supply. Every bench that a row of
 included, ran at each of them, with the rows that hold at every corner and
 the same limits, and so did each block's own bench.
 
+This record is of the reference before the buffered output was added, and
+``make crossings`` has not been run since. The buffered output's rows
+(``vrefb_*``, ``buf_pm``, ``mtrim_*``) are judged at the three sign-off
+corners only, and ``sweeps/crossings.toml`` does not hold them yet.
+
 Run
 ---
 
