@@ -135,7 +135,7 @@ All figures in this section come from the model bench of one run of `signoff run
 
 ## Layout
 
-`layout/abecurve.py` draws every leaf and the top cell into `build/gds` (`make layout`, about 12 s). It writes a Magic script for each cell, places the kit's generated devices (nfet and pfet_g5v0d10v5, res_high_po_1p41, cap_mim_m3_2 and the kit's pnp_05v5 cell), writes out the wires of that cell's floorplan and labels every port on metal. It has no general router: each leaf's rows, straps and channels are written for its own floorplan, and the top cell drops one metal4 line from every leaf port into a metal3 channel track of its net below or above the row of leaves.
+`layout/abecurve.py` draws every drawn leaf and the drawn reference `bgr_ref` into `build/gds` (`make layout`, about 12 s). It writes a Magic script for each cell, places the kit's generated devices (nfet and pfet_g5v0d10v5, res_high_po_1p41, cap_mim_m3_2 and the kit's pnp_05v5 cell), writes out the wires of that cell's floorplan and labels every port on metal. It has no general router: each leaf's rows, straps and channels are written for its own floorplan, and the top cell drops one metal4 line from every leaf port into a metal3 channel track of its net below or above the row of leaves.
 
 | Leaf | Floorplan and matching | Area (um2) |
 |---|---|---|
@@ -148,13 +148,13 @@ All figures in this section come from the model bench of one run of `signoff run
 | bgr_bias | the bias pair and diodes, NMOS dummies | 2 615 |
 | bgr_startup | resistor reference, two gate stages, the two cascoded senses in rows | 38 462 |
 | bgr_trim | the sixteen first-level switches in tap order, the tree below, the pin stages and the power-up level beside it | 4 827 |
-| abecurve | the nine leaves in one row between two wiring channels, bgr_exp beside the core; in each channel the supply-following tracks (vdd, pg, pgc, pcas) lie on a metal2 sheet on vdd, 4 um from vss and the rest | 330 882 |
+| bgr_ref | the nine leaves in one row between two wiring channels, bgr_exp beside the core; in each channel the supply-following tracks (vdd, pg, pgc, pcas) lie on a metal2 sheet on vdd, 4 um from vss and the rest | 330 882 |
 
-The top cell spends most of its area on the row floorplan and its channels; the leaves together take 136 536 um2 (areas from `signoff run signoff/abecurve_top.toml`).
+The drawn reference spends most of its area on the row floorplan and its channels; the leaves together take 136 536 um2 (areas from `signoff run signoff/abecurve_top.toml`). The buffered output's three leaves (`bgr_buf`, `bgr_fb`, `bgr_mtrim`) are not drawn yet, so the top cell with vrefb and the magnitude pins has no layout.
 
-![Layout of abecurve](doc/img/layout.png)
+![Layout of the drawn reference bgr_ref](doc/img/layout.png)
 
-Every leaf has a configuration of kind analog (`signoff/bgr_*.toml`) with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and one row on that block alone, simulated on its extraction. `signoff/abecurve_top.toml` checks the top cell the same way and runs the `op` row and the supply-rejection rows (`psrr_10k`, `psrr_100k`, `psrr_peak`) on the flat extraction of the whole drawn reference, where the top cell's wiring adds its own coupling from the supply. In `signoff/abecurve.toml` and `signoff/crossings.toml` every leaf is simulated from its capacitance-only extraction, and none from its schematic. The planted layout fault `tests/faults/layout_dummy_gate_open.patch` leaves the gates of the MN6/MN10 row's end dummies unconnected, and LVS of `bgr_vgs` catches it.
+Every leaf has a configuration of kind analog (`signoff/bgr_*.toml`) with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and one row on that block alone, simulated on its extraction. `signoff/abecurve_top.toml` checks the drawn reference the same way and runs the `op` row and the supply-rejection rows (`psrr_10k`, `psrr_100k`, `psrr_peak`) on its flat extraction, where the top cell's wiring adds its own coupling from the supply. In `signoff/abecurve.toml` and `signoff/crossings.toml` every drawn leaf is simulated from its capacitance-only extraction, and the three leaves of the buffered output from their schematics with estimated wire loads. The planted layout fault `tests/faults/layout_dummy_gate_open.patch` leaves the gates of the MN6/MN10 row's end dummies unconnected, and LVS of `bgr_vgs` catches it.
 
 ## Using it
 
@@ -177,7 +177,7 @@ On 8 cores the whole of `.ci/run` took 19.8 minutes (1187 s) in a fresh-clone ru
 | Target | What it does |
 |---|---|
 | `make netlists` | regenerates `cells/bgr_res.spice` from `tools/gen_res.py`, `cells/bgr_fb.spice` from `tools/gen_fb.py` and the switch tree of `cells/bgr_mtrim.spice` from `tools/gen_mtrim.py` |
-| `make layout` | draws every leaf and the top cell into `build/gds` with `layout/abecurve.py` |
+| `make layout` | draws every drawn leaf and the drawn reference `bgr_ref` into `build/gds` with `layout/abecurve.py` |
 | `make gmid` | sweeps the kit's 5 V MOS in ngspice and writes gm/ID tables to `build/gmid` (`python3 tools/gmid.py --query nfet 20 125 gm_id=10` looks one up) |
 | `make test` | runs the measurement and probe tests in `tests/` with pytest |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
