@@ -279,8 +279,8 @@ def load_offset(folder):
     """The buffer's offset Vos(T) from its block run, as (temperature in C, volts)."""
     path = os.path.join(folder, OFFSET_FILE)
     data = read_wrdata(path)
-    temp = np.real(list(data.values())[0])
-    offset = np.real(list(data.values())[1])
+    temp = np.real(vector(data, "temperature", path))
+    offset = np.real(vector(data, "vos", path))
     if len(temp) < 2 or np.any(np.diff(temp) == 0):
         raise ModelError(f"{path}: needs Vos at two or more distinct temperatures")
     order = np.argsort(temp)

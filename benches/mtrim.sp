@@ -17,17 +17,17 @@ Vtrim0 drive0 0 0
 Rtrim0 drive0 trim0 1k
 
 * magnitude pins counting from code 0 through their source resistance
-Vmtrim0 mdrive0 0 pulse(0 {vdd} {start + hold} 0.5u 0.5u {hold - 0.5u} {2*hold})
+Vmtrim0 mdrive0 0 pulse(0 {vdd} {start + hold} 2u 2u {hold - 2u} {2*hold})
 Rmtrim0 mdrive0 mtrim0 1k
-Vmtrim1 mdrive1 0 pulse(0 {vdd} {start + 2*hold} 0.5u 0.5u {2*hold - 0.5u} {4*hold})
+Vmtrim1 mdrive1 0 pulse(0 {vdd} {start + 2*hold} 2u 2u {2*hold - 2u} {4*hold})
 Rmtrim1 mdrive1 mtrim1 1k
-Vmtrim2 mdrive2 0 pulse(0 {vdd} {start + 4*hold} 0.5u 0.5u {4*hold - 0.5u} {8*hold})
+Vmtrim2 mdrive2 0 pulse(0 {vdd} {start + 4*hold} 2u 2u {4*hold - 2u} {8*hold})
 Rmtrim2 mdrive2 mtrim2 1k
-Vmtrim3 mdrive3 0 pulse(0 {vdd} {start + 8*hold} 0.5u 0.5u {8*hold - 0.5u} {16*hold})
+Vmtrim3 mdrive3 0 pulse(0 {vdd} {start + 8*hold} 2u 2u {8*hold - 2u} {16*hold})
 Rmtrim3 mdrive3 mtrim3 1k
-Vmtrim4 mdrive4 0 pulse(0 {vdd} {start + 16*hold} 0.5u 0.5u {16*hold - 0.5u} {32*hold})
+Vmtrim4 mdrive4 0 pulse(0 {vdd} {start + 16*hold} 2u 2u {16*hold - 2u} {32*hold})
 Rmtrim4 mdrive4 mtrim4 1k
-Vmtrim5 mdrive5 0 pulse(0 {vdd} {start + 32*hold} 0.5u 0.5u {32*hold - 0.5u} {64*hold})
+Vmtrim5 mdrive5 0 pulse(0 {vdd} {start + 32*hold} 2u 2u {32*hold - 2u} {64*hold})
 Rmtrim5 mdrive5 mtrim5 1k
 
 .include cells/abecurve.spice

@@ -30,15 +30,15 @@ set num_threads=1
 save v(vref) i(vsupply) v(xdut.pup) v(xdut.xstartup.sc) @m.xdut.xstartup.xmip.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmib.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstartup.xmia.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 * power up from zero and take the figures at the end
-tran 0.2u 300u
-meas tran vref_end find v(vref) at=299u
-meas tran iq_a avg i(vsupply) from=280u to=299u
-meas tran sgate_v find v(xdut.pup) at=299u
-meas tran scgate_v find v(xdut.xstartup.sc) at=299u
-meas tran injp_a find @m.xdut.xstartup.xmip.msky130_fd_pr__nfet_g5v0d10v5[id] at=299u
-meas tran injc_a find @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_g5v0d10v5[id] at=299u
-meas tran injb_a find @m.xdut.xstartup.xmib.msky130_fd_pr__nfet_g5v0d10v5[id] at=299u
-meas tran inja_a find @m.xdut.xstartup.xmia.msky130_fd_pr__pfet_g5v0d10v5[id] at=299u
+tran 0.2u 200u
+meas tran vref_end find v(vref) at=199u
+meas tran iq_a avg i(vsupply) from=180u to=199u
+meas tran sgate_v find v(xdut.pup) at=199u
+meas tran scgate_v find v(xdut.xstartup.sc) at=199u
+meas tran injp_a find @m.xdut.xstartup.xmip.msky130_fd_pr__nfet_g5v0d10v5[id] at=199u
+meas tran injc_a find @m.xdut.xstartup.xmic.msky130_fd_pr__nfet_g5v0d10v5[id] at=199u
+meas tran injb_a find @m.xdut.xstartup.xmib.msky130_fd_pr__nfet_g5v0d10v5[id] at=199u
+meas tran inja_a find @m.xdut.xstartup.xmia.msky130_fd_pr__pfet_g5v0d10v5[id] at=199u
 
 let vref_v = vref_end
 let vref_mv = vref_end*1000

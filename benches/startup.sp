@@ -34,7 +34,7 @@ set wr_singlescale
 save v(vref) v(vrefb) v(supply)
 
 * run long past the ramp so the final value is settled
-tran 0.1u 500u 0 0.2u
+tran 0.1u 400u 0 0.2u
 let vsrc = v(supply)
 wrdata startup.dat vsrc v(vref) v(vrefb)
 .endc

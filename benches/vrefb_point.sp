@@ -43,7 +43,7 @@ set num_threads=1
 save v(vref) v(vrefb)
 
 * power up from zero and read both outputs at the end, as a tester would after settling
-tran 0.5u 200u
+tran 0.5u 150u
 let last = length(time) - 1
 let vrefb_v = v(vrefb)[last]
 let vref_v = v(vref)[last]

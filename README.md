@@ -194,7 +194,7 @@ The benches in `benches/` are plain ngspice decks. Each drives vdd and the ten p
 
 | Bench | Figures |
 |---|---|
-| op | vref_v, vref_mv, iq_ua (the whole product's supply current) and the injector figures at the end of a 300 us power-up from zero |
+| op | vref_v, vref_mv, iq_ua (the whole product's supply current) and the injector figures at the end of a 200 us power-up from zero |
 | tc | tc_best_ppm, best_code, tc_mid_ppm from temperature sweeps of the reference at code 8 that read all sixteen taps |
 | line, psrr | dvref_mv over 3.0 to 3.6 V (the reference alone), psrr_db and vrefb_psrr_dc_db at 1 Hz |
 | psrr_ac | the supply-to-vref and supply-to-vrefb gain at 10 kHz, at 100 kHz and at its largest from 1 Hz to 10 MHz, with trim3 and mtrim5 strapped to the supply so that they carry the ripple |
