@@ -11,7 +11,8 @@ import numpy as np
 from abecurve import model, mtrim_search
 from abecurve.measure import MeasureError, best_code, box_tc_ppm
 from abecurve.post import check_tc_sweeps, tc_curve
-from abecurve.probe import ROOT, TOP, ProbeError, block_instances, build_deck, parse_subckts, resistor_chains, schematic_label
+from abecurve.probe import (ROOT, TOP, ProbeError, block_instances, build_deck, parse_subckts, resistor_chains, run_environment,
+                            run_ngspice, schematic_label)
 
 BLOCK_DECK = ROOT / "benches" / "model_blocks.sp"
 WHOLE_DECK = ROOT / "benches" / "tc.sp"
@@ -25,11 +26,8 @@ def run_ngspice(deck, name, folder, header, netlist):
     path = folder / f"{name}.sp"
     path.write_text(build_deck(deck, header, netlist))
     print(f"model: running {path.name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
+    _, errors = run_ngspice(path, folder / f"{name}.log", TIMEOUT)
+    if errors:
         raise model.ModelError(f"ngspice failed on {path.name}: {errors[:3]}")
 
 
@@ -211,11 +209,10 @@ def main(argv=None):
     if argv:
         print("usage: python3 -m abecurve.model_bench", file=sys.stderr)
         return 2
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        print(f"error: {missing} is not set", file=sys.stderr)
+    found = run_environment()
+    if found is None:
         return 2
+    header, netlist, folder = found
 
     folder = Path(folder)
     try:

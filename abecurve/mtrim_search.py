@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from abecurve.measure import MeasureError, box_tc_ppm, read_wrdata, scale, sweep_break, vector
-from abecurve.probe import ROOT, ProbeError, build_deck, parse_subckts, resistor_chains
+from abecurve.probe import ROOT, ProbeError, build_deck, parse_subckts, resistor_chains, run_environment, run_ngspice
 
 TARGET = 1.5
 MID_CODE = 32
@@ -99,14 +99,11 @@ def run_deck(deck_path, params, name, folder, header, netlist, temp=None):
     path = folder / f"{name}.sp"
     path.write_text(build_deck(source, header, netlist))
     print(f"search: running {path.name} ({line[7:]})", flush=True)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [text for text in log.splitlines() if text.lower().startswith("error")]
-    if result.returncode != 0 or errors:
+    stdout, errors = run_ngspice(path, folder / f"{name}.log", TIMEOUT)
+    if errors:
         raise SearchError(f"ngspice failed on {path.name}: {errors[:3]}")
     figures = {}
-    for text in result.stdout.splitlines():
+    for text in stdout.splitlines():
         match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", text)
         if match:
             figures[match.group(1)] = float(match.group(2))
@@ -156,11 +153,10 @@ def main(argv=None):
     if argv not in ([], ["--tc"]):
         print("usage: python3 -m abecurve.mtrim_search [--tc]", file=sys.stderr)
         return 2
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        print(f"error: {missing} is not set", file=sys.stderr)
+    found = run_environment()
+    if found is None:
         return 2
+    header, netlist, folder = found
     tc_code = int(float(os.environ.get("SIGNOFF_TCCODE", TC_MID_CODE)))
     folder = Path(folder)
 

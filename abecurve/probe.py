@@ -186,16 +186,36 @@ def build_deck(deck_path, header, netlist):
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {TOP}", f".include {REFERENCE}", body, ""])
 
 
+def run_environment():
+    """The run's header, netlist and folder that signoff gives a command bench; None if one is missing."""
+    try:
+        return tuple(os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        print(f"error: {missing} is not set", file=sys.stderr)
+        return None
+
+
+def run_ngspice(path, log_path, timeout=1800):
+    """Run ngspice on a deck in its folder and write its log; returns (stdout, lines that report an error)."""
+    path = Path(path)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    Path(log_path).write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 and not errors:
+        errors = [f"exit code {result.returncode}"]
+    return result.stdout, errors
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
         print("usage: python3 -m abecurve.probe DECK", file=sys.stderr)
         return 2
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        print(f"error: {missing} is not set", file=sys.stderr)
+    found = run_environment()
+    if found is None:
         return 2
+    header, netlist, folder = found
 
     try:
         deck = build_deck(argv[0], header, netlist)
@@ -205,11 +225,9 @@ def main(argv=None):
     path = Path(folder) / "probe.sp"
     path.write_text(deck)
     print(f"probe: running {path}")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (Path(folder) / "probe.log").write_text(result.stdout + result.stderr)
-    sys.stdout.write(result.stdout)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
+    stdout, errors = run_ngspice(path, Path(folder) / "probe.log")
+    sys.stdout.write(stdout)
+    if errors:
         print(f"error: ngspice failed on {path}: {errors[:3]}", file=sys.stderr)
         return 1
     return 0

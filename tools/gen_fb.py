@@ -3,6 +3,8 @@
 
 from pathlib import Path
 
+from gen_res import series
+
 # One res_high_po_0p69 unit throughout
 # A unit near 1.68 kOhm keeps the string at 1.25 uA at 1.5 V and above 1 uA at 125 C with
 # high R. The 0.35 um device of that value has twice the mismatch, and the 1.41 um device
@@ -31,15 +33,6 @@ TAP_WIRE = "3f"
 OUTPUT = Path(__file__).resolve().parent.parent / "cells" / "bgr_fb.spice"
 
 
-def series(lines, prefix, top, bottom, count, note):
-    """Write count series units from top down to bottom."""
-    if count < 1:
-        raise ValueError(f"{prefix}: a resistor needs at least one unit")
-    nodes = [top] + [f"{prefix}_{k}" for k in range(1, count)] + [bottom]
-    for k in range(count):
-        lines.append(f"X{prefix}_{k + 1} {nodes[k]} {nodes[k + 1]} vss {UNIT} ; {note}")
-
-
 def gain(code):
     return NTOT / (N0 + TAPS - 1 - code)
 
@@ -55,7 +48,7 @@ def build():
         "",
         "* Upper part",
     ]
-    series(lines, "rtop", "vrefb", "mtap0", NTOP, f"puts code 32 at G = {gain(32):.4f}")
+    series(lines, "rtop", "vrefb", "mtap0", NTOP, f"puts code 32 at G = {gain(32):.4f}", UNIT)
 
     lines += ["", "* Trim segments, one unit each"]
     for k in range(TAPS - 1):
@@ -64,7 +57,7 @@ def build():
         )
 
     lines += ["", "* Lower part"]
-    series(lines, "rlow", f"mtap{TAPS - 1}", "vss", N0, f"sets the 0.18% step and G = {gain(TAPS - 1):.4f} at code {TAPS - 1}")
+    series(lines, "rlow", f"mtap{TAPS - 1}", "vss", N0, f"sets the 0.18% step and G = {gain(TAPS - 1):.4f} at code {TAPS - 1}", UNIT)
 
     lines += ["", "* Estimated wire loads"]
     for k in range(TAPS):

@@ -17,13 +17,13 @@ TAPS = 16
 OUTPUT = Path(__file__).resolve().parent.parent / "cells" / "bgr_res.spice"
 
 
-def series(lines, prefix, top, bottom, count, note):
+def series(lines, prefix, top, bottom, count, note, unit=UNIT):
     """Write count series units from top down to bottom."""
     if count < 1:
         raise ValueError(f"{prefix}: a resistor needs at least one unit")
     nodes = [top] + [f"{prefix}_{k}" for k in range(1, count)] + [bottom]
     for k in range(count):
-        lines.append(f"X{prefix}_{k + 1} {nodes[k]} {nodes[k + 1]} vss {UNIT} ; {note}")
+        lines.append(f"X{prefix}_{k + 1} {nodes[k]} {nodes[k + 1]} vss {unit} ; {note}")
 
 
 def build():
