@@ -1540,3 +1540,25 @@ Open items
   and n1 capacitors, which is large against the 30 000 um2 of the three new
   leaves.
 * ``pcas`` is a port that no device of the buffer uses.
+
+Sign-off time with the buffered output
+--------------------------------------
+
+The first whole run of ``signoff run signoff/abecurve.toml -j 8`` with the
+three new leaves took 1813 s for its rows alone, against 747 s before, so CI
+would have taken well over 30 minutes. The string's 710 resistor units, the
+126 switches and the buffer doubled the time of every sweep of the whole
+product (bench tc at tt took 131 s against 67 s for the reference alone, with
+the same figures to four digits), and the model bench ran the trim search in
+each of its 20 mismatch samples.
+
+The tc and line benches and the model's sweep now simulate the reference
+alone (``cells/bgr_ref.spice``); row ``vref_buffer_shift`` holds what the
+buffer's gate does to vref, and bench ``vrefb_tc`` still sweeps the whole
+product and prints vref's TC beside vrefb's. The model searches the
+magnitude code only in its nominal run, which is the run row
+``model_mcode`` judges. The search reads the neighbour of the computed code
+only when the computed code may not be the nearest, and its power-ups, and
+those of benches op and startup, are 150, 200 and 400 us long. The second
+whole run took 1367 s for the rows (26.5 minutes of 186 CPU-minutes with its
+faults), before these last two cuts.
