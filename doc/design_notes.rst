@@ -1560,5 +1560,5 @@ magnitude code only in its nominal run, which is the run row
 ``model_mcode`` judges. The search reads the neighbour of the computed code
 only when the computed code may not be the nearest, and its power-ups, and
 those of benches op and startup, are 150, 200 and 400 us long. The second
-whole run took 1367 s for the rows (26.5 minutes of 186 CPU-minutes with its
-faults), before these last two cuts.
+whole run, with every change here but the shorter power-ups, took 1367 s for
+the rows and 222 s for the faults (186 CPU-minutes in all).
