@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import os
 import re
 import sys
@@ -235,6 +236,19 @@ def load_config(path):
     return name, corners, rows
 
 
+def name_undrawn(build):
+    """Name the leaves that a run simulated from their schematics, as its report notes them."""
+    path = os.path.join(build, "report.json")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no report, so the netlists of the run are unknown")
+    with open(path) as handle:
+        notes = json.load(handle).get("checks", {}).get("spec", {}).get("notes", [])
+    for note in notes:
+        match = re.fullmatch(r"([\w, ]+): simulated from the SPICE netlist, with no layout extracted", note)
+        if match:
+            NETLISTS["schematic"] = f"drawn leaves extracted, {match.group(1)} as schematics"
+
+
 def read_values(path):
     """Return {row: [(where, value, netlist)]} from spec/values.csv."""
     if not os.path.isfile(path):
@@ -428,6 +442,7 @@ def write_readme(args):
     """Replace the results table of README between its markers."""
     name, corners, rows = load_config(args.config)
     build = args.build or os.path.join("build", "signoff", name)
+    name_undrawn(build)
     values = read_values(os.path.join(build, "spec", "values.csv"))
     statuses = read_statuses(os.path.join(build, "spec", "table.md"))
     pending = read_pending(args.pending, name)
@@ -450,6 +465,7 @@ def write_datasheet(args):
     if not rows:
         raise DatasheetError(f"{args.config}: no [[spec]] row in it or its includes")
     build = args.build or os.path.join("build", "signoff", name)
+    name_undrawn(build)
     print(f"read {len(rows)} rows and {len(corners)} corners from {args.config}")
 
     values = read_values(os.path.join(build, "spec", "values.csv"))

@@ -6,6 +6,7 @@ import csv
 import io
 import json
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -77,12 +78,18 @@ def run_label(build, row):
     if unknown:
         raise PlotError(f"{values}: row {row} ran on netlist {unknown[0]!r}, which this script does not know")
 
-    # take the configuration's name from the report, else from the folder
+    # take the configuration's name from the report, else from the folder, and the leaves
+    # that the run simulated from their schematics from its notes
     name = os.path.basename(os.path.normpath(build))
     report = os.path.join(build, "report.json")
     if os.path.isfile(report):
         with open(report) as handle:
-            name = json.load(handle).get("name") or name
+            record = json.load(handle)
+        name = record.get("name") or name
+        for note in record.get("checks", {}).get("spec", {}).get("notes", []):
+            match = re.fullmatch(r"([\w, ]+): simulated from the SPICE netlist, with no layout extracted", note)
+            if match:
+                NETLISTS["schematic"] = f"drawn leaves extracted, {match.group(1)} as schematics"
     return f"{' and '.join(NETLISTS[netlist] for netlist in netlists)}, signoff run of {name}.toml"
 
 
