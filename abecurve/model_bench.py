@@ -12,7 +12,8 @@ from abecurve import model, mtrim_search
 from abecurve.measure import MeasureError, best_code, box_tc_ppm
 from abecurve.post import check_tc_sweeps, tc_curve
 from abecurve.probe import (ROOT, TOP, ProbeError, block_instances, build_deck, parse_subckts, resistor_chains, run_environment,
-                            run_ngspice, schematic_label)
+                            schematic_label)
+from abecurve.probe import run_ngspice as run_logged
 
 BLOCK_DECK = ROOT / "benches" / "model_blocks.sp"
 WHOLE_DECK = ROOT / "benches" / "tc.sp"
@@ -26,7 +27,7 @@ def run_ngspice(deck, name, folder, header, netlist):
     path = folder / f"{name}.sp"
     path.write_text(build_deck(deck, header, netlist))
     print(f"model: running {path.name}", flush=True)
-    _, errors = run_ngspice(path, folder / f"{name}.log", TIMEOUT)
+    _, errors = run_logged(path, folder / f"{name}.log", TIMEOUT)
     if errors:
         raise model.ModelError(f"ngspice failed on {path.name}: {errors[:3]}")
 
