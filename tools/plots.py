@@ -90,7 +90,7 @@ def run_label(build, row):
             match = re.fullmatch(r"([\w, ]+): simulated from the SPICE netlist, with no layout extracted", note)
             if match:
                 NETLISTS["schematic"] = f"drawn leaves extracted, {match.group(1)} as schematics"
-    return f"{' and '.join(NETLISTS[netlist] for netlist in netlists)}, signoff run of {name}.toml"
+    return f"{' and '.join(NETLISTS[netlist] for netlist in netlists)},\nsignoff run of {name}.toml"
 
 
 def read_curve(path, name):

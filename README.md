@@ -125,9 +125,17 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and f
 
 The vertex is the minimum of M3 VGS6 / R4 + M4 IE. The principal branch of Lambert W gives the maximum of that current (near 4900 C at tt), so the model evaluates both real branches and keeps the minimum, on branch W(-1) at every corner. Each code is picked by the box TC of the predicted curve.
 
-The block deck instantiates the leaves in the top cell's order, so each mismatch sample draws the same device values in its block run as in its whole-reference run. Over the 20 fixed-seed samples at tt (row `tc_trimmed_samples`), the worst sample trimmed to its own best code has a box TC of 10.8 ppm/C, the model's code misses the transistors' best by more than one code in none of them (row `model_code_samples`) and by one code in four, and the model follows each sample within 0.51 mV.
+The block deck instantiates the leaves in the top cell's order, so each mismatch sample draws the same device values in its block run as in its whole-reference run. Over the 20 fixed-seed samples at tt (row `tc_trimmed_samples`), the worst sample trimmed to its own best code has a box TC of 10.4 ppm/C, the model's code misses the transistors' best by more than one code in none of them (row `model_code_samples`) and by one code in one, and the model follows each sample within 0.52 mV.
 
 The untrimmed sigma at mid code from the model's sensitivities is 4.20 mV for MOS and resistor mismatch, 4.25 mV with the PNP spreads that the runs draw, and 4.42 mV with the XTI spread that the kit's commented-out statements state, against 4.97 mV on the transistors (row `vref_sigma`), where the samples' own block runs give the model the same 4.97 mV at 25 C. The sensitivities fall short because the budget reads each series-pair mirror's gm/ID from its top device, which is in triode, so it gives M1 0.12% where the kit's draws give 0.23% (design notes, "Extracted against schematic spread"). The stated XTI spread is small at 27 C, near the PNP model's 30 C reference, but would raise the sigma to 15.8 mV at -40 C and 27.4 mV at 125 C, and the datasheet gives what that would take of the trim.
+
+The model gives vrefb(T, k, m) = G(m) (Vref(T, k) + Vos(T)), with G(m) from the string's block run (`benches/fb_block.sp`, which reads the ratio at every tap of the simulated string, so the unit's mismatch and heads are in it) and Vos(T) from the buffer's block run (`benches/buf_block.sp`). It rounds to the nearest magnitude code at 27 C and TC code 8 as the search does, and bench `model` runs the search on the whole product in its nominal run (row `model_mcode`):
+
+| Corner | Model's magnitude code | Trim search's code | vrefb at that code, model against transistors (mV) |
+|---|---|---|---|
+| tt | 30 | 30 | 0.15 |
+| ss_cold | 29 | 29 | 0.18 |
+| ff_hot | 30 | 30 | 0.06 |
 
 The model's noise at 1 kHz, summed from the block runs' .noise densities, is 1241 nV/rtHz at tt against 1243 nV/rtHz from the noise bench. The three largest terms are the flicker noise of Q1 (898 nV/rtHz) and of the eight Q2 units (684 nV/rtHz), both through the PTAT gain, and MN1 (274 nV/rtHz). The stretch row `noise_1k` (500 nV/rtHz) is missed by a factor of 2.5.
 
