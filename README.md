@@ -52,7 +52,7 @@ Each block is one SPICE subcircuit in `cells/`, hand-written except `cells/bgr_r
 
 The buffer (`bgr_buf`) is a PMOS pair under one long tail PMOS on pg, with a self-cascoded NMOS mirror load and a transconductor that drives a 1:1 PMOS mirror, whose output device is the pull-up of vrefb; the feedback string `bgr_fb` (710 units of one res_high_po_0p69 device, 1.68 kOhm, 64 taps) is the pull-down. `bgr_mtrim` connects the tap of magnitude code m to the buffer's inverting input through a six-level NMOS tree, so the switches carry no DC current. Until they are drawn, these three leaves are simulated as schematics with estimated wire loads, and every other leaf from its extraction.
 
-The trim pins are pulled to code 8 (trim3 up, trim2 to trim0 down) only while the core starts: `bgr_trim` takes a power-up level from the start-up's injector gate (port `pup`). Afterwards a keeper gated by each pin's own decoded level holds an open pin, so undriven pins give code 8 after a power-up from zero and after a supply dip (rows `trim_open` and `open_code`), and a pin strapped to either rail draws no current at any of the sixteen patterns (row `iq_pins`, the supply current at the worst pattern). trim3's pull-up and keeper are NMOS followers, so no pin has a p+ diffusion: with vdd at 0 V the four pins at 1.8 V draw under 1 uA (row `pin_unpowered`) and cannot power the reference or inject into its wells. A low-threshold input stage makes a 1.8 V logic high give its code (row `trim_low_high`); such a high draws a fraction of a microampere per pin from vdd (figure input_ua_1v8 of bench trim_levels).
+The trim pins are pulled to code 8 (trim3 up, trim2 to trim0 down) only while the core starts: `bgr_trim` takes a power-up level from the start-up's injector gate (port `pup`), and `bgr_mtrim` does the same for code 32 of the magnitude pins. Afterwards a keeper gated by each pin's own decoded level holds an open pin, so undriven pins give code 8 and code 32 after a power-up from zero and after a supply dip (rows `trim_open`, `open_code` and `mtrim_open`), and a pin strapped to either rail draws no current of its own (row `iq_pins`, the supply current at the worst pattern of the ten pins, each low, at 1.8 V or at the supply). trim3's and mtrim5's pull-ups and keepers are NMOS followers, so no pin has a p+ diffusion: with vdd at 0 V the ten pins at 1.8 V draw under 1 uA (row `pin_unpowered`) and cannot power the reference or inject into its wells. A low-threshold input stage makes a 1.8 V logic high give its code (row `trim_low_high`); such a high draws a fraction of a microampere per pin from vdd (figure input_ua_1v8 of bench trim_levels), and a magnitude pin, whose weak PMOS is a stack of three, about 0.04 uA at tt.
 
 The kit's combined models, which every run loads, draw an IS spread (0.22%) and a BF spread (2.5%) for each pnp_05v5 unit, so the sigma rows below include Q1 to Q4. The runs tie the XTI spread to the IS spread, and leave out the 0.3 that the commented-out mismatch statements of the device's own model file state; the error-budget model adds it.
 
