@@ -261,6 +261,16 @@ The planted circuit fault `tests/faults/r1_unit_count.patch` types R1 as 17 unit
 
 What is not met or not built is listed in `signoff/pending`, which CI prints: the two noise stretch rows, the three leaves of the buffered output, which are not drawn yet, and the top cell's drawing with them.
 
-`signoff run signoff/abecurve.toml --release` was started on commit ad55c54 in its CI clone right after that CI run, on 8 cores with the machine to itself. Its verdict had not been recorded when this README was last written; the record before the buffered output (commit fd7d8e5) was SIGNOFF PASS in 943 s. The CI run's own `signoff run signoff/abecurve.toml` of the same rows and faults ended SIGNOFF PASS, 53 of 53 rows and 4 of 4 faults. The figures it reports as missed are the stretch rows noise_1k (1221 to 1243 nV/rtHz against 500) and vrefb_noise_1k (1496 to 1519 nV/rtHz against 600), which gate nothing and stand in `signoff/pending`.
+`signoff run signoff/abecurve.toml --release` was run on commit ad55c54 in its CI clone right after that CI run, on 8 cores with the machine to itself, and took 1490 s. Its verdict lines were:
+
+```
+PASS  lock         2 of 2 items passed, 0 s
+PASS  spec         53 of 53 items passed, 1254 s
+N/A   goals        no [[goal]] has a bound
+PASS  faults       4 of 4 items passed, 234 s
+SIGNOFF PASS abecurve: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+bgr_buf, bgr_fb and bgr_mtrim were simulated as schematics in it (the report's note). The CI run's own `signoff run signoff/abecurve.toml` of the same rows and faults ended SIGNOFF PASS, 53 of 53 rows and 4 of 4 faults. The figures it reports as missed are the stretch rows noise_1k (1221 to 1243 nV/rtHz against 500) and vrefb_noise_1k (1496 to 1519 nV/rtHz against 600), which gate nothing and stand in `signoff/pending`.
 
 See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design_notes.rst` for the failures met during design and their fixes, `doc/crossings.rst` for the crossing run, and `doc/datasheet.md` for every row at every corner.
