@@ -380,3 +380,43 @@ def phase_margin(freq, T):
     ugf = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
     crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
     return float(180 + crossing_phase), float(ugf)
+
+
+def crossing_margins(freq, T):
+    """Phase margin at every frequency where |T| passes through 1, as (frequency in Hz, degrees).
+
+    A loop closed through a capacitor has |T| below 1 at low frequency and above 1 in a
+    band, so it crosses 1 on the way up as well as on the way down. The margin at each
+    crossing is 180 degrees less the phase's distance from 0, taken the short way round,
+    so a lead counts like a lag of the same size. T must lie within 90 degrees of the
+    positive real axis where it is largest.
+    """
+    freq = _real_array(freq, "frequency")
+    gain = _complex_array(T, "loop gain")
+    _same_length(frequency=freq, loop_gain=gain)
+    _increasing(freq, "frequency")
+    if freq[0] <= 0:
+        raise MeasureError("frequency must be positive")
+
+    # negative feedback has T near the positive real axis where it is largest
+    log_m = np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    peak = int(np.argmax(log_m))
+    if abs((phase[peak] + 180) % 360 - 180) > 90:
+        raise MeasureError(f"phase of T is {phase[peak]:.1f} degrees at its largest, {freq[peak]:.3g} Hz, so the loop is not negative feedback")
+    margins = []
+    for k in np.nonzero(np.sign(log_m[1:]) != np.sign(log_m[:-1]))[0]:
+        fraction = log_m[k] / (log_m[k] - log_m[k + 1])
+        at = 10 ** (np.log10(freq[k]) + fraction * (np.log10(freq[k + 1]) - np.log10(freq[k])))
+        crossing_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
+        wrapped = (crossing_phase + 180) % 360 - 180
+        margins.append((float(at), float(180 - abs(wrapped))))
+    if not margins:
+        raise MeasureError(f"|T| never passes through 1 between {freq[0]:.3g} and {freq[-1]:.3g} Hz")
+    return margins
+
+
+def worst_margin(freq, T):
+    """The smallest phase margin over every unity crossing, as (degrees, frequency in Hz)."""
+    at, margin = min(crossing_margins(freq, T), key=lambda item: item[1])
+    return margin, at

@@ -15,6 +15,7 @@ from abecurve.measure import (
     MeasureError,
     best_code,
     box_tc_ppm,
+    crossing_margins,
     loop_gain_tian,
     overshoot_ratio,
     recover_time,
@@ -26,6 +27,7 @@ from abecurve.measure import (
     tian_columns,
     trim_steps,
     vector,
+    worst_margin,
 )
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -715,3 +717,67 @@ def test_noise_names_an_undefined_switch(tmp_path, capsys):
     write_wrdata(str(tmp_path / "noise.dat"), names, [freq, np.full(3, np.nan), np.full(3, np.nan), np.full(3, 4e-7), np.full(3, 5e-7)])
     with pytest.raises(MeasureError, match="most devices"):
         post.noise(str(tmp_path))
+
+
+# phase margin at every unity crossing
+
+def test_crossing_margins_one_pole_matches_phase_margin():
+    freq = np.logspace(0, 6, 601)
+    gain = 1000 / (1 + 1j * freq / 10)
+    ((at, margin),) = crossing_margins(freq, gain)
+    pm, ugf = phase_margin(freq, gain)
+    assert margin == pytest.approx(pm, abs=0.01)
+    assert at == pytest.approx(ugf, rel=1e-6)
+
+
+def test_crossing_margins_band_loop_through_a_capacitor():
+    # a differentiator into two poles: 10 times s/(1 + s)(1 + s/100), rising through 1 near
+    # 0.1 and falling near 1000, with a lead of almost 90 degrees below and a lag above
+    freq = np.logspace(-3, 5, 1601)
+    s = 1j * freq
+    gain = 10 * s / ((1 + s) * (1 + s / 100))
+    margins = crossing_margins(freq, gain)
+    assert len(margins) == 2
+    (low, low_margin), (high, high_margin) = margins
+    assert low == pytest.approx(0.1005, rel=2e-3)
+    assert low_margin == pytest.approx(180 - (90 - math.degrees(math.atan(0.1005))), abs=0.1)
+    high_phase = 90 - math.degrees(math.atan(high)) - math.degrees(math.atan(high / 100))
+    assert high_margin == pytest.approx(180 + high_phase, abs=0.1)
+    assert worst_margin(freq, gain) == pytest.approx((min(low_margin, high_margin), high if high_margin < low_margin else low))
+
+
+def test_worst_margin_either_order():
+    # the same band loop with its worst crossing on the way down, then on the way up
+    freq = np.logspace(-3, 5, 1601)
+    s = 1j * freq
+    falling_worst = 10 * s / ((1 + s) * (1 + s / 100) * (1 + s / 300) ** 2)
+    rising_worst = 30 * s**2 / ((1 + s) ** 2 * (1 + s / 100))
+    for gain, side in ((falling_worst, 1), (rising_worst, 0)):
+        margins = crossing_margins(freq, gain)
+        assert len(margins) == 2
+        margin, at = worst_margin(freq, gain)
+        assert (at, margin) == margins[side]
+        assert margin < margins[1 - side][1] - 50
+
+
+def test_crossing_margins_positive_feedback_fails():
+    freq = np.logspace(-3, 5, 801)
+    s = 1j * freq
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        crossing_margins(freq, -1000 / (1 + s / 10))
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        crossing_margins(freq, -10 * s / ((1 + s) * (1 + s / 100)))
+
+
+def test_crossing_margins_bad_input():
+    freq = np.logspace(0, 6, 61)
+    with pytest.raises(MeasureError, match="never passes"):
+        crossing_margins(freq, 0.5 / (1 + 1j * freq))
+    with pytest.raises(MeasureError, match="never passes"):
+        crossing_margins(freq, 1e9 / (1 + 1j * freq))
+    with pytest.raises(MeasureError, match="NaN"):
+        crossing_margins(freq, np.where(freq > 100, np.nan, 1000 / (1 + 1j * freq)))
+    with pytest.raises(MeasureError):
+        crossing_margins(freq[::-1], 1000 / (1 + 1j * freq))
+    with pytest.raises(MeasureError):
+        crossing_margins(freq[:-1], 1000 / (1 + 1j * freq))

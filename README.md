@@ -237,6 +237,7 @@ The benches in `benches/` are plain ngspice decks. Each drives vdd and the ten p
 | mtrim_search | the magnitude code that a tester finds from vrefb (code 32, the computed code, and its neighbour unless the computed code must be the nearest) and vrefb_err_mv, the kept code's distance from 1.500 V; it runs `benches/vrefb_point.sp` once a point |
 | vrefb_tc | the same search, then temperature sweeps of the whole product at the kept code (`benches/vrefb_tc.sp`): vrefb_tc_ppm, vref_tc_ppm and their difference |
 | stab_buf | pm_deg of the buffer's loop from Tian's double injection between the selector's output and the buffer's input, with {cload} and {iload} |
+| stab_buf_local, stab_buf_all | pm_deg, the worst phase margin over every unity crossing, of the loop through the buffer's compensation capacitor (broken at the capacitor's vrefb terminal, the main loop open for AC at fb, magnitude code 32) and of every loop of the buffer broken at once at its output device's drain (magnitude code 0); `python3 -m abecurve.loop_break` finds those devices in the simulated netlist by their terminal nets and runs `benches/stab_buf_local.sp` or `benches/stab_buf_all.sp` |
 | vrefb_load | the change of vrefb from 0 to 1 uA sourced, and its peak-to-peak over the last 100 us with 1 uA sourced, with {cload} |
 | mtrim | vrefb at each of the 64 magnitude codes, counted up by the pins, and whether every step rises |
 | buffer_shift | vref of the product against vref of the reference alone |
