@@ -25,21 +25,38 @@ XMNAb da d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=
 XMNBt n1 d1 db vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 XMNBb db d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 
-* transconductor, the mirror's composite at 4/3 the width for the string's 1.2 uA against
-* 0.9 uA a side, so n1 balances at the voltage of d1
-XMNTt pd n1 dt vss sky130_fd_pr__nfet_g5v0d10v5 w=53 l=2 ad=26.5 as=26.5 pd=108 ps=108
-XMNTb dt n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=53 l=20 ad=26.5 as=26.5 pd=108 ps=108
+* transconductor at the mirror's current density, 4/3 of its composite W/L for the
+* string's 1.2 uA against 0.9 uA a side, so n1 balances at the voltage of d1; drawn at a
+* quarter of the mirror's lengths so that its gate (0.2 pF) keeps the lead network's pole
+* on n1 above 2 MHz
+XMNTt pd n1 dt vss sky130_fd_pr__nfet_g5v0d10v5 w=13.3 l=0.5 ad=6.65 as=6.65 pd=27.6 ps=27.6
+XMNTb dt n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13.3 l=5 ad=6.65 as=6.65 pd=27.6 ps=27.6
 
 * n1 clamp, off at balance where n1 sits at d1: while the pair is steered to one side it
 * holds n1 within a threshold of d1, so MNT cannot drive the output hard when the tail
 * wakes after vref (vrefb peaked at 1.114 of final at ff, 125 C, 1 us ramp without it)
 XMCN n1 n1 d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 
-* n1 to vss, a 40/15 PMOS in accumulation (1.7 pF): it slows the local loop through the
-* compensation capacitor (vrefb, d1, mirror, n1, MNT, MPD, MPO), which rang at 125 mV with
-* 2 pF on vrefb and 1 uA sourced at ss, -40 C with the whole string and selector; 40/10 left
-* it ringing 1.4 mV 250 us after power-up, and 40/20 took the main loop to 49 degrees
-XMCN1 vss n1 vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=20 as=20 pd=81 ps=81
+* Lead network from n1 to vss, 190 kOhm in series with five 40/20 PMOS in accumulation
+* (11 pF). Above its zero near 80 kHz n1 looks resistive, so the loop through the
+* compensation capacitor and the loops taken together cross 0 dB with one integrator
+* (vrefb) in the path and not two. A larger resistor moves the crossing of all loops at
+* 2 pF towards the pole of the resistor with n1's own capacitance, and a larger capacitor
+* holds more of n1's start-up swing, which vrefb then settles out slowly.
+XRZa n1 rz1 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRZb rz1 rz2 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRZc rz2 rz3 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRZd rz3 rz4 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRZe rz4 rz5 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRZf rz5 rz6 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRZg rz6 rz7 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRZh rz7 rz8 vss sky130_fd_pr__res_high_po_0p35 l=20
+XRZi rz8 nz vss sky130_fd_pr__res_high_po_0p35 l=20
+XMCZa vss nz vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+XMCZb vss nz vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+XMCZc vss nz vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+XMCZd vss nz vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
+XMCZe vss nz vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 
 * output mirror 1:1, so MNT carries the string current and no more; 20/4 puts the pd pole
 * near 10 MHz
@@ -47,8 +64,9 @@ XMPD pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 XMPO vrefb pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 
 * Compensation from vrefb into the mirror's diode side, seven 40/20 PMOS in accumulation
-* (15 pF). Fewer units let the loop through the capacitor ring near 100 kHz with 50 pF on
-* vrefb at 125 C.
+* (15 pF), which set the main loop's crossing near 30 kHz. The capacitor's current reaches
+* n1 through the diode d1, whose pole with the 15 pF lies near 100 kHz, so n1 needs the
+* lead network above.
 XMCCa d1 vrefb d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMCCb d1 vrefb d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMCCc d1 vrefb d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
@@ -57,9 +75,8 @@ XMCCe d1 vrefb d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps
 XMCCf d1 vrefb d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMCCg d1 vrefb d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 
-* Internal load, four 40/20 PMOS in accumulation (8.7 pF). With 2 pF on vrefb alone the
-* loop through the compensation capacitor oscillates near 360 kHz at ss, -40 C with 1 uA
-* sourced.
+* Internal load, four 40/20 PMOS in accumulation (8.7 pF), so that the loops taken
+* together cross below 1 MHz with 2 pF on vrefb and 1 uA sourced.
 XMCLa vss vrefb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMCLb vss vrefb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
 XMCLc vss vrefb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=20 as=20 pd=81 ps=81
@@ -71,6 +88,7 @@ CWsa sa vss 20f
 CWsb sb vss 20f
 CWd1 d1 vss 20f
 CWn1 n1 vss 20f
+CWnz nz vss 20f
 CWpd pd vss 20f
 CWout vrefb vss 50f
 

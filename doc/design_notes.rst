@@ -1424,13 +1424,16 @@ on the common source cs) under one long tail PMOS on pg (17.5/20, 1.88 uA at
 tt, 27 C). PMOS cascodes with their gates on vss sit in the pair's well, so
 the body effect holds their sources near 1.5 V and no bias line is needed.
 The load is a self-cascoded NMOS mirror (40/20 under 40/2), whose diode side
-d1 takes vref's device. Its output n1 drives the transconductor MNT, the same
-composite at 4/3 the width, so n1 balances at the voltage of d1 when MNT
-carries the string's 1.2 uA. MNT feeds the PMOS diode MPD, mirrored 1:1 to
-the output device MPO, so n1 to vrefb is non-inverting and MPO carries only
-the string current and the load. The Miller capacitor (seven 40/20 PMOS in
-accumulation, 15 pF) runs from vrefb into d1, and four more 40/20 units
-(8.7 pF) load vrefb inside the leaf.
+d1 takes vref's device. Its output n1 drives the transconductor MNT, a
+self-cascoded pair at the mirror's current density and 4/3 its composite W/L
+(13.3/0.5 over 13.3/5), so n1 balances at the voltage of d1 when MNT carries
+the string's 1.2 uA. MNT feeds the PMOS diode MPD, mirrored 1:1 to the output
+device MPO, so n1 to vrefb is non-inverting and MPO carries only the string
+current and the load. The Miller capacitor (seven 40/20 PMOS in
+accumulation, 15 pF) runs from vrefb into d1, four more 40/20 units (8.7 pF)
+load vrefb inside the leaf, and a lead network, 190 kOhm of
+res_high_po_0p35 in series with five 40/20 units (11 pF), runs from n1 to
+vss.
 
 The amplifier draws 3.06 uA at tt, 3.3 V, 27 C (string excluded), so the
 string and the amplifier together add 4.26 uA to the reference.
@@ -1440,23 +1443,41 @@ Compensation
 
 With 50 pF on vrefb the output stage's transconductance (1.2 uA in weak
 inversion, 25 to 35 uS) puts the output pole near 100 kHz, so a plain Miller
-capacitor would need about 40 pF. The capacitor into the mirror's diode side
-splits the poles further, but the loop through it rings when it closes too
-fast: four units gave 51 degrees at tt, 125 C, 50 pF and six units 74 degrees
-(``blk_buf_stab``). The pair runs near gm/ID 7 to keep gm1 low for the same
-reason. A pair at 30/20 a side cost 20 degrees, and one at 18/20 left the
-tail 96 mV of saturation margin at ss, -40 C, 3.0 V.
+capacitor would need about 40 pF. The stage from n1 to vrefb is
+non-inverting, so the capacitor runs from vrefb into the mirror's diode side
+d1 and its current reaches n1 through the mirror. The pair runs near gm/ID 7
+to keep gm1 low against the capacitor. A pair at 30/20 a side cost 20
+degrees, and one at 18/20 left the tail 96 mV of saturation margin at ss,
+-40 C, 3.0 V.
 
-The local loop through the capacitor (vrefb, d1, the mirror, n1, MNT, MPD and
-MPO) oscillated near 360 kHz at ss, -40 C with 2 pF on vrefb and 1 uA
-sourced, after power-up and after a load switched on at 250 us alike, while
-the Tian probe at fb read 90 degrees there. Its loop gain shows as a phase
-drop of about 200 degrees between 300 kHz and 1 MHz, below 0 dB. A plain
-40/20 mirror and a 100 kOhm resistor in series with the capacitor did not
-stop it, 6.5 pF on vrefb reduced it to 34 mV peak to peak, and 10 pF stopped
-it. The internal 8.7 pF is that fix, so you should judge the buffer's
-stability from the power-up runs (``ripple_mv``, the peak-to-peak of vrefb
-from 400 to 500 us) as well as from the margin at fb.
+The capacitor also closes a loop of its own: vrefb, the capacitor, d1, the
+mirror, n1, MNT, MPD and MPO. The diode d1 and the 15 pF form a pole near
+100 kHz, above which the capacitor no longer differentiates, and n1 and vrefb
+then both integrate. Without a lead network that loop crossed 0 dB at
+318 kHz with 19.8 degrees of margin, and every loop broken at once 6.2
+degrees, at ss_cold, -40 C, 2 pF and 1 uA sourced (benches
+``stab_buf_local`` and ``stab_buf_all`` on the leaf without it), while the
+probe at fb, which leaves that loop closed, read about 90 degrees. Rows
+``buf_pm_local`` and ``buf_pm_all`` hold both breaks beside ``buf_pm``.
+
+The lead network from n1 to vss (190 kOhm and 11 pF, zero near 80 kHz) makes
+n1 resistive above its zero, so each loop crosses 0 dB on the integration of
+vrefb alone. Its sizes come from trial runs of the whole product with copies
+of the leaf, which are not kept:
+
+* The resistor and n1's own capacitance form a pole, so MNT is drawn at a
+  quarter of the mirror's lengths (0.2 pF of gate). At the mirror's size
+  (53/2 over 53/20) that pole fell under the crossings. A smaller MNT at a
+  higher current density lifted n1 0.2 to 0.45 V above d1 and cost 7 to
+  15 dB of DC loop gain.
+* A larger resistor raises the crossing of every loop with 2 pF towards that
+  pole: 320 kOhm left 44 degrees at ss_cold, -40 C, 2 pF and 1 uA.
+* A larger capacitor adds margin to the main loop with 50 pF but holds more
+  of n1's start-up swing, which vrefb then settles out slowly: with 210 kOhm
+  and 22 pF, vrefb settled within 1% 86.5 us after a 1 us ramp at ss_cold,
+  -40 C (bench ``startup``).
+* The internal 8.7 pF on vrefb keeps the crossing of every loop with 2 pF
+  below 1 MHz.
 
 The self-cascoded mirror and MNT raised the DC loop gain at 125 C from 75.7
 to 83.8 dB (tt, 50 pF, no load) against a single 40/20 device. A 40/4 upper
@@ -1466,40 +1487,22 @@ Results
 ~~~~~~~
 
 The table comes from the block benches, with ideal stand-ins for the string
-and the selector, on the leaf before the n1 clamp and the n1 capacitor of
-the next section. You can rerun each figure with ``signoff sim signoff/abecurve.toml BENCH
---corner C -j 2`` and the ``--at`` options named. The stability and power-up
-figures are the worst over 2 and 50 pF, 0 and 1 uA sourced, -40 and 125 C
-(``--at cload=2p,50p --at iload=0,1u --at temp=-40,125``).
+and the selector, on the leaf before the n1 clamp and the lead network. Both
+are off at balance and carry no DC current, and the tail, the pair and the
+mirror that set these figures are unchanged. You can rerun each figure with
+``signoff sim signoff/abecurve.toml BENCH --corner C -j 2``. The stability,
+power-up, load and supply-rejection figures of the present leaf are the whole
+product's rows in README.
 
 =============================================  ==========  =========  =========  =========  ==================
 Figure                                         Target      tt         ss_cold    ff_hot     Bench
 =============================================  ==========  =========  =========  =========  ==================
 Amplifier current, string excluded (uA)        3.2 at tt   3.06       2.50       3.94       blk_buf
-vrefb at code 32 (V)                                       1.5000     1.5021     1.4985     blk_buf
-Systematic offset, vrefb/G - vref (mV)                     0.0004     -0.007     0.029      blk_buf
-Load step, 0 to 1 uA sourced, 50 pF (mV)       0.15        0.019      0.016      0.051      blk_buf
-Supply gain at DC (dB)                         -60         -82.2      -89.0      -72.8      blk_buf
-Supply gain at 10 kHz (dB)                     -40         -51.0      -48.9      -50.2      blk_buf
-Supply gain at 100 kHz (dB)                    -30         -34.0      -33.8      -31.3      blk_buf
-Saturation margin of the buffer (mV)           100                    131.4                 blk_buf
-DC loop gain, lowest (dB)                      80          85.0       85.1       84.7       blk_buf_stab
-Phase margin, lowest (deg)                     45          65.5       68.8       61.7       blk_buf_stab
-Unity-gain frequency (kHz)                                 52 to 59   49 to 55   57 to 64   blk_buf_stab
-Power-up settling to 1% (us)                   100         45.9       82.2       35.4       blk_buf_start
-Power-up peak over final                       1.10        1.009      1.011      1.107      blk_buf_start
-Ripple after power-up, highest (mV)                        0.009      0.039      0.007      blk_buf_start
 Offset sigma, 20 samples (mV)                  0.5         1.24                             blk_buf
 Offset drift, -40 to 125 C (mV)                            0.027      0.026      0.026      buf_block
 =============================================  ==========  =========  =========  =========  ==================
 
-The supply gain is that of vrefb with 50 pF and no filter capacitor, and it
-includes vref's own, which at 100 kHz is -35.0, -34.2 and -34.4 dB in the
-same runs. The saturation margin is the least VDS - VDSAT of the tail, the
-pair's drain-side devices, the cascodes, the mirror's and MNT's upper devices
-and the output mirror, read at ss_cold only; the pair's source-side devices
-and the self-cascodes' lower devices work below saturation by design. Each
-side of the pair carries 1.05 uA at ss, 3.0 V, high R and 125 C
+Each side of the pair carries 1.05 uA at ss, 3.0 V, high R and 125 C
 (``blk_buf --corner ss_cold --at temp=125``, amplifier current 3.30 uA less
 the string's 1.20 uA, split in two). The offset sigma is from ``blk_buf
 --corner tt --samples 20`` and the drift from ``buf_block``, which writes
@@ -1514,16 +1517,14 @@ two faults showed that the stand-ins hid, and each was fixed in the leaf:
 * With 2 pF on vrefb and 1 uA sourced at ss_cold, vrefb rang at 124 mV
   peak to peak 400 us after power-up (row ``vrefb_ripple``, bench
   ``vrefb_load``), and the load step read 23 mV. The loop through the
-  compensation capacitor closes around n1, so a 40/15 PMOS in accumulation
-  from n1 to vss (1.7 pF) slows it: the ripple is 3.6 uV. A 40/20 unit left
-  the main loop 49 degrees at ss_cold, 125 C, 50 pF, and a 40/10 unit left
-  1.4 mV of ringing 250 us after power-up.
+  compensation capacitor closes around n1, and the lead network on n1
+  (section "Compensation") holds it.
 * At ff_hot, 125 C, 1 us ramp, vrefb peaked at 1.114 of its final value.
   The tail wakes with the PTAT loop after vref has risen on the CTAT
   current, the pair is then steered fully to one side, and n1 rises to
   about 2.5 V before vrefb moves, so MNT drives MPO hard. A 1/4 NMOS from
   n1 to d1, off at balance where n1 sits at d1, holds n1 within a threshold
-  of d1: the peak is 1.085 (bench ``startup``, with the n1 capacitor).
+  of d1 (row ``vrefb_overshoot``).
 
 These figures come from ``signoff sim signoff/abecurve.toml BENCH --corner
 C`` on the whole product, the three new leaves as schematics and the others
@@ -1536,9 +1537,9 @@ Open items
   mismatch enters at gm_n / gm1, about 2, because the mirror runs near weak
   inversion to match MNT. The trim reads the offset with vref, and the
   offset's drift is in row ``vrefb_tc_excess`` at nominal only.
-* The gate area is about 15 000 um2, 9 600 um2 of it the compensation, load
-  and n1 capacitors, which is large against the 30 000 um2 of the three new
-  leaves.
+* The gate area is about 17 000 um2, 12 800 um2 of it the compensation,
+  load and lead-network capacitors, which is large against the 30 000 um2 of
+  the three new leaves.
 * ``pcas`` is a port that no device of the buffer uses.
 
 Sign-off time with the buffered output

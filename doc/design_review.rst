@@ -380,13 +380,13 @@ extracted layout, unless the table says otherwise.
        the pull-down, so MPO carries the string current and the load and no
        more (``bgr_buf``). A clamp from n1 to the mirror's diode keeps MNT
        from driving the output hard when the tail wakes after vref, and a
-       capacitor on n1 slows the local loop through the compensation
-       capacitor, which rang at 2 pF and 1 uA sourced (design notes, "The
-       buffer amplifier").
+       lead network on n1 keeps the loops through the compensation capacitor
+       stable (design notes, "The buffer amplifier").
      - Rows ``vrefb_load`` and ``vrefb_ripple`` (2 and 50 pF, 1 uA
-       sourced), ``buf_pm`` (2 and 50 pF, 0 and 1 uA, both temperature
-       ends), ``vrefb_startup`` and ``vrefb_overshoot`` (50 pF, 1 and 100 us
-       ramps, both temperature ends), every corner.
+       sourced), ``buf_pm``, ``buf_pm_local`` and ``buf_pm_all`` (2 and
+       50 pF, 0 and 1 uA, both temperature ends), ``vrefb_startup`` and
+       ``vrefb_overshoot`` (50 pF, 1 and 100 us ramps, both temperature
+       ends), every corner.
    * - B2
      - Review of the buffered output plan: six comparisons against 1.500 V
        stop on the code next to the target, not the nearest, so the error
@@ -474,6 +474,12 @@ extracted layout, unless the table says otherwise.
        (bench ``fb_block``), not from unit counts. The three leaves are not
        drawn yet, so their area is open (``signoff/pending``).
      - Bench ``fb_block`` in the model bench; row ``model_mcode``.
+   * - B9
+     - Built buffer, ss_cold, 2 pF, 1 uA sourced: the loop through the
+       compensation capacitor kept 20 degrees, every loop broken at once 6.
+     - serious
+     - Lead network on n1 (design notes, "Compensation").
+     - Rows ``buf_pm_local`` and ``buf_pm_all``.
    * - P3
      - Review of the drawn reference: the planted start-up fault patched the
        schematic of ``bgr_startup``, which the runs no longer simulate once
