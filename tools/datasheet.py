@@ -69,6 +69,10 @@ NOTES = [
     "The supply current is held at the worst pattern of the ten pins, each low, at 1.8 V or at the supply (row iq_pins), "
     "and with vdd at 0 V the ten pins at 1.8 V draw under 1 uA (row pin_unpowered). "
     "A 1.8 V high gives the same code as a high at vdd (row trim_low_high) and draws a fraction of a microampere per pin from vdd (figure input_ua_1v8 of bench trim_levels).",
+    "The overshoot rows (startup_overshoot and vrefb_overshoot) hold for the 1 us and 100 us supply ramps that they are run with, "
+    "and bound no other ramp. With a 1 ms ramp, vrefb was seen to exceed 1.1 of its final value before the supply reaches 3.0 V "
+    "on the buffer before its lead network (design notes, \"Compensation\"). On the present buffer a trial run outside the project's "
+    "benches with a 1 ms ramp stayed under 1.1, but no row holds it, so a slower ramp is not covered.",
     "The kit's combined models, which every run loads, draw an IS and a BF spread for each pnp_05v5 unit, "
     "so the sigma rows include the PNPs. The runs tie the XTI spread to the IS spread and leave out the larger XTI spread "
     "that the commented-out statements of the device's own model file state; the model adds it (section Error-budget model).",

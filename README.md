@@ -128,7 +128,7 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit 1153dfb
 
 <!-- end of results table -->
 
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C, low R and C). Rows with a temperature of their own (start-up, phase margins, trim, branch floor) run at it at each corner's process and supply; where a row runs at several conditions at one corner, the worst is given. The 20-sample sigma includes the PNPs' IS and BF spreads (see above). Over 100 fixed-seed samples at tt on the extracted leaves (`make spread`, run once outside CI on this circuit) the sigma is 4.57 mV with a one-sided 95% upper bound of 5.18 mV, under the specification's 8 mV and just over the 5 mV aim; before the start-up's second MSC3 unit, which moves every later device's draw, the same run gave 4.09 mV, and the schematic 4.40 mV. The extraction draws the same devices as the schematic, and the 6.50 mV of the 20-sample row in the run of commit d17eb60 was the scatter of its first 20 samples: over 100, that commit gives 5.11 mV extracted and 4.68 mV on the schematic (design notes, "Extracted against schematic spread").
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C, low R and C). Rows with a temperature of their own (start-up, phase margins, trim, branch floor) run at it at each corner's process and supply; where a row runs at several conditions at one corner, the worst is given. The overshoot rows (startup_overshoot and vrefb_overshoot) hold for the 1 us and 100 us supply ramps that they are run with, and bound no other ramp. With a 1 ms ramp, vrefb was seen to exceed 1.1 of its final value before the supply reaches 3.0 V on the buffer before its lead network (design notes, "Compensation"). On the present buffer a trial run outside the project's benches with a 1 ms ramp stayed under 1.1, but no row holds it, so a slower ramp is not covered. The 20-sample sigma includes the PNPs' IS and BF spreads (see above). Over 100 fixed-seed samples at tt on the extracted leaves (`make spread`, run once outside CI on this circuit) the sigma is 4.57 mV with a one-sided 95% upper bound of 5.18 mV, under the specification's 8 mV and just over the 5 mV aim; before the start-up's second MSC3 unit, which moves every later device's draw, the same run gave 4.09 mV, and the schematic 4.40 mV. The extraction draws the same devices as the schematic, and the 6.50 mV of the 20-sample row in the run of commit d17eb60 was the scatter of its first 20 samples: over 100, that commit gives 5.11 mV extracted and 4.68 mV on the schematic (design notes, "Extracted against schematic spread").
 
 ## Error-budget model
 
