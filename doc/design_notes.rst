@@ -1563,3 +1563,11 @@ only when the computed code may not be the nearest, and its power-ups, and
 those of benches op and startup, are 150, 200 and 400 us long. The second
 whole run, with every change here but the shorter power-ups, took 1367 s for
 the rows and 222 s for the faults (186 CPU-minutes in all).
+
+The clean-clone ``.ci/run`` of commit a9f3e6e, with the buffer's loop-break
+benches ``stab_buf_local`` and ``stab_buf_all``, took 2001 s for the rows and
+307 s for the faults, 44.4 minutes in all, against 1276 s and 249 s in the run
+of commit 1153dfb. The two benches take about 1000 s of one core over their
+48 runs. Bench op at tt, timed on the same machine with both leaves, took
+29.7 s with the lead network and 33.1 s without it, so the leaf's change
+does not slow that bench; the rest of the increase was not traced.

@@ -50,7 +50,7 @@ A first-order PTAT core holds its two emitters equal with a local loop (Q3, MN3 
 
 Each block is one SPICE subcircuit in `cells/`, hand-written except `cells/bgr_res.spice` and `cells/bgr_fb.spice`, which `tools/gen_res.py` and `tools/gen_fb.py` generate from their unit counts, and the switch tree of `cells/bgr_mtrim.spice`, which `tools/gen_mtrim.py` writes below the cell's hand-written pin stages. The matched groups are leaves of their own (`bgr_pnp`, `bgr_res`, `bgr_vgs`, `bgr_fb`), so each is drawn and checked as one array. The top level is `cells/abecurve.spice`; `cells/bgr_ref.spice` is the reference as drawn, the nine leaves without the buffered output, which the top cell's layout follows until the buffer's three leaves are drawn. Every device carries the reason for its size in a comment beside it.
 
-The buffer (`bgr_buf`) is a PMOS pair under one long tail PMOS on pg, with a self-cascoded NMOS mirror load and a transconductor that drives a 1:1 PMOS mirror, whose output device is the pull-up of vrefb; the feedback string `bgr_fb` (710 units of one res_high_po_0p69 device, 1.68 kOhm, 64 taps) is the pull-down. `bgr_mtrim` connects the tap of magnitude code m to the buffer's inverting input through a six-level NMOS tree, so the switches carry no DC current. Until they are drawn, these three leaves are simulated as schematics with estimated wire loads, and every other leaf from its extraction.
+The buffer (`bgr_buf`) is a PMOS pair under one long tail PMOS on pg, with a self-cascoded NMOS mirror load and a transconductor that drives a 1:1 PMOS mirror, whose output device is the pull-up of vrefb. Its Miller capacitor runs from vrefb into the mirror's diode side, and a lead network (190 kOhm in series with 11 pF) from the mirror's output to ground keeps the loops through that capacitor stable with 2 to 50 pF on vrefb (rows `buf_pm`, `buf_pm_local` and `buf_pm_all`). The feedback string `bgr_fb` (710 units of one res_high_po_0p69 device, 1.68 kOhm, 64 taps) is the pull-down. `bgr_mtrim` connects the tap of magnitude code m to the buffer's inverting input through a six-level NMOS tree, so the switches carry no DC current. Until they are drawn, these three leaves are simulated as schematics with estimated wire loads, and every other leaf from its extraction.
 
 The trim pins are pulled to code 8 (trim3 up, trim2 to trim0 down) only while the core starts: `bgr_trim` takes a power-up level from the start-up's injector gate (port `pup`), and `bgr_mtrim` does the same for code 32 of the magnitude pins. Afterwards a keeper gated by each pin's own decoded level holds an open pin, so undriven pins give code 8 and code 32 after a power-up from zero and after a supply dip (rows `trim_open`, `open_code` and `mtrim_open`), and a pin strapped to either rail draws no current of its own (row `iq_pins`, the supply current at the worst pattern of the ten pins, each low, at 1.8 V or at the supply). trim3's and mtrim5's pull-ups and keepers are NMOS followers, so no pin has a p+ diffusion: with vdd at 0 V the ten pins at 1.8 V draw under 1 uA (row `pin_unpowered`) and cannot power the reference or inject into its wells. A low-threshold input stage makes a 1.8 V logic high give its code (row `trim_low_high`); such a high draws a fraction of a microampere per pin from vdd (figure input_ua_1v8 of bench trim_levels), and a magnitude pin, whose weak PMOS is a stack of three, about 0.04 uA at tt.
 
@@ -58,7 +58,7 @@ The kit's combined models, which every run loads, draw an IS spread (0.22%) and 
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 1153dfb, that is `signoff run signoff/abecurve.toml`, in which every drawn leaf is simulated from its capacitance-only extraction and `bgr_buf`, `bgr_fb` and `bgr_mtrim` from their schematics with estimated wire loads (the report calls a row's netlist "configured" when its benches hold drawn leaves only and "schematic" when they hold one of the three). That run stopped at `signoff/crossings.toml`, whose row `saturation_low_r` was then put on `signoff/pending`; the clean-clone run of commit ad55c54, which differs only in that file, passed every configuration with the same figures for this table, and it gives on the flat extraction of the whole drawn reference (`signoff run signoff/abecurve_top.toml`) Vref of 1.2432 V at tt, 1.2449 V at ss_cold and 1.2419 V at ff_hot, and a supply-to-vref gain of -51.6, -50.6 and -50.9 dB at 10 kHz, -32.7, -32.5 and -32.4 dB at 100 kHz, and -30.8, -30.6 and -30.6 dB at its largest (rows psrr_10k, psrr_100k and psrr_peak). Later commits change only documents, their plots and the datasheet. Rows model_vref, model_code, model_code_samples and model_mcode compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
+Every figure below comes from the clean-clone run of `.ci/run` on commit a9f3e6e, that is `signoff run signoff/abecurve.toml`, in which every drawn leaf is simulated from its capacitance-only extraction and `bgr_buf`, `bgr_fb` and `bgr_mtrim` from their schematics with estimated wire loads (the report calls a row's netlist "configured" when its benches hold drawn leaves only and "schematic" when they hold one of the three). That run passed every configuration but `signoff/crossings.toml`, which is open on its pending row `saturation_low_r`, and it gives on the flat extraction of the whole drawn reference (`signoff run signoff/abecurve_top.toml`) Vref of 1.2432 V at tt, 1.2449 V at ss_cold and 1.2419 V at ff_hot, and a supply-to-vref gain of -51.6, -50.6 and -50.9 dB at 10 kHz, -32.7, -32.5 and -32.4 dB at 100 kHz, and -30.8, -30.6 and -30.6 dB at its largest (rows psrr_10k, psrr_100k and psrr_peak). Later commits change only documents, their plots and the datasheet. Rows model_vref, model_code, model_code_samples and model_mcode compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
 
 <!-- results table: written by tools/datasheet.py --readme from the run named above -->
 
@@ -68,7 +68,7 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit 1153dfb
 | vref_sigma: Untrimmed Vref sigma at mid code, 27 C, 20 fixed-seed mismatch samples (mV) | at most 8 | 4.892 |  |  | met |
 | line: Vref change over a 3.0 to 3.6 V supply at mid code (mV) | at most 4 | 0.03823 | 0.01621 | 0.1133 | met |
 | psrr_dc: Supply rejection at DC with no filter capacitor (dB) | at most -45 | -83.96 | -91.06 | -74.59 | met |
-| startup: Vref within 1% of its final value after the supply reaches 3.0 V (us) | at most 100 | 36.16 | 62.91 | 20.87 | met |
+| startup: Vref within 1% of its final value after the supply reaches 3.0 V (us) | at most 100 | 37.67 | 60.1 | 23.36 | met |
 | pm_ptat: Phase margin of the PTAT core's local loop (deg) | at least 45 | 66.24 | 68.42 | 63.78 | met |
 | pm_ctat: Phase margin of the threshold-current generator's local loop (deg) | at least 45 | 83.81 | 83.76 | 83.8 | met |
 | pm_exp: Phase margin of the loop that holds the subthreshold drain (deg) | at least 45 | 69.75 | 66.5 | 72.79 | met |
@@ -80,47 +80,49 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit 1153dfb
 | tc_untrimmed: Box-method TC over -40 to 125 C at mid code, untrimmed (ppm/C) | at most 12 | 4.32 |  |  | met (stretch) |
 | noise_1k: Output noise density at 1 kHz, estimated from .noise (nV/rtHz) | at most 500 | 1243 | 1243 | 1221 | missed (stretch) |
 | branch_floor: Lowest branch current at 125 C over every branch, the start-up bleeder and sense copies, each side of the buffer's pair, its output stage and the string included (uA) | at least 1 | 1.184 | 1.028 | 1.349 | met |
-| startup_overshoot: Peak of Vref over its final value during a supply ramp, since Vref feeds the LDOs (of final) | at most 1.1 | 1.006 | 1.001 | 1.08 | met |
-| dip_recovery: Settling of Vref after the supply source dips to 1.5 V for 10 us, from its return through 3.0 V (us) | at most 100 | 21.71 | 36.38 | 12.27 | met |
-| startup_samples: Settling after a 1 us ramp at -40 C for 20 fixed-seed mismatch samples (us) | at most 100 |  | 71.48 |  | met |
+| startup_overshoot: Peak of Vref over its final value during a supply ramp, since Vref feeds the LDOs (of final) | at most 1.1 | 1.029 | 1 | 1.04 | met |
+| dip_recovery: Settling of Vref after the supply source dips to 1.5 V for 10 us, from its return through 3.0 V (us) | at most 100 | 21.52 | 35.98 | 13.05 | met |
+| startup_samples: Settling after a 1 us ramp at -40 C for 20 fixed-seed mismatch samples (us) | at most 100 |  | 71.01 |  | met |
 | tc_trimmed_samples: Box TC of each of 20 fixed-seed mismatch samples at its own best code, from the whole reference's temperature sweep in the model bench (ppm/C) | at most 40 | 10.38 |  |  | met |
 | model_code_samples: Share of 20 fixed-seed mismatch samples in which the model's code misses the transistors' best by more than one code (of samples) | at most 0.1 | 0 |  |  | met (stretch) |
 | saturation: Smallest VDS - VDSAT over every stack at ss, -40 C, 3.0 V (mV) | at least 100 |  | 131.4 |  | met |
 | mn10_weak_inversion: MN10's gm/ID at 125 C against the weak-inversion peak of the same device (of 1/(n VT)) | at least 0.8 | 0.9526 | 0.9503 | 0.9555 | met |
 | trim_monotonic: Every step of Vref over code at 27 C has the same sign (flag) | at least 1 | 1 | 1 | 1 | met |
 | trim_step: Smallest Vref step between neighbouring codes at 27 C (mV) | at least 4 | 8.06 | 8.062 | 8.058 | met |
-| injector_off: Start-up injector current after power-up (nA) | at most 1 | 0.0684 | 0.05362 | 0.1047 | met |
-| injector_gate: Injector gate after power-up, held low by the series pull-downs (mV) | at most 200 | 6.878 | 5.207 | 11.2 | met |
+| injector_off: Start-up injector current after power-up (nA) | at most 1 | 0.06841 | 0.05362 | 0.1046 | met |
+| injector_gate: Injector gate after power-up, held low by the series pull-downs (mV) | at most 200 | 6.878 | 5.208 | 11.2 | met |
 | pulldown_margin: Injector gate with three more bleeders pulling it up, so the series pull-downs sink at least four bleeders (mV) | at most 200 | 30.64 | 23.35 | 52.12 | met |
 | trim_open: Vref with the four trim pins left open against Vref at code 8 driven, one trim step allowed (mV) | at most 4 | 0 | 0 | 0 | met |
 | trim_low_high: Largest Vref change over the sixteen codes when the highs are driven at 1.8 V instead of vdd (mV) | at most 1 | 7.5e-10 | 2.8e-10 | 6.9e-09 | met |
 | zout_code0: Output impedance of vref at 1 kHz, code 0, printed for the load it can drive (kOhm) | at most 1000 | 127 | 141.4 | 116.9 | met (stretch) |
 | zout_code8: Output impedance of vref at 1 kHz, code 8, printed for the load it can drive (kOhm) | at most 1000 | 144.2 | 161.1 | 132.4 | met (stretch) |
 | zout_code15: Output impedance of vref at 1 kHz, code 15, printed for the load it can drive (kOhm) | at most 1000 | 159.3 | 178.7 | 146 | met (stretch) |
-| dveb_ln8: dVEB of the core against VT ln 8 at the corner's own temperature (-40 C at ss_cold, 27 C at tt, 125 C at ff_hot) (%) | at most 2 | 1.234 | 1.188 | 1.502 | met (stretch) |
+| dveb_ln8: dVEB of the core against VT ln 8 at the corner's own temperature (-40 C at ss_cold, 27 C at tt, 125 C at ff_hot) (%) | at most 2 | 1.232 | 1.188 | 1.502 | met (stretch) |
 | mn1_weak_inversion: Inversion coefficient of MN1 at the corner's own temperature, from its gm/ID against the weak-inversion peak (IC) | at most 1 | 0.3471 | 0.23 | 0.5964 | met |
 | mn2_weak_inversion: Inversion coefficient of MN2 at the corner's own temperature, from its gm/ID against the weak-inversion peak (IC) | at most 1 | 0.3476 | 0.2302 | 0.5972 | met |
 | vref_sigma_cold: Untrimmed Vref sigma at mid code at ss_cold, 20 fixed-seed mismatch samples (mV) | at most 8 |  | 4.624 |  | met |
 | vref_sigma_hot: Untrimmed Vref sigma at mid code at ff_hot, 20 fixed-seed mismatch samples (mV) | at most 8 |  |  | 5.64 | met |
-| psrr_10k: Supply-to-Vref gain at 10 kHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -40 | -53.94 | -52.52 | -52.86 | met |
-| psrr_100k: Supply-to-Vref gain at 100 kHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -30 | -35.05 | -34.14 | -34.51 | met |
-| psrr_peak: Largest supply-to-Vref gain from 1 Hz to 10 MHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -20 | -33.67 | -32.74 | -33.72 | met |
+| psrr_10k: Supply-to-Vref gain at 10 kHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -40 | -53.94 | -52.52 | -52.85 | met |
+| psrr_100k: Supply-to-Vref gain at 100 kHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -30 | -35.31 | -34.46 | -34.7 | met |
+| psrr_peak: Largest supply-to-Vref gain from 1 Hz to 10 MHz, mid code, no filter capacitor, trim3 strapped to the supply (dB) | at most -20 | -33.67 | -32.74 | -33.64 | met |
 | iq_pins: Supply current at the worst pattern of the ten pins, each strapped low, to 1.8 V or to the supply, at the end of a power-up from zero (uA) | at most 40 | 39.01 |  |  | met |
 | pin_unpowered: Current into the ten pins held at 1.8 V through 1 kOhm with vdd at 0 V (uA) | at most 1 | 4.4e-05 | 3.9e-05 | 0.00016 | met |
 | open_code: Code read from the selector's decoded selects with the four trim pins left open, after a power-up from zero and again after the supply dips to 1.5 V for 10 us (code) | 8 to 8 | 8 | 8 | 8 | met |
-| vref_buffer_shift: Change of vref with the buffered output attached, against the reference alone (bgr_ref) that benches tc and line simulate, at the end of a power-up (mV) | at most 0.1 | 0.0001 | 6.2e-06 | 1.1e-06 | met |
-| vrefb_trimmed: Largest distance of vrefb from 1.500 V at 27 C after the magnitude trim, TC code 8, 20 fixed-seed mismatch samples (mV) | at most 1.5 | 1.27 | 1.27 | 1.27 | met |
-| vrefb_trimmed_codes: Distance of vrefb from 1.500 V at 27 C after the magnitude trim at TC codes 0, 8 and 15, without mismatch (mV) | at most 1.5 | 1.25 | 0.78 | 1.2 | met |
-| vrefb_tc: Box TC of vrefb over -40 to 125 C at TC code 8 and the magnitude code trimmed at 27 C (ppm/C) | at most 40 | 3.739 | 8.748 | 5.073 | met |
-| vrefb_tc_excess: Difference between the box TC of vrefb and that of vref at the same codes in the same sweep, either sign (ppm/C) | at most 2 | 0.5806 | 0.9276 | 0.8992 | met |
-| buf_pm: Phase margin of the buffer's loop, broken between the magnitude selector and the buffer's input (deg) | at least 45 | 54.23 | 52.85 | 55.61 | met |
-| vrefb_load: Change of vrefb from 0 to 1 uA sourced (mV) | at most 0.15 | 0.02293 | 0.01539 | 0.04521 | met |
-| vrefb_ripple: Peak-to-peak vrefb over the last 100 us of a 500 us power-up with 1 uA sourced, since the loop through the compensation capacitor is not broken by the probe of row buf_pm (mV) | at most 0.1 | 0.002973 | 0.003634 | 0.003922 | met |
-| vrefb_psrr_dc: Supply-to-vrefb gain at DC, 50 pF on vrefb, no filter capacitor (dB) | at most -60 | -82.17 | -89.23 | -72.88 | met |
-| vrefb_psrr_10k: Supply-to-vrefb gain at 10 kHz, 50 pF on vrefb, no filter capacitor, trim3 and mtrim5 strapped to the supply (dB) | at most -40 | -52.67 | -49.9 | -51.49 | met |
-| vrefb_psrr_100k: Supply-to-vrefb gain at 100 kHz, 50 pF on vrefb, no filter capacitor, trim3 and mtrim5 strapped to the supply (dB) | at most -30 | -34.5 | -32.67 | -33.14 | met |
-| vrefb_startup: vrefb within 1% of its final value after the supply reaches 3.0 V, 50 pF on vrefb (us) | at most 100 | 45.82 | 69.57 | 36.25 | met |
-| vrefb_overshoot: Peak of vrefb over its final value during a supply ramp, since vrefb feeds the LDOs (of final) | at most 1.1 | 1.019 | 1.008 | 1.085 | met |
+| vref_buffer_shift: Change of vref with the buffered output attached, against the reference alone (bgr_ref) that benches tc and line simulate, at the end of a power-up (mV) | at most 0.1 | 4.8e-05 | 2.7e-05 | 9.4e-06 | met |
+| vrefb_trimmed: Largest distance of vrefb from 1.500 V at 27 C after the magnitude trim, TC code 8, 20 fixed-seed mismatch samples (mV) | at most 1.5 | 1.24 | 1.23 | 1.24 | met |
+| vrefb_trimmed_codes: Distance of vrefb from 1.500 V at 27 C after the magnitude trim at TC codes 0, 8 and 15, without mismatch (mV) | at most 1.5 | 1.25 | 0.77 | 1.2 | met |
+| vrefb_tc: Box TC of vrefb over -40 to 125 C at TC code 8 and the magnitude code trimmed at 27 C (ppm/C) | at most 40 | 3.728 | 8.741 | 5.099 | met |
+| vrefb_tc_excess: Difference between the box TC of vrefb and that of vref at the same codes in the same sweep, either sign (ppm/C) | at most 2 | 0.5919 | 0.9338 | 0.9257 | met |
+| buf_pm: Phase margin of the buffer's loop, broken between the magnitude selector and the buffer's input (deg) | at least 45 | 56.93 | 56.31 | 57.27 | met |
+| buf_pm_local: Phase margin of the buffer's loop through its compensation capacitor, broken at the capacitor's vrefb terminal with the main loop open for AC at fb, magnitude code 32, the worst over every unity crossing (deg) | at least 45 | 71.33 | 70.81 | 73.19 | met |
+| buf_pm_all: Phase margin with every loop of the buffer broken at once at its output device's drain, magnitude code 0, the worst over every unity crossing (deg) | at least 45 | 62.46 | 62.1 | 61.96 | met |
+| vrefb_load: Change of vrefb from 0 to 1 uA sourced (mV) | at most 0.15 | 0.02172 | 0.01486 | 0.0432 | met |
+| vrefb_ripple: Peak-to-peak vrefb over the last 100 us of a 500 us power-up with 1 uA sourced, since the loop through the compensation capacitor is not broken by the probe of row buf_pm (mV) | at most 0.1 | 0.002974 | 0.002418 | 0.003925 | met |
+| vrefb_psrr_dc: Supply-to-vrefb gain at DC, 50 pF on vrefb, no filter capacitor (dB) | at most -60 | -82.11 | -89.01 | -72.86 | met |
+| vrefb_psrr_10k: Supply-to-vrefb gain at 10 kHz, 50 pF on vrefb, no filter capacitor, trim3 and mtrim5 strapped to the supply (dB) | at most -40 | -51.9 | -48.81 | -51.02 | met |
+| vrefb_psrr_100k: Supply-to-vrefb gain at 100 kHz, 50 pF on vrefb, no filter capacitor, trim3 and mtrim5 strapped to the supply (dB) | at most -30 | -43.48 | -40.31 | -43.61 | met |
+| vrefb_startup: vrefb within 1% of its final value after the supply reaches 3.0 V, 50 pF on vrefb (us) | at most 100 | 45.48 | 65.64 | 30.11 | met |
+| vrefb_overshoot: Peak of vrefb over its final value during a supply ramp, since vrefb feeds the LDOs (of final) | at most 1.1 | 1.011 | 1.008 | 1.022 | met |
 | mtrim_monotonic: vrefb rises at every step of the magnitude code at 27 C (flag) | at least 1 | 1 | 1 | 1 | met |
 | mtrim_open: Magnitude code read from the selector's decoded selects with the six magnitude pins left open, after a power-up from zero and again after the supply dips to 1.5 V for 10 us (code) | 32 to 32 | 32 | 32 | 32 | met |
 | model_mcode: The model's magnitude code against the one the trim search finds on the transistors, TC code 8, 27 C (codes) | at most 1 | 0 | 0 | 0 | met |
@@ -197,7 +199,7 @@ Run the tests the way CI does (measurement tests, then every configuration in `s
 make check
 ```
 
-On 8 cores the whole of `.ci/run` took 30.2 minutes (1813 s) in the fresh-clone run of commit ad55c54 with an empty HOME and the machine to itself, 13 s over the 30 minutes CI aims at. The run of `signoff/abecurve.toml` took 1276 s for its spec rows and 249 s for its four planted faults, and `signoff/crossings.toml` 129 s. The buffered output's string and selector double the time of every simulation of the whole product (design notes, "Sign-off time with the buffered output"); bench `model` (three corners and 20 mismatch samples) takes about two and a half minutes of one core a run. Expect three to four times as long on 2 cores.
+On 8 cores the whole of `.ci/run` took 44.4 minutes (2666 s) in the fresh-clone run of commit a9f3e6e with an empty HOME (one ngspice run of about 15 s shared the machine during it), over the 30 minutes CI aims at. The run of `signoff/abecurve.toml` took 2001 s for its spec rows and 307 s for its four planted faults, and `signoff/crossings.toml` 152 s. The buffered output's string and selector double the time of every simulation of the whole product (design notes, "Sign-off time with the buffered output"); the buffer's two loop-break benches add about 1000 s of one core over their 48 runs, and bench `model` (three corners and 20 mismatch samples) takes up to about four minutes of one core a run. Expect three to four times as long on 2 cores.
 
 | Target | What it does |
 |---|---|
