@@ -350,14 +350,20 @@ def loop_gain_tian(freq, v_run, i_run):
     return (voltage_gain * current_gain - 1) / denominator
 
 
-def phase_margin(freq, T):
-    """Return (phase margin in degrees, unity-gain frequency in Hz) of loop gain T."""
+def _loop_arrays(freq, T):
+    """Frequency and loop gain as arrays, checked for one loop-gain sweep."""
     freq = _real_array(freq, "frequency")
     gain = _complex_array(T, "loop gain")
     _same_length(frequency=freq, loop_gain=gain)
     _increasing(freq, "frequency")
     if freq[0] <= 0:
         raise MeasureError("frequency must be positive")
+    return freq, gain
+
+
+def phase_margin(freq, T):
+    """Return (phase margin in degrees, unity-gain frequency in Hz) of loop gain T."""
+    freq, gain = _loop_arrays(freq, T)
 
     magnitude = np.abs(gain)
     if magnitude[0] < 1:
@@ -391,12 +397,7 @@ def crossing_margins(freq, T):
     so a lead counts like a lag of the same size. T must lie within 90 degrees of the
     positive real axis where it is largest.
     """
-    freq = _real_array(freq, "frequency")
-    gain = _complex_array(T, "loop gain")
-    _same_length(frequency=freq, loop_gain=gain)
-    _increasing(freq, "frequency")
-    if freq[0] <= 0:
-        raise MeasureError("frequency must be positive")
+    freq, gain = _loop_arrays(freq, T)
 
     # negative feedback has T near the positive real axis where it is largest
     log_m = np.log10(np.abs(gain))
