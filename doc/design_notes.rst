@@ -1568,6 +1568,9 @@ The clean-clone ``.ci/run`` of commit a9f3e6e, with the buffer's loop-break
 benches ``stab_buf_local`` and ``stab_buf_all``, took 2001 s for the rows and
 307 s for the faults, 44.4 minutes in all, against 1276 s and 249 s in the run
 of commit 1153dfb. The two benches take about 1000 s of one core over their
-48 runs. Bench op at tt, timed on the same machine with both leaves, took
-29.7 s with the lead network and 33.1 s without it, so the leaf's change
-does not slow that bench; the rest of the increase was not traced.
+48 runs. Timed on the same machine with both leaves (``signoff sim
+signoff/abecurve.toml BENCH --corner tt --samples 0 -j 1``), bench op took
+29.7 s with the lead network and 33.1 s without it, and bench model 233 s
+with either, against the two and a half minutes noted for it before. The
+leaf's change does not slow those benches, and the rest of the increase was
+not traced further.

@@ -58,7 +58,7 @@ The kit's combined models, which every run loads, draw an IS spread (0.22%) and 
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit a9f3e6e, that is `signoff run signoff/abecurve.toml`, in which every drawn leaf is simulated from its capacitance-only extraction and `bgr_buf`, `bgr_fb` and `bgr_mtrim` from their schematics with estimated wire loads (the report calls a row's netlist "configured" when its benches hold drawn leaves only and "schematic" when they hold one of the three). That run passed every configuration but `signoff/crossings.toml`, which is open on its pending row `saturation_low_r`, and it gives on the flat extraction of the whole drawn reference (`signoff run signoff/abecurve_top.toml`) Vref of 1.2432 V at tt, 1.2449 V at ss_cold and 1.2419 V at ff_hot, and a supply-to-vref gain of -51.6, -50.6 and -50.9 dB at 10 kHz, -32.7, -32.5 and -32.4 dB at 100 kHz, and -30.8, -30.6 and -30.6 dB at its largest (rows psrr_10k, psrr_100k and psrr_peak). Later commits change only documents, their plots and the datasheet. Rows model_vref, model_code, model_code_samples and model_mcode compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
+Every figure below comes from the clean-clone run of `.ci/run` on commit a9f3e6e, that is `signoff run signoff/abecurve.toml`, in which every drawn leaf is simulated from its capacitance-only extraction and `bgr_buf`, `bgr_fb` and `bgr_mtrim` from their schematics with estimated wire loads (the report calls a row's netlist "configured" when its benches hold drawn leaves only and "schematic" when they hold one of the three). That run passed every configuration but `signoff/crossings.toml`, which is open on its pending row `saturation_low_r`, and it gives on the flat extraction of the whole drawn reference (`signoff run signoff/abecurve_top.toml`) Vref of 1.2432 V at tt, 1.2449 V at ss_cold and 1.2419 V at ff_hot, and a supply-to-vref gain of -51.6, -50.6 and -50.9 dB at 10 kHz, -32.7, -32.5 and -32.4 dB at 100 kHz, and -30.8, -30.6 and -30.6 dB at its largest (rows psrr_10k, psrr_100k and psrr_peak). Later commits change only documents, their plots, the datasheet and, without a change of result, the measurement code that checks a loop-gain sweep. Rows model_vref, model_code, model_code_samples and model_mcode compare the error-budget model with these transistors, and every other figure is the transistors' own. `doc/datasheet.md` gives the same rows with their conditions and sources.
 
 <!-- results table: written by tools/datasheet.py --readme from the run named above -->
 
